@@ -1,0 +1,103 @@
+"""A row of MOS fingers from a pattern ("dABBAd"): shared diffusion, S/D contacts up to via1,
+implants. Gate contacts and routing are the caller's (route.py, the primitive)."""
+from . import tech
+from .cell import Device
+from .draw import Box, cut_positions, cut_array
+
+T = tech
+
+
+class Row:
+    """What the caller needs of a drawn row: the diffusion box, the gate (poly finger) boxes,
+    and per diffusion region its net, contact column x-centre (doubled) and met1 strap."""
+
+    def __init__(self):
+        self.diff = None
+        self.fingers = []      # Box of each poly finger over the diffusion
+        self.labels = []       # finger label per finger
+        self.region_nets = []  # net of each diffusion region (len = fingers + 1)
+        self.straps = []       # met1 strap Box per region
+        self.pitch = 0
+
+
+def pitch(l):
+    # licon.11 on both sides of a licon.1 contact between two gates
+    return l + 2 * T.LICON_GATE_SPACE + T.LICON
+
+
+def outer_ext():
+    # the end region carries a contact column: licon.11 + licon.1 + licon.5a, and poly.7
+    return max(T.DIFF_OVER_GATE, T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC)
+
+
+def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
+    """Draw the row with its lower-left diffusion corner at (0, 0).
+
+    labels: one label per finger; gate_nets: label -> gate net; region_nets: one net per
+    diffusion region (len(labels) + 1); body: the body net; source: the net written as each
+    finger's source where it touches it. Each finger becomes one Device.
+    """
+    dev = T.DEVICES[device]
+    n = len(labels)
+    if len(region_nets) != n + 1:
+        raise ValueError("region_nets needs one net per diffusion region")
+    row = Row()
+    p = pitch(l)
+    e = outer_ext()
+    row.pitch = p
+    x_end = e + (n - 1) * p + l + e
+    row.diff = cell.rect("diff", Box(0, 0, x_end, w))
+    for i, lab in enumerate(labels):
+        x0 = e + i * p
+        row.fingers.append(cell.rect("poly", Box(x0, -T.POLY_ENDCAP, x0 + l, w + T.POLY_ENDCAP)))
+    row.labels = list(labels)
+    row.region_nets = list(region_nets)
+
+    lic_ys = cut_positions(0, w, T.LICON, T.LICON_SPACE, T.LICON_DIFF_ENC_1D)  # licon.5c in y
+    if not lic_ys:
+        raise ValueError(f"w = {tech.to_um(w)} um leaves no room for a diffusion contact")
+    for j, net in enumerate(region_nets):
+        cx0 = e + (j - 1) * p + l + T.LICON_GATE_SPACE      # licon.11 from the gate on its left
+        for y in lic_ys:
+            cell.rect("licon", Box(cx0, y, cx0 + T.LICON, y + T.LICON), net)
+        li_y0 = lic_ys[0] - T.LI_LICON_ENC_1D                # li.5 in y
+        li_y1 = lic_ys[-1] + T.LICON + T.LI_LICON_ENC_1D
+        # li.6: a lone contact's strip (0.17 x 0.33) sits exactly on the area limit
+        li_len = max(li_y1 - li_y0, tech.min_len(T.LI_AREA_MIN_NM2, T.LICON))
+        li_y0 -= (li_len - (li_y1 - li_y0)) // 2
+        li = cell.rect("li1", Box(cx0, li_y0, cx0 + T.LICON, li_y0 + li_len), net)
+        # met1 strap: wide enough for via1 (via.4a on both sides), met1.5 in y over mcon
+        half = (T.VIA1 + 2 * T.M1_VIA1_ENC) // 2
+        c2 = 2 * cx0 + T.LICON
+        mcon_ys = cut_positions(li.y0, li.y1, T.MCON, T.MCON_SPACE, 0)              # ct.4
+        if not mcon_ys:
+            raise ValueError(f"no mcon fits on the li1 strip of region {j}")
+        for y in mcon_ys:
+            cell.rect("mcon", Box(cx0, y, cx0 + T.MCON, y + T.MCON), net)
+        m_y0 = mcon_ys[0] - T.M1_MCON_ENC_1D
+        m_y1 = mcon_ys[-1] + T.MCON + T.M1_MCON_ENC_1D
+        need = max(tech.min_len(T.M1_AREA_MIN_NM2, 2 * half), T.VIA1 + 2 * T.M1_VIA1_ENC_1D)  # met1.6
+        if m_y1 - m_y0 < need:
+            grow = need - (m_y1 - m_y0)
+            m_y0 -= grow // 2
+            m_y1 += grow - grow // 2
+        strap = cell.rect("met1", Box(c2 // 2 - half, m_y0, c2 // 2 + half, m_y1), net)
+        cut_array(cell, "via1", strap, T.VIA1, T.VIA1_SPACE, T.M1_VIA1_ENC, T.M1_VIA1_ENC_1D, net)
+        row.straps.append(strap)
+
+    # implants over the whole row
+    for imp in dev["implants"]:
+        if imp in ("nsdm", "psdm"):
+            cell.rect(imp, row.diff.grow(T.SDM_DIFF_ENC))                 # nsd.5a / psd.5a
+        elif imp == "lvtn":
+            cell.rect(imp, row.diff.grow(T.LVTN_GATE_ENC))                # lvtn.4b
+        else:
+            raise ValueError(f"implant {imp} is not drawn by mos.py yet")
+
+    for i, lab in enumerate(labels):
+        d, s = region_nets[i], region_nets[i + 1]
+        if d == source:
+            d, s = s, d
+        cell.device(Device(f"{lab}{sum(1 for q in labels[:i + 1] if q == lab)}",
+                           dev["model"], d, gate_nets[lab], s, body, w, l))
+    return row

@@ -1,0 +1,72 @@
+"""Straps, tracks and via stacks between a row's contacts and its pins."""
+from . import tech
+from .draw import Box, centred, cut_array
+
+T = tech
+
+# met2 strap: via2.4 on both sides of a via2 (it also holds via1 with met2.4)
+M2_STRAP_W = T.VIA2 + 2 * T.M2_VIA2_ENC
+# met3 track: met3.4 around a via2, drawn wider for the current of a source net
+M3_TRACK_H = max(T.VIA2 + 2 * T.M3_VIA2_ENC, T.M3_W_MIN, T.um(0.4))
+
+
+def m2_strap(cell, strap_m1, y_lo, y_hi, net):
+    """A vertical met2 strap over a met1 strap's via1 column, from y_lo to y_hi (both
+    stretched to cover the via1s with met2.5 in y)."""
+    x0, x1 = centred(strap_m1.cx2, M2_STRAP_W)
+    y0 = min(y_lo, strap_m1.y0)
+    y1 = max(y_hi, strap_m1.y1)
+    return cell.rect("met2", Box(x0, y0, x1, y1), net)
+
+
+def track(cell, x0, x1, y0, net):
+    """A horizontal met3 track of height M3_TRACK_H whose lower edge is y0."""
+    return cell.rect("met3", Box(x0, y0, x1, y0 + M3_TRACK_H), net)
+
+
+def via2_on(cell, strap_m2, trk, net):
+    """One via2 where a met2 strap crosses a met3 track, centred on both."""
+    cx0, cx1 = centred(strap_m2.cx2, T.VIA2)
+    cy0, cy1 = centred(trk.y0 + trk.y1, T.VIA2)
+    if cy0 - T.M2_VIA2_ENC_1D < strap_m2.y0 or cy1 + T.M2_VIA2_ENC_1D > strap_m2.y1:
+        raise ValueError(f"met2 strap {strap_m2} does not reach past track {trk} (via2.5)")
+    if cx0 - T.M3_VIA2_ENC < trk.x0 or cx1 + T.M3_VIA2_ENC > trk.x1:
+        raise ValueError(f"via2 at x {cx0} overhangs track {trk} (met3.4)")
+    return cell.rect("via2", Box(cx0, cy0, cx1, cy1), net)
+
+
+def strap_reach(trk):
+    """The y extent a met2 strap needs to hold a via2 on `trk` (via2.5 in y)."""
+    cy0, cy1 = centred(trk.y0 + trk.y1, T.VIA2)
+    return cy0 - T.M2_VIA2_ENC_1D, cy1 + T.M2_VIA2_ENC_1D
+
+
+def poly_bar(cell, x0, x1, y0, gate_net, li_to=None):
+    """A horizontal poly bar joining gates, with licons (licon.8/8a), li1 over them, and its
+    npc. Returns (poly box, li1 box). The li1 may be carried on to x = li_to (a ring)."""
+    h = T.LICON + 2 * T.LICON_POLY_ENC                                     # licon.8 in y
+    bar = cell.rect("poly", Box(x0, y0, x1, y0 + h), gate_net)
+    cuts = cut_array(cell, "licon", bar, T.LICON, T.LICON_SPACE,
+                     T.LICON_POLY_ENC_1D, T.LICON_POLY_ENC, gate_net)      # licon.8a in x
+    cy0, cy1 = cuts[0].y0, cuts[0].y1
+    lx0 = min(min(c.x0 for c in cuts) - T.LI_LICON_ENC_1D, x0)             # li.5 in x
+    lx1 = max(max(c.x1 for c in cuts) + T.LI_LICON_ENC_1D, x1)
+    if li_to is not None:
+        lx0, lx1 = min(lx0, li_to), max(lx1, li_to)
+    li = cell.rect("li1", Box(lx0, cy0, lx1, cy1), gate_net)
+    return bar, li, cuts
+
+
+def gate_bar_m1(cell, li, net):
+    """mcons along a gate li1 bar and the met1 bar over them (the trap of met1.6 pads)."""
+    cuts = cut_array(cell, "mcon", li, T.MCON, T.MCON_SPACE, T.M1_MCON_ENC_1D, 0, net)
+    y0 = cuts[0].y0 - T.M1_MCON_ENC                                         # met1.4 in y
+    y1 = cuts[0].y1 + T.M1_MCON_ENC
+    x0 = min(c.x0 for c in cuts) - T.M1_MCON_ENC_1D                         # met1.5 in x
+    x1 = max(c.x1 for c in cuts) + T.M1_MCON_ENC_1D
+    x0, x1 = min(x0, li.x0), max(x1, li.x1)
+    need = T.min_len(T.M1_AREA_MIN_NM2, y1 - y0)                           # met1.6
+    if x1 - x0 < need:
+        grow = need - (x1 - x0)
+        x0, x1 = x0 - grow // 2, x1 + grow - grow // 2
+    return cell.rect("met1", Box(x0, y0, x1, y1), net)
