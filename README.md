@@ -29,6 +29,11 @@ how it works). `make test` runs `signoff run signoff/primitives.toml` and fails 
 non-zero. Only a last line `SIGNOFF PASS` is signed off. What is not met or not built yet
 stands in `signoff/pending`, one row each, and `make test` prints those rows.
 
+State now: drc, lvs, pex and lef pass on every case, and the run ends `SIGNOFF OPEN`, not
+`SIGNOFF PASS`: signoff's spec check errors on an analog configuration with no `[[spec]]` row,
+and the specification gives the primitives none. That item stands in `signoff/pending` as
+`primitives:spec`, a row whose reason starts with `tool:`. Nothing is signed off yet.
+
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff`
 uses them, and `$PDK_ROOT` holding `sky130A`.
 
