@@ -39,4 +39,17 @@ uses them, and `$PDK_ROOT` holding `sky130A`.
 
 ## Build speed
 
-TBD: filled in from make bench
+Expected: well under a second a cell. `make bench` (scripts/bench_build.py) printed, on this
+project's 8-core development machine:
+
+Build time, 5 builds per case: `make bench`, commit b8e1863, Python 3.11.7, 8 cores.
+
+| case | cell | best (ms) | median (ms) |
+| --- | --- | ---: | ---: |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 4.9 | 5.2 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 6.5 | 7.9 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 15.6 | 15.7 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 37.2 | 37.9 |
+
+`.ci/run` prints each step's wall time on every landing; on a clean clone of commit 3f2d37a with an
+empty HOME (8 cores) it printed build 27 s (the venv's install included) and test 12 s.
