@@ -129,8 +129,10 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1):
     track_step = route.M3_TRACK_H + T.M3_SPACE
     t0_top = max(m1_a.y1, top_y + bar_h) + T.M3_SPACE
     t0_bot = min(m1_b.y0, bot_y) - T.M3_SPACE - route.M3_TRACK_H
-    tx0 = row.straps[0].x0 - T.um(0.1)            # room for met3.4 past the outer via2
-    tx1 = row.straps[-1].x1 + T.um(0.1)
+    # met3.4 past the outer via2s, which sit (strap - via2) / 2 inside the met1 strap's edge
+    overhang = T.M3_VIA2_ENC - (row.straps[0].w - T.VIA2) // 2
+    tx0 = row.straps[0].x0 - overhang
+    tx1 = row.straps[-1].x1 + overhang
     trk = {
         "da": route.track(cell, tx0, tx1, t0_top, "da"),
         "s_top": route.track(cell, tx0, tx1, t0_top + track_step, "s"),

@@ -5,8 +5,9 @@ from ..draw import Box, cut_positions
 
 T = tech
 
-# tap wide enough for a licon with licon.7 across the ring; the same width carries li1 and met1
-RING_W = T.LICON + 2 * T.um(0.06)
+# a licon and an mcon across the ring with met1.5 (0.06) on both sides; licon.7 (0.12) and li.5
+# hold along the ring. The same width carries tap, li1 and met1.
+RING_W = T.MCON + 2 * T.M1_MCON_ENC_1D
 
 
 def ptap_ring(cell, inner, net):
