@@ -42,8 +42,9 @@ def strap_reach(trk):
 
 
 def poly_bar(cell, x0, x1, y0, gate_net, li_to=None):
-    """A horizontal poly bar joining gates, with licons (licon.8/8a), li1 over them, and its
-    npc. Returns (poly box, li1 box). The li1 may be carried on to x = li_to (a ring)."""
+    """A horizontal poly bar joining gates, with licons (licon.8/8a) and li1 over them; the
+    caller draws the npc. Returns (poly box, li1 box, licon boxes). The li1 may be carried on
+    to x = li_to (a ring)."""
     h = T.LICON + 2 * T.LICON_POLY_ENC                                     # licon.8 in y
     bar = cell.rect("poly", Box(x0, y0, x1, y0 + h), gate_net)
     cuts = cut_array(cell, "licon", bar, T.LICON, T.LICON_SPACE,

@@ -111,6 +111,7 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1):
     bar_h = T.LICON + 2 * T.LICON_POLY_ENC
     top_y = w + bar_gap
     bot_y = -bar_gap - bar_h
+    # finger extensions overlap the finger and the bar by one grid step so the poly is one piece
     for i in a_idx + d_left + d_right:            # up to the top bars
         cell.rect("poly", Box(f[i].x0, f[i].y1 - 1, f[i].x1, top_y + 1), "b" if labels[i] == "d" else "ga")
     for i in b_idx:                               # down to the bottom bar

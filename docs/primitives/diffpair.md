@@ -39,8 +39,7 @@ Subcircuit port order: `da db ga gb s b`. The netlist lists every finger as one 
 ## Sign-off state
 
 `signoff run signoff/primitives.toml` on the four cases of `tests/cases/` (commits 3f2d37a and
-352733b, the same figures;
-signoff 1.6c): drc, lvs, pex and lef pass on every cell; the run ends `SIGNOFF OPEN` because the
+352733b, the same figures; signoff 1.6c): drc, lvs, pex and lef pass on every cell; the run ends `SIGNOFF OPEN` because the
 spec check errors on a configuration with no `[[spec]]` row (pending row `primitives:spec`,
 reason starting `tool:`). Area from that run, in um2 (signoff's `CELL.area_um2`):
 
