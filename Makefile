@@ -1,36 +1,51 @@
-# Brequa: build every case of tests/cases/ into build/, test it, sign it off.
-#   make         venv from pyproject.toml, then build/gds, build/spice, build/lef for every case
-#   make test    pytest, then signoff run signoff/primitives.toml, then the pending list
-#   make bench   build time of every case (scripts/bench_build.py); not a test
-#   make clean   remove build/
+# ==============================================================================
+# Makefile
+# Brequa build, test, sign-off and build timing
+# ==============================================================================
 
 PYTHON ?= python3
 VENV   := .venv
 BUILD  := build
 
 CASES   := $(wildcard tests/cases/*.toml)
-# One stamp per case: the cell name is only known to the generator, so the stamp stands in for
-# the case's GDS, SPICE and LEF.
-STAMPS  := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.built,$(CASES))
-# A case is rebuilt when any file of the package changes, not only its generator.
+SEEN    := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.seen,$(CASES))
 SOURCES := $(shell find brequa -type f ! -path '*/__pycache__/*' 2>/dev/null)
 
 .PHONY: all test bench clean
 
-all: $(VENV)/.stamp $(STAMPS)
+all: $(VENV)/.stamp $(BUILD)/stamp/cases.built
 
-# Re-created only when pyproject.toml changes.
+# ------------------------------------------------------------------------------
+# Virtual environment
+# ------------------------------------------------------------------------------
+
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
 
-$(BUILD)/stamp/%.built: tests/cases/%.toml $(SOURCES) $(VENV)/.stamp
-	$(VENV)/bin/brequa build $< --out $(BUILD)
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+# A case's marker is touched when the case is new or edited, so a new case copied with an old
+# time is still seen as stale.
+$(BUILD)/stamp/%.seen: tests/cases/%.toml
 	@mkdir -p $(@D)
 	@touch $@
 
-# signoff exits 0 for SIGNOFF PASS and SIGNOFF OPEN (all that fails is pending), non-zero otherwise.
+# One brequa process takes every stale case, and every case when the package or the venv changed.
+# The stamp is touched only when all of them built, so a failed case is tried again next time.
+$(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
+	$(VENV)/bin/brequa build --out $(BUILD) \
+	    $(if $(filter-out $(SEEN),$?),$(CASES),$(patsubst $(BUILD)/stamp/%.seen,tests/cases/%.toml,$?))
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Test and timing
+# ------------------------------------------------------------------------------
+
+# signoff exits 0 on SIGNOFF OPEN too, when everything that fails stands in signoff/pending.
 test: all
 	$(VENV)/bin/pytest -q tests
 	signoff run signoff/primitives.toml

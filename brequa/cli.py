@@ -1,60 +1,81 @@
-"""`brequa build CASE.toml [--out build]`: one case -> build/{gds,spice,lef}/CELL.*"""
+# ==============================================================================
+# cli.py
+# brequa command: case TOMLs to GDS, SPICE and LEF
+# ==============================================================================
 import argparse
 import sys
 import tomllib
 
 from .primitives import diffpair as _diffpair
 
-# primitive name -> (generator, its parameters as the case TOML names them)
+# Generators and their case keys
 PRIMITIVES = {
     "diffpair": (_diffpair.diffpair, ("device", "w_um", "l_um", "fingers", "dummies")),
 }
 
 
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
 def load_case(path):
-    """Read a case TOML; every missing, unknown or garbled entry is an error naming it."""
+    """Every missing, unknown or garbled entry raises ValueError naming it."""
     try:
         with open(path, "rb") as f:
             data = tomllib.load(f)
     except FileNotFoundError:
-        raise ValueError(f"case {path}: no such file") from None
+        raise ValueError("no such file") from None
     except tomllib.TOMLDecodeError as e:
-        raise ValueError(f"case {path}: not valid TOML ({e})") from None
+        raise ValueError(f"not valid TOML ({e})") from None
+
     prim = data.get("primitive")
     if prim not in PRIMITIVES:
-        raise ValueError(f"case {path}: primitive = {prim!r}; known: {', '.join(PRIMITIVES)}")
+        raise ValueError(f"primitive = {prim!r}; known: {', '.join(PRIMITIVES)}")
     gen, params = PRIMITIVES[prim]
     unknown = sorted(set(data) - set(params) - {"primitive"})
     if unknown:
-        raise ValueError(f"case {path}: unknown parameter(s) {', '.join(unknown)} for {prim}")
+        raise ValueError(f"unknown parameter(s) {', '.join(unknown)} for {prim}")
     missing = [p for p in params if p not in data]
     if missing:
-        raise ValueError(f"case {path}: missing parameter(s) {', '.join(missing)} for {prim}")
+        raise ValueError(f"missing parameter(s) {', '.join(missing)} for {prim}")
     return gen, {p: data[p] for p in params}
 
 
 def build_case(path, out_dir="build"):
-    """Validate and draw the case, then write its three files; returns the cell name."""
+    """Returns the cell name; nothing is written unless all three files are made."""
     gen, kwargs = load_case(path)
     cell = gen(**kwargs)
     cell.write(out_dir)
     return cell.name
 
 
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="brequa", description=__doc__)
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="build one case TOML into GDS, SPICE and LEF")
-    b.add_argument("case")
-    b.add_argument("--out", default="build")
-    args = ap.parse_args(argv)
-    if args.cmd == "build":
+    parser = argparse.ArgumentParser(prog="brequa", description="Brequa layout generators")
+    commands = parser.add_subparsers(dest="cmd", required=True)
+    build = commands.add_parser("build", help="build case TOMLs into GDS, SPICE and LEF")
+    build.add_argument("cases", nargs="+", metavar="CASE", help="case TOML")
+    build.add_argument("--out", default="build", help="output folder (default: build)")
+    args = parser.parse_args(argv)
+
+    # Every case is tried, so that one run names every bad case.
+    failed = []
+    for case in args.cases:
         try:
-            name = build_case(args.case, args.out)
-        except ValueError as e:
-            print(f"brequa: error: {e}", file=sys.stderr)
-            return 2
-        print(f"{args.case}: {name}")
+            name = build_case(case, args.out)
+        except (ValueError, OSError) as e:
+            print(f"brequa: error: case {case}: {e}", file=sys.stderr)
+            failed.append(case)
+            continue
+        print(f"{case}: {name}")
+
+    if failed:
+        print(f"brequa: {len(failed)} of {len(args.cases)} cases failed: {' '.join(failed)}",
+              file=sys.stderr)
+        return 2
     return 0
 
 

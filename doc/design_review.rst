@@ -1,148 +1,264 @@
-Second review of the plan (issue 4)
-===================================
+Design review table
+===================
 
-Issue 4 brought four cases from a second reading of the plan and its specification (architecture:
-Release 2, The OTA, Benches). Each was checked against the plan as it stands. All four hold, and all
-four concern parts that are not built yet: the OTA, its MDAC and loop benches, and the release 3
-stage. Case 1 was shown by a behavioural study. Cases 2 to 4 were checked by reading and by
-arithmetic only; nothing of them was simulated. The rules that the OTA, its benches and the stage
-must follow are in ``docs/ota-rules.md``; the review table is ``docs/review.md``.
+1. Scope
+--------
 
-Case 1. The MDAC's output range is not covered by any gated row
-----------------------------------------------------------------
+This page holds the project's answer to the design review of the plan, one row for each finding.
+DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
+review, and IR-6 to IR-10 come from the review of the rows added in the second turn. The design
+rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
 
-Failing case
-   The settling run asks for +/-0.4 V of differential output, but the swing row asks for only
-   0.7 V peak to peak, and dc_gain is taken at the balanced point. An OTA that holds its gain to
-   +/-0.36 V and then compresses hard meets dc_gain, swing and settling (settling is judged against
-   the output's own final value), while its MDAC output stops short of 0.4 V. Only
-   ``mdac.gain_err_pct`` shows the error, and it gates nothing. The plan's statement that dc_gain
-   covers the static error does not hold at this output level.
+A row stays open until the test or run that covers it passes in CI. An open row names the step of
+the plan's Order of work that lands that test or run. A row is covered when a named test or run
+shows the fix.
 
-Arithmetic
-   Holds. Two signs of 0.4 V make 0.8 V peak to peak against a 0.7 V row. With A = 316 (50 dB) and
-   beta = 0.43, 100/(A beta) = 0.735 %. The issue's "about 7 %" is what an output that stops near
-   0.373 V gives: (0.4 - 0.373)/0.4 = 6.7 %.
+2. Severity
+-----------
 
-Study
-   ``benches/studies/mdac_compression.sp``, behavioural OTA with ideal elements, no kit models and
-   so no process corner; command and figures in ``benches/studies/mdac_compression.md``. An OTA with
-   52 dB at zero output, its gain 6 dB down at +/-0.36 V and a hard knee printed dc gain 52 dB,
-   swing 0.720 V, settle 5.98 ns for both signs, and a gain error of 6.67 % for both signs. A tanh
-   OTA with the same swing printed 0.78 %. So the swing figure does not bound the error, and the
-   error depends on how the gain falls off, which no row fixes. The paper "Low-Power Circuit
-   Techniques for Low-Voltage Pipelined ADCs Based on Switched-Opamp Architecture" (Section 3.1)
-   names this error: nonlinear gain from limited output swing, which at low supply may outweigh the
-   error of finite linear gain.
+The review itself calls DR-1 to DR-10 serious. An IR finding is serious when, as the plan or the
+lock stood, a part that fails the specification could pass every binding row, or a release could
+never be signed off. It is moderate when a row would fail a part that meets the specification, so
+the fault costs design margin but signs off nothing wrong.
 
-State
-   Shown by study. The MDAC bench is not built yet.
+3. Findings
+-----------
 
-Rule
-   A project row on ``mdac.gain_err_pct``, both signs, all 15 conditions, limit 0.73 %. The limit
-   comes from 50 dB and beta = C_F/(C_S + C_F + C_IN) = 0.43, with C_IN held at the budget of
-   0.163 pF per side, as in "An 8-bit 100-MS/s pipelined ADC without dedicated sample-and-hold
-   amplifier", Section 3.2, Eq. (7). It is not re-derived from the built OTA. Rule 1 of
-   ``docs/ota-rules.md``.
+The table below gives each finding's failing case, its severity, the fix now in the plan or the
+lock (or the reason for none), and the test or run that covers it with its state.
 
-Tracked
-   Pending row ``todo:ota:bench_mdac``.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
 
-Case 2. The OTA's state in the sample phase is not defined
------------------------------------------------------------
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run, and state
+   * - DR-1. The second-stage current is not controlled over PVT
+     - The common-source nfet takes the first stage's output common mode (0.5 V) as its gate and
+       draws 46 to 51 times more at sf 125 C than at fs -40 C. Sized for settling at the slow end it
+       draws about 2.8 mA a side at the fast end. Sized for 600 uA it starves at -40 C, and pm_diff
+       and settling fail.
+     - serious
+     - Every branch current is a ratio of ``ibias``. The first stage's output common mode follows
+       a diode-connected replica of the common-source device that carries a mirrored copy of
+       ``ibias``, and each CMFB level shift pushes and pulls.
+     - The sizing report's second-stage current and DC levels, and the idd and settling rows, all
+       at 15 conditions. Open: the report at step 13, the rows at step 17 (schematic) and step 20
+       (extraction).
+   * - DR-2. The gm/ID grid misses the native input pair's operating point
+     - An nfet_03v3_nvt pair at a 0.5 V input common mode sits at VGS -0.23 to +0.01 V and VSB
+       0.49 to 0.73 V, outside the planned grid (VGS 0 to 1 V, VSB 0 to 0.4 V). The lookup then
+       extrapolates a wrong gm/ID or refuses, and the pair cannot be sized.
+     - serious
+     - The native device is swept over VGS -0.5 to 1.0 V and VSB 0 to 0.9 V. The reader raises
+       outside the grid.
+     - A lookup at the native pair's operating point against a direct ngspice operating point,
+       and a query outside the grid, which must raise. Open: step 11.
+   * - DR-3. The settling figure had no defined reference
+     - Against the ideal 0.4 V, the 0.7 % static error of a 50 dB OTA (2.8 mV) exceeds the 0.8 mV
+       band, so the row would demand about 61 dB. Against v(50 ns), a 2 mV doublet with a 300 ns
+       time constant looks settled at 30 ns and passes.
+     - serious
+     - The band is centred on the run's own value at the end of an amplify phase of at least
+       500 ns and must hold from the settling time to the end. A run with no such time fails. The
+       worse sign is reported, and the static gain error is printed apart.
+     - The settling measurement on synthetic waveforms: a known exponential, a known doublet, both
+       signs, and one that never settles, which must fail. Open: step 16.
+   * - DR-4. A guard ring alone fails signoff's LVS
+     - A ring-only cell has no device in its schematic, since tap rings are wires to LVS, so
+       signoff fails the cell. No pending row can absorb that.
+     - serious
+     - Every ring case encloses a device wired to pins: an nfet in the p-tap ring, a pfet in the
+       n-well ring and an nfet in the deep-n-well p-well.
+     - Covered for the p-tap ring by the four diffpair cases, each an nfet_01v8_lvt pair in a
+       closed p-tap ring. ``make test`` (``signoff run signoff/primitives.toml``, signoff 1.6c,
+       work tree on top of 058607b) passed lvs on all four cells. Open: the ring primitive's own
+       cases, one of each ring kind around a device, at step 4.
+   * - DR-5. The OTA's schematic and layout were built on separate paths
+     - The end dummies of a ``dABBAd`` pair with shared diffusion have terminals on different nets,
+       so LVS compares them. A schematic written from ``sizing.toml`` would leave them out, netgen
+       would report a device-count mismatch, and the schematic benches would miss their loading.
+     - serious
+     - One instance list (generator, parameters, placement, net map) feeds both ``schematic.py``
+       and ``layout.py``.
+     - A pytest that the schematic's device count equals the sum of its primitives', and OTA LVS.
+       Open: the count at step 13, LVS at step 19.
+   * - DR-6. A phase margin can be misread
+     - A CMFB loop at -200 deg at crossover reads +160 deg through a wrapped phase. A loop with
+       several 0 dB crossings is read at the first only. A common-mode ring passes every binding
+       row, because settling watches the differential output.
+     - serious
+     - Unwrapped phase, the worst margin over all crossings, and no crossing fails. Each loop is
+       compared once with ``.pz`` or a step's overshoot, and ``mdac.ocm_ripple_mv`` is printed.
+     - The loop bench on loops of known margin: one positive, one negative and one with two
+       crossings. Open: step 15, and the ripple figure with the MDAC bench at step 16.
+   * - DR-7. The locked pending list did not cover the schematic items
+     - A stand-in OTA with schematic benches gave ``fail dc_gain/schematic`` and SIGNOFF FAIL,
+       because a row ``ota:spec:dc_gain`` does not cover ``dc_gain/schematic``.
+     - serious
+     - The locked list holds both rows for every binding row.
+     - ``signoff run signoff/ota.toml`` with the first schematic bench shows that row open, not
+       FAIL. Open: step 14.
+   * - DR-8. The plan's steps were days, not three-hour issues
+     - Step 1 held seven kernel modules, three device kinds and CI. Steps 5 and 6 held the tables,
+       the sizing of about 25 devices, seven benches and the whole layout.
+     - serious
+     - The Order of work is now 31 steps of about three hours each.
+     - Nothing to run. Addressed in the plan.
+   * - DR-9. The table sweep could take hours and gigabytes
+     - One run per device, L and VSB, each loading the whole kit by ``.lib`` (10 s a process), is
+       615 runs and about 54 minutes on 2 cores for tt alone, with about 2 GB of text.
+     - serious
+     - A fixed grid, one run per device and corner looping L and VSB inside ``.control``, the
+       kit's continuous model files, ``.npz`` output, and tt 27 C only in CI.
+     - ``.ci/run`` prints the table step's wall time, which must stay under 2 minutes on 2 cores.
+       Open: step 11.
+   * - DR-10. The offset bench forced the input common mode to the output's
+     - Unity-gain feedback puts the input pair at the output common mode (0.5 V) instead of VCMI,
+       where the native pair has the least headroom. The figure is then not the offset in use.
+     - serious
+     - A bench DC servo nulls the differential output with the inputs at VCMI, and ``vos_mv`` is
+       the differential input it sets.
+     - The offset bench with a 5 mV source in series with one input reads 5 mV within 1 %.
+       Open: step 16.
+   * - IR-1. The MDAC's +/-0.4 V output had no gated static-error row
+     - An OTA with 52 dB at zero output that compresses beyond +/-0.36 V passes dc_gain, swing
+       (0.72 V) and settling (against its own final value), yet misses the MDAC's gain by about
+       7 %.
+     - serious: a part that misses the MDAC's gain passes every binding row
+     - Locked row ``gain_err``, ``mdac.gain_err_pct`` at most 0.73 % at 15 conditions, with the
+       figure as IR-10 defines it.
+     - The MDAC bench on the schematic and the extraction. The behavioural study of Section 4.1
+       shows the gap, not the fix. Open: the bench at step 16, the row at step 17 (schematic) and
+       step 20 (extraction).
+   * - IR-2. The OTA's state in the sample phase was undefined
+     - Outputs left free saturate for any offset above 1.1 mV, so every amplify phase starts with
+       an overload that the settling row never saw.
+     - serious: the settling row passes a stage that overloads
+     - One sample-phase reset connection for bench and stage (OTA inputs to VCMI, outputs shorted
+       by one switch), and locked row ``settling_vos`` with a series offset of +7.5 mV and -7.5 mV.
+     - The MDAC bench at ``vos_mv`` = -7.5 and +7.5. Open: the bench at step 16, the row at steps
+       17 and 20, the stage's switches at steps 26 and 27.
+   * - IR-3. The bias servo loops had no stability check
+     - A replica servo with negative margin at one corner keeps its DC solution, so every
+       small-signal row passes while the bias oscillates.
+     - serious: every binding row passes on an oscillating bias
+     - Locked rows ``pm_servo`` (least margin over every replica and servo loop, at least
+       45 deg), ``startup`` and ``startup_op`` (a 10 us supply ramp).
+     - The loop bench with every servo loop broken, and a start-up deck. Open: the loop labels
+       with the bias at step 13 and the loop bench at step 15. The Order of work names no step
+       for the start-up deck, so this table places it at step 15 beside the loop bench.
+   * - IR-4. Only the offset drew mismatch samples
+     - A 20 mV servo error at -40 C halves or doubles the second-stage current, and the offset
+       bench cannot see it because it nulls only the differential output.
+     - serious: a part whose current halves on mismatch passes every nominal row
+     - Rows on 40 fixed-seed samples that hold every sample to the nominal row's limit, now the
+       locked ``*_mc`` rows of IR-7.
+     - Those rows, as IR-7. Open: step 17 (schematic) and step 20 (extraction).
+   * - IR-5. The primitives' limits file gave the analog kind no binding row
+     - ``signoff run signoff/primitives.toml`` could never end SIGNOFF PASS. Its spec check erred
+       with "the configuration has no [[spec]] row", which the project had listed as a tool
+       fault.
+     - serious: release 1 could never be signed off
+     - Locked row ``pair_offset``, ``pair.vos_mv`` at most 1.5 mV sigma over 40 samples, the
+       input pair's share of the OTA's offset budget.
+     - Covered by the pair_offset item from this issue's run: ``signoff run
+       signoff/primitives.toml`` with bench ``benches/primitives/pair.sp``, commit RUN-PENDING,
+       pair_offset met at a sigma of RUN-PENDING mV.
+   * - IR-6. ``cascode_headroom`` judged current collapse, not cascoding
+     - At tt 27 C a cascode whose output resistance falls 60 times by 228 mV still reads 228 mV
+       on a 2 % current criterion, and a badly biased cell (2.9 MOhm) reads the same as a good one
+       (16.9 MOhm).
+     - serious: a binding row passes a failing part
+     - Locked row ``cascode_headroom``: the lowest voltage at which the output resistance is
+       still half its value at 0.5 V, with the cascode gates biased as in the OTA.
+     - The cascode bench, and its figure against a plain DC sweep. Open: step 6.
+   * - IR-7. The mismatch rows for IR-4 were not locked
+     - The project's own ``*_mc`` rows could be left unwritten. The wildcard pending row would
+       then cover nothing and have to go, and a release would go out with no mismatch run of
+       phase margin, settling or current.
+     - serious: a release could go out with no mismatch run
+     - Locked rows ``pm_diff_mc``, ``pm_cm1_mc``, ``pm_cm2_mc`` and ``idd_mc`` (five corners,
+       -40 and 125 C) and ``settling_mc`` (ss, sf and fs, -40 and 125 C), 40 samples each, every
+       sample held, each with named pending rows.
+     - Those rows. Open: step 17 (schematic) and step 20 (extraction).
+   * - IR-8. "Worst output" with a sigma statistic read 0.6 to 1.4 times the true spread
+     - The worst magnitude over outputs reads 0.60 of one output's sigma, so a mirror of 1.65 %
+       reads 0.99 % and passes.
+     - serious: a binding row passes a failing part
+     - Locked rows ``nmirror_ratio`` and ``pmirror_ratio`` on the signed error of the output with
+       the fewest units, one for each mirror kind.
+     - The mirror bench, with a planted 1 % current at one output read back. Open: step 5.
+   * - IR-9. The matching rows named no cell of the OTA
+     - The lvt pair passes at 1.2 mV while the OTA's native input pair (8 x 10/0.5 um a side)
+       reads 2.0 mV. "(I_A - I_B)/gm" halves if the summed gm is used. The native device has a
+       model at only nine (W, L) sizes.
+     - serious: a binding row passes on a cell that the OTA does not use
+     - Each bench measures the cells that the OTA uses, sized by hand until the instance list
+       exists. The offset is the differential gate voltage that equalises the drain currents, and
+       the generator accepts only the native bins.
+     - Covered for the bins by this issue's bad-input cases in ``tests/test_diffpair.py``
+       (parameter limits: a native size off the nine bins, a pfet at L 0.15 um, the device
+       ``nokit_nfet``), and for the measured cell by the pair bench's cell in this issue's run.
+       The planted 1 mV source read back by the pair bench: RUN-PENDING. Open: the mirror and
+       cascode benches' cells at steps 5 and 6.
+   * - IR-10. ``gain_err`` charged the OTA's offset as gain error
+     - At 55 dB and a 1 mV offset the worse sign reads 0.99 % and fails, so the row demanded
+       about 65 dB.
+     - moderate: the row fails a part that meets the specification
+     - Locked row ``gain_err`` takes the settled output step between two samples of one run
+       (0 V to +0.2 V, and -0.2 V to 0 V), each over 0.4 V, which cancels the offset.
+     - The MDAC bench with a series offset gives the same gain error as without. Open: step 16.
 
-Failing case
-   The plan does not say how the OTA is held while the capacitors sample. With its inputs at VCMI
-   and its outputs free, an ideal bench OTA waits at zero output, but a real part multiplies its
-   offset by its open-loop gain and sits against its output limit. Each amplify phase then begins
-   with overload recovery, which the settling row never includes. Unity-feedback reset, the other
-   natural reading, puts the inputs at the output common mode instead of VCMI (the fault DR-10 found
-   in the offset bench), and its loop is not measured. The MDAC bench and the release 3 stage can
-   therefore differ while every row passes.
+4. Reasoning kept from the second review
+-----------------------------------------
 
-Arithmetic
-   Holds: 316.2 x 2.5 mV = 0.79 V of differential output demanded by a one-sigma part, twice the
-   +/-0.4 V that the MDAC needs. Any part with an offset above 0.35 V / 316 = 1.1 mV, which is about
-   two parts in three at sigma = 2.5 mV, reaches the edge of the specified swing in every sample
-   phase.
+IR-1 to IR-4 first came to the project as the four cases of issue 4. They are now the locked rows
+``gain_err``, ``settling_vos``, ``pm_servo`` with ``startup`` and ``startup_op``, and the ``*_mc``
+rows (IR-1 to IR-4 and IR-7). The arithmetic and the study below are what still holds of the
+project's own reading of those cases. Nothing in them was simulated with kit models.
 
-State
-   Not built yet: the OTA, the MDAC bench and the stage's switches. Not simulated. A behavioural
-   OTA cannot show overload recovery, which lives in the transistors.
+4.1 IR-1: output range and static error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Rule
-   One sample-phase reset connection, written once and used by both the MDAC bench and the release
-   3 stage: OTA inputs to VCMI, OTA outputs shorted to each other. Settling is also run with a
-   series input offset of +7.5 mV and -7.5 mV (3 sigma) present through both phases. The loop bench
-   adds the common-mode margins in the sample-phase network. Rule 2 of ``docs/ota-rules.md``.
+Two signs of 0.4 V make 0.8 V peak to peak, against the 0.7 V of the swing row. With A = 316
+(50 dB) and beta = 0.43, 100/(A beta) = 0.735 %, and 100/(1 + A beta) = 0.730 % gives the locked
+limit of 0.73 %. beta = C_F/(C_S + C_F + C_IN) holds C_IN at the budget of 0.163 pF per side, as in
+"An 8-bit 100-MS/s pipelined ADC without dedicated sample-and-hold amplifier", Section 3.2,
+Eq. (7). The review's "about 7 %" is what an output that stops near 0.373 V gives:
+(0.4 - 0.373)/0.4 = 6.7 %.
 
-Tracked
-   Pending row ``ota:spec:settling``.
+The behavioural study ``benches/studies/mdac_compression.sp`` uses ideal elements and no kit
+models, so no process corner applies. Its command and figures are in
+``benches/studies/mdac_compression.md``. An OTA with 52 dB at zero output, its gain 6 dB down at
++/-0.36 V and a hard knee, printed a dc gain of 52 dB, a swing of 0.720 V, 5.98 ns of settling and a
+gain error of 6.67 % for both signs. A tanh OTA with the same swing printed 0.78 %. The swing
+figure therefore does not bound the error, which depends on how the gain falls off. The paper
+"Low-Power Circuit Techniques for Low-Voltage Pipelined ADCs Based on Switched-Opamp Architecture"
+(Section 3.1) names this error: nonlinear gain from limited output swing, which at a low supply may
+outweigh the error of finite linear gain.
 
-Case 3. The on-chip bias servo loops have no stability check
--------------------------------------------------------------
+The study measured its gain error against the ideal 0.4 V, before IR-10 changed the row's figure
+to a step between two samples. Its OTA has no offset and an odd transfer curve, so a 0 V sample
+gives zero output and the step figure would read the same 6.7 %. That was not run.
 
-Failing case
-   The plan makes on chip the references that the reference design's servo loops took from its test
-   board: a scaled replica and error amplifiers that set the first stage's output level (and with it
-   the second-stage current) and both CMFB level shifts ("A 0.5-V 8-bit 10-Ms/s Pipelined ADC in
-   90-nm CMOS", Section IV and Fig. 4(b)). These are feedback loops. The loop bench breaks only the
-   differential loop and the two CMFB loops. A servo that closes around its own replica is cut by
-   none of those breaks, so its margin is never measured. If it is unstable at one condition, the DC
-   solution still exists and every small-signal row passes on it. A 500 ns MDAC run started from
-   that solution does not grow a slow, mostly common-mode oscillation far enough to show, and the
-   differential settling figure rejects common mode. The chip would then oscillate in its bias
-   after power-up while every row is met.
+4.2 IR-2: the free outputs in the sample phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Arithmetic
-   None in the case.
+A part with a one-sigma offset of 2.5 mV asks for 316.2 x 2.5 mV = 0.79 V of differential
+output, twice the +/-0.4 V that the MDAC needs. Any part with an offset above
+0.35 V / 316 = 1.1 mV, which is about two parts in three at sigma = 2.5 mV, reaches the edge of
+the specified swing in every sample phase. A behavioural OTA cannot show the overload recovery
+that follows, because it lives in the transistors.
 
-State
-   Not built yet: the bias and servos (Order of work, step 13) and the loop bench (step 15).
+4.3 IR-4: the second-stage current under a servo error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Rule
-   The loop bench also breaks every replica and servo loop, by the same method, with a binding
-   45-degree limit at all 15 conditions. A supply-ramp transient checks that the bias nodes and the
-   output common mode settle and stay settled. Rule 3 of ``docs/ota-rules.md``.
-
-Tracked
-   Pending row ``todo:ota:bench_loop``.
-
-Case 4. Mismatch is run only for the offset
--------------------------------------------
-
-Failing case
-   The plan asks for every row over corners and mismatch, but only offset_sigma draws mismatch
-   samples. The second-stage current is set by a servo that makes the first stage's output common
-   mode equal a replica's gate voltage. Any offset of that servo, or any mismatch between the
-   replica and the output devices, shifts the current exponentially near weak inversion, and the
-   offset bench does not see it because it nulls only the differential output. Halving the current
-   is the planted half-width fault that must break pm_diff or settling; doubling it can break idd.
-   The nominal runs see neither. The reference design's paper says why this current needs a loop
-   at all: with VGS fixed by the common mode, "the current in the output stage is not well
-   controlled" ("A 0.5-V 8-bit 10-Ms/s Pipelined ADC in 90-nm CMOS", Section IV).
-
-Arithmetic
-   Holds. kT/q at -40 C (233.15 K) is 20.1 mV; with n = 1.4, n kT/q = 28.1 mV. In weak inversion a
-   20 mV error in VGS scales the current by exp(20/28.1) = 2.04, or by 0.49 the other way. For n
-   from 1.3 to 1.5 the factor is 2.15 to 1.94. Whether a 20 mV error is likely is for the sizing to
-   show; the plan has no run that would see it.
-
-State
-   Not built yet: the OTA, its servo and every bench.
-
-Rule
-   pm_diff, pm_cm1, pm_cm2, settling and idd also run on fixed-seed mismatch samples, at least at
-   each row's worst nominal condition, and the worst sample is held to the existing limit. Rule 4
-   of ``docs/ota-rules.md``.
-
-Tracked
-   Pending row ``todo:ota:bench_offset``.
-
-Resolution
-----------
-
-1. Not built yet. Shown by study; rule 1, pending row ``todo:ota:bench_mdac``.
-2. Not built yet. Rule 2, pending row ``ota:spec:settling``.
-3. Not built yet. Rule 3, pending row ``todo:ota:bench_loop``.
-4. Not built yet. Rule 4, pending row ``todo:ota:bench_offset``.
+kT/q at -40 C (233.15 K) is 20.1 mV, and with n = 1.4, n kT/q = 28.1 mV. In weak inversion a
+20 mV error in VGS scales the current by exp(20/28.1) = 2.04, or by 0.49 the other way. For n from
+1.3 to 1.5 the factor is 2.15 to 1.94. Halving the current is the planted fault that must break
+pm_diff or settling, and doubling it can break idd. Whether a 20 mV error is likely is for the
+sizing to show.

@@ -1,12 +1,17 @@
-"""`brequa build`: bad cases stop with a clear error, a non-zero exit and no file written."""
-import os
+# ==============================================================================
+# test_cli.py
+# brequa build: good, bad and mixed cases
+# ==============================================================================
 import pathlib
-import tomllib
+import subprocess
+import sys
 
 import pytest
 
 from brequa import cli
-from brequa.primitives import diffpair as dp
+from brequa.cell import Cell
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 GOOD = """primitive = "diffpair"
 device = "nfet_01v8_lvt"
@@ -15,10 +20,23 @@ l_um = 0.5
 fingers = 2
 dummies = 1
 """
+GOOD_CELL = "diffpair_nlvt_w1p0_l0p5_nf2_d1"
+
+# Three good cases of different cells, and a bad one
+MIXED = {
+    "a.toml":   (GOOD, GOOD_CELL),
+    "b.toml":   (GOOD.replace("fingers = 2", "fingers = 4"), "diffpair_nlvt_w1p0_l0p5_nf4_d1"),
+    "c.toml":   (GOOD.replace("w_um = 1.0", "w_um = 2.0"), "diffpair_nlvt_w2p0_l0p5_nf2_d1"),
+    "bad.toml": (GOOD.replace("fingers = 2", "fingers = 3"), None),
+}
 
 
 def files(out):
     return sorted(str(p.relative_to(out)) for p in pathlib.Path(out).rglob("*") if p.is_file())
+
+
+def cell_files(name):
+    return [f"gds/{name}.gds", f"lef/{name}.lef", f"spice/{name}.spice"]
 
 
 def run(tmp_path, text, capsys, name="case.toml"):
@@ -30,11 +48,23 @@ def run(tmp_path, text, capsys, name="case.toml"):
     return rc, capsys.readouterr().err, out
 
 
+def run_many(tmp_path, names, capsys):
+    for name in names:
+        (tmp_path / name).write_text(MIXED[name][0])
+    out = tmp_path / "out"
+    rc = cli.main(["build", *(str(tmp_path / name) for name in names), "--out", str(out)])
+    captured = capsys.readouterr()
+    return rc, captured.out, captured.err, out
+
+
+# ------------------------------------------------------------------------------
+# One case
+# ------------------------------------------------------------------------------
+
 def test_good_case_builds(tmp_path, capsys):
     rc, err, out = run(tmp_path, GOOD, capsys)
     assert rc == 0, err
-    name = "diffpair_nlvt_w1p0_l0p5_nf2_d1"
-    assert files(out) == [f"gds/{name}.gds", f"lef/{name}.lef", f"spice/{name}.spice"]
+    assert files(out) == cell_files(GOOD_CELL)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -57,6 +87,7 @@ def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     assert rc != 0
     for w in words:
         assert w in err, err
+    assert "case.toml" in err
     assert not out.exists() or files(out) == []
 
 
@@ -74,11 +105,67 @@ def test_failed_write_leaves_good_files_untouched(tmp_path, capsys, monkeypatch)
 
 
 def test_cli_module_exit_code(tmp_path):
-    import subprocess
-    import sys
     case = tmp_path / "bad.toml"
     case.write_text(GOOD.replace("fingers = 2", "fingers = 3"))
     r = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", str(tmp_path / "o")],
-                       capture_output=True, text=True, cwd=pathlib.Path(__file__).parent.parent)
+                       capture_output=True, text=True, cwd=ROOT)
     assert r.returncode != 0 and "fingers = 3" in r.stderr
     assert not (tmp_path / "o").exists()
+
+
+# ------------------------------------------------------------------------------
+# Several cases in one call
+# ------------------------------------------------------------------------------
+
+def test_several_cases_build_in_one_call(tmp_path, capsys):
+    names = ["a.toml", "b.toml", "c.toml"]
+    rc, stdout, err, out = run_many(tmp_path, names, capsys)
+    assert rc == 0, err
+    assert files(out) == sorted(f for name in names for f in cell_files(MIXED[name][1]))
+    for name in names:
+        assert f"{name}: {MIXED[name][1]}" in stdout
+
+
+@pytest.mark.parametrize("names", [
+    ["bad.toml", "a.toml", "b.toml"],
+    ["a.toml", "bad.toml", "b.toml"],
+    ["a.toml", "b.toml", "bad.toml"],
+], ids=["bad first", "bad between", "bad last"])
+def test_bad_case_among_good_fails_and_names_it(tmp_path, capsys, names):
+    rc, stdout, err, out = run_many(tmp_path, names, capsys)
+    assert rc != 0
+    errors = [line for line in err.splitlines() if line.startswith("brequa: error:")]
+    assert len(errors) == 1 and "bad.toml" in errors[0] and "fingers = 3" in errors[0], err
+    assert "1 of 3 cases failed" in err
+
+    # The good cases are written whole, the bad one not at all.
+    good = [name for name in names if name != "bad.toml"]
+    assert files(out) == sorted(f for name in good for f in cell_files(MIXED[name][1]))
+
+
+def test_failed_write_among_good_leaves_no_half_file(tmp_path, capsys, monkeypatch):
+    real_lef_text = Cell.lef_text
+
+    def broken_for_b(self):
+        if self.name == MIXED["b.toml"][1]:
+            raise OSError("deliberate failure while writing the LEF of b")
+        return real_lef_text(self)
+    monkeypatch.setattr("brequa.cell.Cell.lef_text", broken_for_b)
+
+    names = ["a.toml", "b.toml", "c.toml"]
+    rc, stdout, err, out = run_many(tmp_path, names, capsys)
+    assert rc != 0
+    assert "b.toml" in err and "deliberate failure" in err
+    assert files(out) == sorted(cell_files(MIXED["a.toml"][1]) + cell_files(MIXED["c.toml"][1]))
+
+
+def test_entry_point_with_a_bad_case_among_good(tmp_path):
+    for name in ("a.toml", "bad.toml"):
+        (tmp_path / name).write_text(MIXED[name][0])
+    out = tmp_path / "o"
+    brequa = pathlib.Path(sys.executable).with_name("brequa")
+    r = subprocess.run([str(brequa), "build", str(tmp_path / "a.toml"), str(tmp_path / "bad.toml"),
+                        "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0
+    assert "bad.toml" in r.stderr and "fingers = 3" in r.stderr
+    assert files(out) == cell_files(GOOD_CELL)

@@ -4,8 +4,10 @@ Brequa is a Python library of SKY130 analog layout primitives for a 1.0 V supply
 `nfet_01v8_lvt`, `pfet_01v8_lvt` (L >= 0.35 um) and the native `nfet_03v3_nvt`. Layouts are
 drawn with gdstk and read back with klayout.db.
 
+## 1. Primitives
+
 Release 1 so far holds one primitive: the ABBA differential pair in `nfet_01v8_lvt` inside a
-closed p-tap ring. Each primitive writes three files:
+closed p-tap ring. Each primitive writes the three files listed below.
 
 | file | what it is |
 | --- | --- |
@@ -13,7 +15,7 @@ closed p-tap ring. Each primitive writes three files:
 | `CELL.spice` | the subcircuit that LVS compares the layout against |
 | `CELL.lef` | the abstract view for placement and routing |
 
-## Set-up and use
+## 2. Set-up and use
 
     make
     make test
@@ -22,34 +24,53 @@ closed p-tap ring. Each primitive writes three files:
 `build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the
 sign-off, then prints the pending list.
 
-## Sign-off
+## 3. Sign-off
 
-The project needs the machine's tested command `signoff` on the PATH (`signoff help` tells
-how it works). `make test` runs `signoff run signoff/primitives.toml` and fails when it exits
-non-zero. Only a last line `SIGNOFF PASS` is signed off. What is not met or not built yet
-stands in `signoff/pending`, one row each, and `make test` prints those rows.
+The project needs the machine's command `signoff` on the PATH (`signoff help` tells how it works).
+`make test` runs `signoff run signoff/primitives.toml` and fails when it exits non-zero. Only a run
+whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in
+`signoff/pending`, one row each, and `make test` prints those rows.
 
-State now: drc, lvs, pex and lef pass on every case, and the run ends `SIGNOFF OPEN`, not
-`SIGNOFF PASS`: signoff's spec check errors on an analog configuration with no `[[spec]]` row,
-and the specification gives the primitives none. That item stands in `signoff/pending` as
-`primitives:spec`, a row whose reason starts with `tool:`. Nothing is signed off yet.
+An earlier version of this page called the spec check's error a fault of signoff (pending row
+`primitives:spec`, with a reason starting `tool:`). That was wrong. signoff behaved as documented,
+and the limits file lacked a binding row. The locked `signoff/primitives.limits.toml` now gives
+`pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
+that are not built yet.
 
-Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff`
-uses them, and `$PDK_ROOT` holding `sky130A`.
+State expected at the end of this issue, from `make test` at commit RUN-PENDING: drc, lvs, pex and
+lef pass on every case, `pair_offset` is met at a sigma of RUN-PENDING mV, and the run ends
+`SIGNOFF OPEN` only on `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom`, whose cells are not
+built yet. Nothing is signed off yet.
 
-## Build speed
+Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses
+them, and `$PDK_ROOT` holding `sky130A`.
 
-Expected: well under a second a cell. `make bench` (scripts/bench_build.py) printed, on this
-project's 8-core development machine:
+## 4. Build speed
 
-Build time, 5 builds per case: `make bench`, commit b8e1863, Python 3.11.7, 8 cores.
+`make` builds every stale case in one `brequa build` process, so the import is paid once per build
+and not once per case. Expected: well under a second for the whole suite. `make bench`
+(`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
+
+Build time: `make bench`, work tree on top of 058607b, Python 3.11.7, 8 cores.
+
+The whole suite, 4 cases in one `brequa build` process, import included, 5 runs:
+
+| cases | best wall (s) | median wall (s) | median CPU (s) |
+| ---: | ---: | ---: | ---: |
+| 4 | 0.38 | 0.43 | 0.42 |
+
+Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 4.9 | 5.2 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 6.5 | 7.9 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 15.6 | 15.7 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 37.2 | 37.9 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 8.3 | 9.6 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 11.8 | 12.2 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 15.3 | 21.6 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 34.5 | 46.3 |
 
-`.ci/run` prints each step's wall time on every landing; on a clean clone of commit 3f2d37a with an
+For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
+package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
+wall and 4.8 CPU-s, and the work tree built all four in one process in 0.42 s wall and 0.40 CPU-s.
+
+`.ci/run` prints each step's wall time on every landing. On a clean clone of commit 3f2d37a with an
 empty HOME (8 cores) it printed build 27 s (the venv's install included) and test 12 s.

@@ -1,5 +1,7 @@
 # diffpair: ABBA common-centroid pair
 
+## 1. Design
+
 Generator `brequa/primitives/diffpair.py`; case TOML keys `primitive = "diffpair"`, `device`,
 `w_um` (per finger), `l_um`, `fingers` (per device), `dummies` (per end). Cell name
 `diffpair_<tag>_w<W>_l<L>_nf<fingers>_d<dummies>`, e.g. `diffpair_nlvt_w2p0_l0p35_nf4_d2`.
@@ -7,7 +9,9 @@ Generator `brequa/primitives/diffpair.py`; case TOML keys `primitive = "diffpair
 Drawn so far: `nfet_01v8_lvt` in one row. The pfet_01v8_lvt and nfet_03v3_nvt versions and the
 two-row cross-quad are not built yet (pending row `todo:primitive:diffpair_abba`).
 
-## Ports
+## 2. Ports
+
+The ports and their layers are listed below.
 
 | port | layer | what |
 |---|---|---|
@@ -19,7 +23,7 @@ two-row cross-quad are not built yet (pending row `todo:primitive:diffpair_abba`
 Subcircuit port order: `da db ga gb s b`. The netlist lists every finger as one device
 (`XA1..`, `XB1..`, `XD1..`), dummies included.
 
-## Structure
+## 3. Structure
 
 - Row `d..d ABBA..ABBA d..d`, shared diffusion, pitch L + 0.28 um (licon.11 + licon.1 +
   licon.11). Between A and B the diffusion is `s`; between two A (two B) fingers it is their
@@ -36,12 +40,15 @@ Subcircuit port order: `da db ga gb s b`. The netlist lists every finger as one 
 - Ring: tap 0.29 um wide with psdm, licons, li1, mcons and met1; 0.3 um of clearance from the
   core's outermost shape.
 
-## Sign-off state
+## 4. Sign-off state
 
-`signoff run signoff/primitives.toml` on the four cases of `tests/cases/` (commits 3f2d37a and
-352733b, the same figures; signoff 1.6c): drc, lvs, pex and lef pass on every cell; the run ends `SIGNOFF OPEN` because the
-spec check errors on a configuration with no `[[spec]]` row (pending row `primitives:spec`,
-reason starting `tool:`). Area from that run, in um2 (signoff's `CELL.area_um2`):
+`signoff run signoff/primitives.toml` (signoff 1.6c) on the four cases of `tests/cases/` passed
+drc, lvs, pex and lef on every cell at commits 3f2d37a and 352733b, and again in `make test` on the
+work tree on top of 058607b. At the two commits the limits file held no `[[spec]]` row, so the spec
+check erred and the run ended `SIGNOFF OPEN`. The locked limits file now holds `pair_offset`, which
+no bench measures yet, and three rows for cells not built yet (`nmirror_ratio`, `pmirror_ratio`
+and `cascode_headroom`), so the run on the work tree ended `SIGNOFF OPEN` on those four items. The
+area below, in um2 (signoff's `CELL.area_um2`), was the same in all three runs:
 
 | cell | area (um2) |
 |---|---:|
