@@ -1,5 +1,7 @@
-"""A row of MOS fingers from a pattern ("dABBAd"): shared diffusion, S/D contacts up to via1,
-implants. Gate contacts and routing are the caller's (route.py, the primitive)."""
+# ==============================================================================
+# mos.py
+# A row of MOS fingers on shared diffusion
+# ==============================================================================
 from . import tech
 from .cell import Device
 from .draw import Box, cut_positions, cut_array
@@ -8,35 +10,28 @@ T = tech
 
 
 class Row:
-    """What the caller needs of a drawn row: the diffusion box, the gate (poly finger) boxes,
-    and per diffusion region its net, contact column x-centre (doubled) and met1 strap."""
-
     def __init__(self):
-        self.diff = None
-        self.fingers = []      # Box of each poly finger over the diffusion
-        self.labels = []       # finger label per finger
-        self.region_nets = []  # net of each diffusion region (len = fingers + 1)
-        self.straps = []       # met1 strap Box per region
-        self.pitch = 0
+        self.diff        = None
+        self.fingers     = []   # poly finger over the diffusion
+        self.labels      = []   # one per finger
+        self.region_nets = []   # one per diffusion region, fingers + 1
+        self.straps      = []   # met1 strap per region
+        self.pitch       = 0
 
 
 def pitch(l):
-    # licon.11 on both sides of a licon.1 contact between two gates
+    # licon.11, licon.1, licon.11
     return l + 2 * T.LICON_GATE_SPACE + T.LICON
 
 
 def outer_ext():
-    # the end region carries a contact column: licon.11 + licon.1 + licon.5a, and poly.7
+    # end region: licon.11, licon.1, licon.5a; at least poly.7
     return max(T.DIFF_OVER_GATE, T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC)
 
 
 def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
-    """Draw the row with its lower-left diffusion corner at (0, 0).
-
-    labels: one label per finger; gate_nets: label -> gate net; region_nets: one net per
-    diffusion region (len(labels) + 1); body: the body net; source: the net written as each
-    finger's source where it touches it. Each finger becomes one Device.
-    """
+    """Draw the row with its lower-left diffusion corner at (0, 0); each finger becomes one
+    Device. `source` is the net listed as a finger's source wherever the finger touches it."""
     dev = T.DEVICES[device]
     n = len(labels)
     if len(region_nets) != n + 1:
@@ -53,6 +48,7 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
     row.labels = list(labels)
     row.region_nets = list(region_nets)
 
+    # source and drain contacts
     lic_ys = cut_positions(0, w, T.LICON, T.LICON_SPACE, T.LICON_DIFF_ENC_1D)  # licon.5c in y
     if not lic_ys:
         raise ValueError(f"w = {tech.to_um(w)} um leaves no room for a diffusion contact")
@@ -85,15 +81,15 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
         cut_array(cell, "via1", strap, T.VIA1, T.VIA1_SPACE, T.M1_VIA1_ENC, T.M1_VIA1_ENC_1D, net)
         row.straps.append(strap)
 
-    # implants over the whole row
-    for imp in dev["implants"]:
-        if imp in ("nsdm", "psdm"):
-            cell.rect(imp, row.diff.grow(T.SDM_DIFF_ENC))                 # nsd.5a / psd.5a
-        elif imp == "lvtn":
-            cell.rect(imp, row.diff.grow(T.LVTN_GATE_ENC))                # lvtn.4b
-        else:
-            raise ValueError(f"implant {imp} is not drawn by mos.py yet")
+    # implants and markers over the whole row
+    enclosure = {"nsdm": T.SDM_DIFF_ENC, "psdm": T.SDM_DIFF_ENC,
+                 "lvtn": T.LVTN_GATE_ENC, "lvid": T.LVID_GATE_ENC}
+    for layer in dev["implants"]:
+        if layer not in enclosure:
+            raise ValueError(f"implant {layer} is not drawn by mos.py")
+        cell.rect(layer, row.diff.grow(enclosure[layer]))
 
+    # one device per finger
     for i, lab in enumerate(labels):
         d, s = region_nets[i], region_nets[i + 1]
         if d == source:

@@ -1,19 +1,20 @@
-"""SKY130 layers, the 5 nm grid and every rule value that the generators draw to.
-
-Rule values come from the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and
-Magic's tech file (libs.tech/magic/sky130A.tech, section drc); each carries its rule name.
-Inside the kernel every length is an integer count of the 5 nm grid; microns appear only at
-the API edge (`to_grid`, `to_um`).
-"""
+# ==============================================================================
+# tech.py
+# SKY130 layers, the 5 nm grid and rule values
+# ==============================================================================
 from decimal import Decimal, InvalidOperation
 
 GRID_NM = 5
 GRID_UM = Decimal("0.005")
 
 
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
 def to_grid(value_um, name="value"):
-    """Microns -> grid count. A value off the 5 nm grid is refused, never rounded: a device
-    size that moved by a grid step is another device."""
+    """Microns to a grid count. A value off the 5 nm grid is refused, never rounded: a
+    device size that moved by a grid step is another device."""
     try:
         d = Decimal(str(value_um))
     except (InvalidOperation, ValueError):
@@ -27,146 +28,172 @@ def to_grid(value_um, name="value"):
 
 
 def to_um(n):
-    """Grid count -> microns (float, exact to 1e-9 in GDS and LEF)."""
     return round(n * GRID_NM / 1000.0, 6)
 
 
 def um(value_um):
-    """A rule value in microns, as a grid count (rule values are all on the grid)."""
     return to_grid(value_um, "rule")
 
 
 def snap_up(n_nm):
-    """Nanometres -> grid count, rounded up (for a minimum)."""
     return -(-int(n_nm) // GRID_NM)
 
 
 def snap_down(n_nm):
-    """Nanometres -> grid count, rounded down (for a maximum)."""
     return int(n_nm) // GRID_NM
 
 
-# GDS layer/datatype, as the kit's KLayout deck and Magic's cifinput read them.
+def min_len(area_nm2, width):
+    """Least grid length whose rectangle of `width` has an area above `area_nm2`. The decks
+    flag an area equal to the limit as well as one under it."""
+    width_nm = width * GRID_NM
+    return (area_nm2 // width_nm) // GRID_NM + 1
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+# GDS layer and datatype, as the KLayout deck and Magic's cifinput read them
 LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "nwell": (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "li1":    (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "nwell":  (64, 20),
     "dnwell": (64, 18),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "lvtn": (125, 44),
-    "hvi": (75, 20),
-    "lvid": (81, 60),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "npc":    (95, 20),
+    "lvtn":   (125, 44),
+    "hvi":    (75, 20),
+    "lvid":   (81, 60),
 }
-# text label and pin purposes of the routing layers (sky130 GDS convention: 5 label, 16 pin)
-LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-# LEF layer names
+
+# text label (5) and pin (16) purposes of the routing layers
+LABEL     = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN       = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
-METALS = ("li1", "met1", "met2", "met3")
+METALS    = ("li1", "met1", "met2", "met3")
 
-# --- diffusion, tap -----------------------------------------------------------------------
-DIFF_W_MIN = um(0.15)          # difftap.1
-DIFFTAP_SPACE = um(0.27)       # difftap.3
-DIFF_OVER_GATE = um(0.25)      # poly.7: diffusion overhang of the transistor
-TAP_AREA_MIN_NM2 = 70110       # psd.10b / nsd.10b
 
-# --- poly ---------------------------------------------------------------------------------
-POLY_W_MIN = um(0.15)          # poly.1a
-POLY_SPACE = um(0.21)          # poly.2
-POLY_DIFF_SPACE = um(0.075)    # poly.4
-POLY_TAP_SPACE = um(0.055)     # poly.5
-POLY_ENDCAP = um(0.13)         # poly.8: poly overhang of the transistor
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
 
-# --- licon --------------------------------------------------------------------------------
-LICON = um(0.17)               # licon.1 (exact square)
-LICON_SPACE = um(0.17)         # licon.2
-LICON_DIFF_ENC = um(0.04)      # licon.5a
-LICON_DIFF_ENC_1D = um(0.06)   # licon.5c (one direction)
-LICON_TAP_ENC_1D = um(0.12)    # licon.7 (one direction)
-LICON_POLY_ENC = um(0.05)      # licon.8
-LICON_POLY_ENC_1D = um(0.08)   # licon.8a (one direction)
-LICON_GATE_SPACE = um(0.055)   # licon.11: diffusion contact to gate
-POLYCON_DIFF_SPACE = um(0.19)  # licon.14: poly contact to diffusion
-NPC_POLYCON_ENC = um(0.1)      # licon.15: npc enclosure of a poly contact
-NPC_W_MIN = um(0.27)           # npc.1
+# well
+NWELL_TAP_ENC       = um(0.18)      # difftap.10: nwell around an n+ tap
 
-# --- li1 ----------------------------------------------------------------------------------
-LI_W_MIN = um(0.17)            # li.1
-LI_SPACE = um(0.17)            # li.3
-LI_LICON_ENC_1D = um(0.08)     # li.5 (one direction)
-LI_AREA_MIN_NM2 = 56100        # li.6
+# diffusion and tap
+DIFF_W_MIN          = um(0.15)      # difftap.1
+DIFFTAP_SPACE       = um(0.27)      # difftap.3
+DIFF_OVER_GATE      = um(0.25)      # poly.7
+TAP_AREA_MIN_NM2    = 70110         # psd.10b / nsd.10b
 
-# --- mcon, met1 ---------------------------------------------------------------------------
-MCON = um(0.17)                # ct.1
-MCON_SPACE = um(0.19)          # ct.2
-M1_W_MIN = um(0.14)            # met1.1
-M1_SPACE = um(0.14)            # met1.2
-M1_MCON_ENC = um(0.03)         # met1.4
-M1_MCON_ENC_1D = um(0.06)      # met1.5 (one direction)
-M1_AREA_MIN_NM2 = 83000        # met1.6
+# thick oxide (hvi) of the native nFET
+HVI_DIFFTAP_ENC     = um(0.18)      # difftap.22: hvi around diff and tap
+MV_NDIFF_PTAP_SPACE = um(0.37)      # difftap.15b: n+ diff to p+ tap inside hvi
+# Magic writes LVID (81/60) as each nnfet gate grown by 0.1 um. Neither deck holds a rule for it.
+LVID_GATE_ENC       = um(0.1)
 
-# --- via1, met2 ---------------------------------------------------------------------------
-VIA1 = um(0.15)                # via.1a
-VIA1_SPACE = um(0.17)          # via.2
-M1_VIA1_ENC = um(0.055)        # via.4a
-M1_VIA1_ENC_1D = um(0.085)     # via.5a (two adjacent edges)
-M2_W_MIN = um(0.14)            # met2.1
-M2_SPACE = um(0.14)            # met2.2
-M2_VIA1_ENC = um(0.055)        # met2.4
-M2_VIA1_ENC_1D = um(0.085)     # met2.5 (two adjacent edges)
-M2_AREA_MIN_NM2 = 67600        # met2.6
+# poly
+POLY_W_MIN          = um(0.15)      # poly.1a
+POLY_SPACE          = um(0.21)      # poly.2
+POLY_DIFF_SPACE     = um(0.075)     # poly.4
+POLY_TAP_SPACE      = um(0.055)     # poly.5
+POLY_ENDCAP         = um(0.13)      # poly.8
 
-# --- via2, met3 ---------------------------------------------------------------------------
-VIA2 = um(0.2)                 # via2.1a
-VIA2_SPACE = um(0.2)           # via2.2
-M2_VIA2_ENC = um(0.04)         # via2.4
-M2_VIA2_ENC_1D = um(0.085)     # via2.5 (two adjacent edges)
-M3_W_MIN = um(0.3)             # met3.1
-M3_SPACE = um(0.3)             # met3.2
-M3_VIA2_ENC = um(0.065)        # met3.4
-M3_AREA_MIN_NM2 = 240000       # met3.6
+# licon
+LICON               = um(0.17)      # licon.1 (exact square)
+LICON_SPACE         = um(0.17)      # licon.2
+LICON_DIFF_ENC      = um(0.04)      # licon.5a
+LICON_DIFF_ENC_1D   = um(0.06)      # licon.5c (one direction)
+LICON_TAP_ENC_1D    = um(0.12)      # licon.7 (one direction)
+LICON_POLY_ENC      = um(0.05)      # licon.8
+LICON_POLY_ENC_1D   = um(0.08)      # licon.8a (one direction)
+POLYCON_PSDM_SPACE  = um(0.11)      # licon.9
+LICON_GATE_SPACE    = um(0.055)     # licon.11
+POLYCON_DIFF_SPACE  = um(0.19)      # licon.14
+NPC_POLYCON_ENC     = um(0.1)       # licon.15
+NPC_W_MIN           = um(0.27)      # npc.1
 
-# --- implants -----------------------------------------------------------------------------
-SDM_W_MIN = um(0.38)           # nsdm.2 / psdm.2
-SDM_DIFF_ENC = um(0.125)       # nsd.5a / psd.5a
-LVTN_W_MIN = um(0.38)          # lvtn.1a
-LVTN_GATE_ENC = um(0.18)       # lvtn.4b: lvtn enclosure of the gate
+# li1
+LI_W_MIN            = um(0.17)      # li.1
+LI_SPACE            = um(0.17)      # li.3
+LI_LICON_ENC_1D     = um(0.08)      # li.5 (one direction)
+LI_AREA_MIN_NM2     = 56100         # li.6
 
-# --- devices ------------------------------------------------------------------------------
-# Sizes follow the model bins of libs.tech/combined/continuous/models_fet.spice; a size with
-# no model stops the build ("could not find a valid modelname" otherwise, at simulation).
+# mcon, met1
+MCON                = um(0.17)      # ct.1
+MCON_SPACE          = um(0.19)      # ct.2
+M1_W_MIN            = um(0.14)      # met1.1
+M1_SPACE            = um(0.14)      # met1.2
+M1_MCON_ENC         = um(0.03)      # met1.4
+M1_MCON_ENC_1D      = um(0.06)      # met1.5 (one direction)
+M1_AREA_MIN_NM2     = 83000         # met1.6
+
+# via1, met2
+VIA1                = um(0.15)      # via.1a
+VIA1_SPACE          = um(0.17)      # via.2
+M1_VIA1_ENC         = um(0.055)     # via.4a
+M1_VIA1_ENC_1D      = um(0.085)     # via.5a (two adjacent edges)
+M2_W_MIN            = um(0.14)      # met2.1
+M2_SPACE            = um(0.14)      # met2.2
+M2_VIA1_ENC         = um(0.055)     # met2.4
+M2_VIA1_ENC_1D      = um(0.085)     # met2.5 (two adjacent edges)
+M2_AREA_MIN_NM2     = 67600         # met2.6
+
+# via2, met3
+VIA2                = um(0.2)       # via2.1a
+VIA2_SPACE          = um(0.2)       # via2.2
+M2_VIA2_ENC         = um(0.04)      # via2.4
+M2_VIA2_ENC_1D      = um(0.085)     # via2.5 (two adjacent edges)
+M3_W_MIN            = um(0.3)       # met3.1
+M3_SPACE            = um(0.3)       # met3.2
+M3_VIA2_ENC         = um(0.065)     # met3.4
+M3_AREA_MIN_NM2     = 240000        # met3.6
+
+# implants
+SDM_W_MIN           = um(0.38)      # nsdm.2 / psdm.2
+SDM_DIFF_ENC        = um(0.125)     # nsd.5a / psd.5a
+SDM_TAP_ENC         = um(0.125)     # nsd.5b / psd.5b
+LVTN_W_MIN          = um(0.38)      # lvtn.1a
+LVTN_GATE_ENC       = um(0.18)      # lvtn.4b
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# The native nFET has a model only at these finger sizes (W, L) in um; any other size stops
+# ngspice with "could not find a valid modelname".
+NVT_BINS_UM = ((0.42, 0.5), (0.42, 0.6), (0.42, 0.8), (0.7, 0.5), (0.7, 0.6),
+               (1.0, 0.5), (1.0, 0.6), (4.0, 0.5), (10.0, 0.5))
+
+# type n sits in a p-tap ring on the substrate, type p in an n-tap ring and n-well
 DEVICES = {
     "nfet_01v8_lvt": {
         "model": "sky130_fd_pr__nfet_01v8_lvt", "tag": "nlvt", "type": "n",
         "l_um": (0.15, 20.0), "w_um": (0.42, 1000.0),
-        "implants": ("nsdm", "lvtn"), "drawn": True,
+        "implants": ("nsdm", "lvtn"), "hvi": False,
     },
     "pfet_01v8_lvt": {
+        # poly.1b: a pfet under lvtn is at least 0.35 um long
         "model": "sky130_fd_pr__pfet_01v8_lvt", "tag": "plvt", "type": "p",
         "l_um": (0.35, 20.0), "w_um": (0.42, 1000.0),
-        "implants": ("psdm", "lvtn"), "drawn": False,
+        "implants": ("psdm", "lvtn"), "hvi": False,
     },
     "nfet_03v3_nvt": {
+        # Magic's nnfet: diff, poly, nsdm and lvtn under hvi and LVID, no psdm
         "model": "sky130_fd_pr__nfet_03v3_nvt", "tag": "nnvt", "type": "n",
-        "l_um": (0.5, 0.908), "w_um": (0.42, 1000.0),
-        "implants": ("nsdm", "hvi", "lvid"), "drawn": False,
+        "bins_um": NVT_BINS_UM,
+        "implants": ("nsdm", "lvtn", "lvid"), "hvi": True,
     },
 }
-
-
-def min_len(area_nm2, width):
-    """Least grid length whose rectangle of `width` (grid) has an area above `area_nm2`
-    (the decks flag an area equal to the limit as well as one under it)."""
-    width_nm = width * GRID_NM
-    return (area_nm2 // width_nm) // GRID_NM + 1
