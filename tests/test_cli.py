@@ -1,4 +1,7 @@
-"""`brequa build`: bad cases stop with a clear error, a non-zero exit and no file written."""
+# ==============================================================================
+# test_cli.py
+# Case files built, and bad ones refused
+# ==============================================================================
 import os
 import pathlib
 import tomllib
@@ -15,6 +18,8 @@ l_um = 0.5
 fingers = 2
 dummies = 1
 """
+PFET   = GOOD.replace('"nfet_01v8_lvt"', '"pfet_01v8_lvt"')
+NATIVE = GOOD.replace('"nfet_01v8_lvt"', '"nfet_03v3_nvt"')
 
 
 def files(out):
@@ -30,10 +35,14 @@ def run(tmp_path, text, capsys, name="case.toml"):
     return rc, capsys.readouterr().err, out
 
 
-def test_good_case_builds(tmp_path, capsys):
-    rc, err, out = run(tmp_path, GOOD, capsys)
+@pytest.mark.parametrize("text, name", [
+    (GOOD, "diffpair_nlvt_w1p0_l0p5_nf2_d1"),
+    (PFET, "diffpair_plvt_w1p0_l0p5_nf2_d1"),
+    (NATIVE, "diffpair_nnvt_w1p0_l0p5_nf2_d1"),
+])
+def test_good_case_builds(tmp_path, capsys, text, name):
+    rc, err, out = run(tmp_path, text, capsys)
     assert rc == 0, err
-    name = "diffpair_nlvt_w1p0_l0p5_nf2_d1"
     assert files(out) == [f"gds/{name}.gds", f"lef/{name}.lef", f"spice/{name}.spice"]
 
 
@@ -51,6 +60,11 @@ def test_good_case_builds(tmp_path, capsys):
     (GOOD.replace("fingers = 2", "fingers = 0"), ["fingers", "0"]),
     (GOOD.replace("dummies = 1", "dummies = 0"), ["dummies", "0", "at least 1"]),
     (GOOD.replace("w_um = 1.0", 'w_um = "1.0"'), ["w_um", "number"]),
+    (GOOD.replace('"nfet_01v8_lvt"', '"nokit_nfet"'), ["device", "nokit_nfet"]),
+    (PFET.replace("l_um = 0.5", "l_um = 0.15"), ["l_um", "0.15", "used at L >= 0.35 um"]),
+    (PFET.replace("w_um = 1.0", "w_um = 0.415"), ["w_um", "0.415", "0.42"]),
+    (NATIVE.replace("w_um = 1.0", "w_um = 5.0"), ["w_um = 5.0", "l_um = 0.5", "(10, 0.5)"]),
+    (NATIVE.replace("l_um = 0.5", "l_um = 0.9"), ["w_um = 1.0", "l_um = 0.9", "(1, 0.6)"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)
