@@ -1,0 +1,157 @@
+# ==============================================================================
+# test_pair_bench.py
+# Offset bench read against planted offsets, direct ngspice
+# ==============================================================================
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "primitives" / "pair.sp"
+CELL = "diffpair_nnvt_w10p0_l0p5_nf16_d2"
+CELL_SPICE = ROOT / "build" / "spice" / f"{CELL}.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+
+PLANT_LINE = re.compile(r"^\.param vos_plant_mv\s*=\s*0\s*$", re.M)
+FIGURE_LINE = re.compile(r"^[ \t]*vos_mv[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
+SWEEP_LINE = re.compile(r"^dc Vdiff (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+# ------------------------------------------------------------------------------
+# Deck runner
+# ------------------------------------------------------------------------------
+def kit_header(cell_spice):
+    """tt 27 C at 1.0 V, mismatch switched off, the cell's schematic included."""
+    files = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
+             "models_global", "models_fet"]
+    lines = [".param MC_MM_SWITCH = 0 MC_PR_SWITCH = 0",
+             ".param corner_factor = 1 process_mc_factor = 1 mismatch_factor = 1"]
+    lines += [f".include {KIT / 'continuous' / name}.spice" for name in files]
+    lines += [f".include {cell_spice}", ".temp 27", ".param vdd = 1.0"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(plant_mv, cell_spice, deck_text=None):
+    text = DECK.read_text() if deck_text is None else deck_text
+    text, count = PLANT_LINE.subn(f".param vos_plant_mv = {plant_mv!r}", text)
+    if count != 1:
+        raise ValueError(f"{DECK.name}: expected one '.param vos_plant_mv = 0' line, found {count}")
+    title, rest = text.split("\n", 1)
+    return title + "\n" + kit_header(cell_spice) + rest
+
+
+def parse_vos(output):
+    """The one vos_mv figure of a run; anything else is an error."""
+    found = FIGURE_LINE.findall(output)
+    if len(found) != 1:
+        raise ValueError(f"expected one 'vos_mv = ' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"vos_mv = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"vos_mv = {found[0]!r} is not finite")
+    return value
+
+
+def run_deck(text, workdir):
+    """Run one deck in ngspice batch mode on one thread and return its stdout.
+
+    A clean run writes nothing to stderr, so any text there fails the run. ngspice writes its
+    errors there, and also its note on a source left without a value, after which it still
+    prints a figure."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (workdir / "run.sp").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
+                          capture_output=True, text=True, timeout=120)
+    if proc.returncode != 0 or proc.stderr.strip() or re.search(r"error", proc.stdout, re.I):
+        raise RuntimeError(f"ngspice failed (exit {proc.returncode}):\n{proc.stderr}{proc.stdout[-2000:]}")
+    return proc.stdout
+
+
+def bench_vos(plant_mv, workdir, cell_spice=CELL_SPICE, deck_text=None):
+    cell_spice = pathlib.Path(cell_spice)
+    if not cell_spice.is_file():
+        raise FileNotFoundError(f"{cell_spice}: no schematic of {CELL}; build the native pair's case first")
+    return parse_vos(run_deck(bench_deck(plant_mv, cell_spice, deck_text), workdir))
+
+
+# ------------------------------------------------------------------------------
+# Sense and scale
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("plant_mv", [1.0, -1.0])
+def test_planted_offset_reads_back(plant_mv, tmp_path):
+    assert bench_vos(plant_mv, tmp_path) == pytest.approx(plant_mv, rel=0.02)
+
+
+def test_no_plant_reads_near_zero(tmp_path):
+    # The two end dummies next to da are off devices from da to s. Their leakage puts about
+    # -6 uV on the reading at tt 27 C, well inside 20 uV (2 % of the planted 1 mV).
+    assert abs(bench_vos(0, tmp_path)) < 0.02
+
+
+def sweep_end_mv():
+    low, high, _ = (float(x) for x in SWEEP_LINE.search(DECK.read_text()).groups())
+    assert low == -high
+    return high
+
+
+def test_plant_inside_sweep_reads(tmp_path):
+    plant_mv = sweep_end_mv() - 0.5
+    assert bench_vos(plant_mv, tmp_path) == pytest.approx(plant_mv, rel=0.02)
+
+
+def test_plant_past_sweep_gives_no_figure(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench_vos(-(sweep_end_mv() + 0.5), tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
+def test_missing_cell_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_vos(1.0, tmp_path, cell_spice=tmp_path / f"{CELL}.spice")
+
+
+@pytest.mark.parametrize("good, bad", [
+    ("Vdb    vdd  db   {vdrain_drop}", "Vdb    vdd  db   {vdrain_dorp}"),
+    ("Itail  s    0    {itail}", "Itail  s    0"),
+    ("let idiff = i(vda) - i(vdb)", "let idiff = i(vda) - i(vdc)"),
+], ids=["undefined_parameter", "source_without_value", "unknown_vector"])
+def test_garbled_deck_raises(good, bad, tmp_path):
+    text = DECK.read_text()
+    assert text.count(good) == 1
+    with pytest.raises(RuntimeError):
+        bench_vos(1.0, tmp_path, deck_text=text.replace(good, bad))
+
+
+def test_deck_without_plant_parameter_raises(tmp_path):
+    text = PLANT_LINE.sub("", DECK.read_text())
+    with pytest.raises(ValueError):
+        bench_vos(1.0, tmp_path, deck_text=text)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "vds_mv = 313.27\n",
+    "vos_mv = \n",
+    "vos_mv =\n1.0\n",
+    "vos_mv = 1.0e+00mV\n",
+    "vos_mv = nan\n",
+    "vos_mv = 1.0\nvos_mv = 1.0\n",
+], ids=["empty", "no_line", "no_value", "value_on_next_line", "unit_glued", "nan", "twice"])
+def test_parser_refuses(output):
+    with pytest.raises(ValueError):
+        parse_vos(output)
+
+
+def test_parser_reads_ngspice_measure_line():
+    assert parse_vos("vos_mv              =  -6.036467e-03\n") == -6.036467e-03
