@@ -12,7 +12,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "pair.sp"
-CELL = "diffpair_nnvt_w10p0_l0p5_nf16_d2"
+CELL = re.search(r"^Xdut\s.*\s(\S+)\s*$", DECK.read_text(), re.M).group(1)
 CELL_SPICE = ROOT / "build" / "spice" / f"{CELL}.spice"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 

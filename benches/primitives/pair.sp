@@ -41,7 +41,7 @@ Vplant ina  ga   {vos_plant_mv * 1e-3}
 * ------------------------------------------------------------------------------
 * Pair
 * ------------------------------------------------------------------------------
-Xdut   da db ga inb s 0  diffpair_nnvt_w10p0_l0p5_nf16_d2
+Xdut   da db ga inb s 0  diffpair_nnvt_w10p0_l0p5_nf20_d2
 
 * ------------------------------------------------------------------------------
 * Offset search

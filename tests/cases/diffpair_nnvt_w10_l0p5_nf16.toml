@@ -1,4 +1,4 @@
-# the OTA's input pair: native, 16 + 16 fingers of 10 x 0.5 um, two dummies per end
+# a large native pair: 16 + 16 fingers of 10 x 0.5 um, two dummies per end
 primitive = "diffpair"
 device = "nfet_03v3_nvt"
 w_um = 10.0
