@@ -73,10 +73,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious
      - Every ring case encloses a device wired to pins: an nfet in the p-tap ring, a pfet in the
        n-well ring and an nfet in the deep-n-well p-well.
-     - Covered for the p-tap ring by the four diffpair cases, each an nfet_01v8_lvt pair in a
-       closed p-tap ring. ``make test`` (``signoff run signoff/primitives.toml``, signoff 1.6c,
-       work tree on top of 058607b) passed lvs on all four cells. Open: the ring primitive's own
-       cases, one of each ring kind around a device, at step 4.
+     - Covered in part by the diffpair cases: nine nfet pairs (nfet_01v8_lvt and
+       nfet_03v3_nvt) in closed p-tap rings and three pfet_01v8_lvt pairs in closed n-tap rings
+       with their n-well. ``signoff run signoff/primitives.toml`` (signoff 1.6c, commit 310de69)
+       passed lvs on all twelve cells. Open: the ring primitive's own cases, one of each ring kind
+       around a device and the deep n-well, at step 4.
    * - DR-5. The OTA's schematic and layout were built on separate paths
      - The end dummies of a ``dABBAd`` pair with shared diffusion have terminals on different nets,
        so LVS compares them. A schematic written from ``sizing.toml`` would leave them out, netgen
@@ -165,9 +166,9 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: release 1 could never be signed off
      - Locked row ``pair_offset``, ``pair.vos_mv`` at most 1.5 mV sigma over 40 samples, the
        input pair's share of the OTA's offset budget.
-     - Covered by the pair_offset item from this issue's run: ``signoff run
-       signoff/primitives.toml`` with bench ``benches/primitives/pair.sp``, commit RUN-PENDING,
-       pair_offset met at a sigma of RUN-PENDING mV.
+     - Covered by the pair_offset item: ``signoff run signoff/primitives.toml`` at commit
+       310de69, bench ``benches/primitives/pair.sp`` on the extracted
+       ``diffpair_nnvt_w10p0_l0p5_nf20_d2``, met at 1.311 mV sigma (tt, 40 samples).
    * - IR-6. ``cascode_headroom`` judged current collapse, not cascoding
      - At tt 27 C a cascode whose output resistance falls 60 times by 228 mV still reads 228 mV
        on a 2 % current criterion, and a badly biased cell (2.9 MOhm) reads the same as a good one
@@ -200,10 +201,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - Each bench measures the cells that the OTA uses, sized by hand until the instance list
        exists. The offset is the differential gate voltage that equalises the drain currents, and
        the generator accepts only the native bins.
-     - Covered for the bins by this issue's bad-input cases in ``tests/test_diffpair.py``
-       (parameter limits: a native size off the nine bins, a pfet at L 0.15 um, the device
-       ``nokit_nfet``), and for the measured cell by the pair bench's cell in this issue's run.
-       The planted 1 mV source read back by the pair bench: RUN-PENDING. Open: the mirror and
+     - Covered for the bins by the bad-input cases in ``tests/test_diffpair.py`` and
+       ``tests/test_cli.py`` (a native size off the nine bins, a pfet at L 0.15 um, the device
+       ``nokit_nfet``), and for the measured cell by the pair bench, which instantiates the OTA's
+       native input pair ``diffpair_nnvt_w10p0_l0p5_nf20_d2``. The planted 1 mV source is read
+       back within 2 % in both signs by ``tests/test_pair_bench.py``. Open: the mirror and
        cascode benches' cells at steps 5 and 6.
    * - IR-10. ``gain_err`` charged the OTA's offset as gain error
      - At 55 dB and a 1 mV offset the worse sign reads 0.99 % and fails, so the row demanded

@@ -6,8 +6,10 @@ drawn with gdstk and read back with klayout.db.
 
 ## 1. Primitives
 
-Release 1 so far holds one primitive: the ABBA differential pair in `nfet_01v8_lvt` inside a
-closed p-tap ring. Each primitive writes the three files listed below.
+Release 1 so far holds one primitive, the ABBA differential pair (`doc/primitives/diffpair.md`),
+in all three devices: `nfet_01v8_lvt` and `nfet_03v3_nvt` inside a closed p-tap ring, and
+`pfet_01v8_lvt` inside a closed n-tap ring and its n-well. Each primitive writes the three files
+listed below.
 
 | file | what it is |
 | --- | --- |
@@ -37,9 +39,10 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 `pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
 that are not built yet.
 
-State expected at the end of this issue, from `make test` at commit RUN-PENDING: drc, lvs, pex and
-lef pass on every case, `pair_offset` is met at a sigma of RUN-PENDING mV, and the run ends
-`SIGNOFF OPEN` only on `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom`, whose cells are not
+State at commit 310de69, from `signoff run signoff/primitives.toml` (signoff 1.6c): drc, lvs,
+pex and lef pass on all twelve cases, and `pair_offset` is met at 1.311 mV sigma (tt, 40 samples,
+on the extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends
+`SIGNOFF OPEN` on `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not
 built yet. Nothing is signed off yet.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses
@@ -51,26 +54,34 @@ them, and `$PDK_ROOT` holding `sky130A`.
 and not once per case. Expected: well under a second for the whole suite. `make bench`
 (`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
 
-Build time: `make bench`, work tree on top of 058607b, Python 3.11.7, 8 cores.
+Build time: `make bench`, work tree on top of 310de69, Python 3.11.7, 8 cores.
 
-The whole suite, 4 cases in one `brequa build` process, import included, 5 runs:
+The whole suite, 12 cases in one `brequa build` process, import included, 5 runs:
 
 | cases | best wall (s) | median wall (s) | median CPU (s) |
 | ---: | ---: | ---: | ---: |
-| 4 | 0.38 | 0.43 | 0.42 |
+| 12 | 0.63 | 0.82 | 0.81 |
 
 Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 8.3 | 9.6 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 11.8 | 12.2 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 15.3 | 21.6 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 34.5 | 46.3 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 9.1 | 9.4 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.5 | 8.9 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 14.5 | 14.8 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 20.1 | 20.5 |
+| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 7.7 | 7.8 |
+| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 10.0 | 12.4 |
+| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 83.9 | 87.7 |
+| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 96.7 | 117.3 |
+| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 28.7 | 29.3 |
+| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 7.5 | 7.7 |
+| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 14.8 | 14.9 |
+| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 40.0 | 41.2 |
 
 For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
-wall and 4.8 CPU-s, and the work tree built all four in one process in 0.42 s wall and 0.40 CPU-s.
+wall and 4.8 CPU-s, and the work tree on top of 058607b built all four in one process in 0.42 s wall and 0.40 CPU-s.
 
 `.ci/run` prints each step's wall time on every landing. On a clean clone of commit 3f2d37a with an
 empty HOME (8 cores) it printed build 27 s (the venv's install included) and test 12 s.

@@ -6,7 +6,7 @@ The second review of the plan gave the OTA ten locked rows in `signoff/ota.limit
 IR-1 to IR-4, IR-7 and IR-10 of `doc/design_review.rst`). This page names those rows and gives the
 design rules that they do not state: the sample-phase reset connection, the loops that the loop
 bench must break, and the reasons behind each. They bind whoever builds the OTA, its MDAC, loop and
-start-up benches, and the release 3 stage. Nothing is built for these rows in this issue, so every
+start-up benches, and the release 3 stage. Nothing is built for these rows yet, so every
 one of them stands in `signoff/pending` as `ota:spec:ROW` and `ota:spec:ROW/schematic` until met.
 
 ## 2. The locked rows
