@@ -198,7 +198,7 @@ lock (or the reason for none), and the test or run that covers it with its state
        reads 2.0 mV. "(I_A - I_B)/gm" halves if the summed gm is used. The native device has a
        model at only nine (W, L) sizes.
      - serious: a binding row passes on a cell that the OTA does not use
-     - Each bench measures the cells that the OTA uses, sized by hand until the instance list
+     - Each bench measures the cells that the OTA uses, sized from the plan until the instance list
        exists. The offset is the differential gate voltage that equalises the drain currents, and
        the generator accepts only the native bins.
      - Covered for the bins by the bad-input cases in ``tests/test_diffpair.py`` and

@@ -1,4 +1,8 @@
 * mdac_compression: behavioural study of issue 4 case 1 (output compression vs. static MDAC error)
+* ==============================================================================
+* mdac_compression.sp
+* Behavioural study of MDAC output compression
+* ==============================================================================
 *
 * A study deck, not a block bench: the OTA is an ideal behavioural model (G, R, C and B sources) and
 * nothing here is signed off. It asks one question: can an OTA meet the dc_gain (>= 50 dB), swing
