@@ -83,7 +83,7 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
 
     # implants and markers over the whole row
     enclosure = {"nsdm": T.SDM_DIFF_ENC, "psdm": T.SDM_DIFF_ENC,
-                 "lvtn": T.LVTN_GATE_ENC, "lvid": T.LVID_GATE_ENC}
+                 "lvtn": T.LVTN_GATE_ENC, "lvid": T.LVID_DIFF_ENC}
     for layer in dev["implants"]:
         if layer not in enclosure:
             raise ValueError(f"implant {layer} is not drawn by mos.py")

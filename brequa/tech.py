@@ -100,8 +100,9 @@ TAP_AREA_MIN_NM2    = 70110         # psd.10b / nsd.10b
 # thick oxide (hvi) of the native nFET
 HVI_DIFFTAP_ENC     = um(0.18)      # difftap.22: hvi around diff and tap
 MV_NDIFF_PTAP_SPACE = um(0.37)      # difftap.15b: n+ diff to p+ tap inside hvi
-# Magic writes LVID (81/60) as each nnfet gate grown by 0.1 um. Neither deck holds a rule for it.
-LVID_GATE_ENC       = um(0.1)
+# LVID (81/60) is drawn 0.1 um past the row's diffusion, because Magic writes it as each nnfet
+# gate grown by 0.1 um. Neither deck holds a rule for it.
+LVID_DIFF_ENC       = um(0.1)
 
 # poly
 POLY_W_MIN          = um(0.15)      # poly.1a

@@ -94,16 +94,19 @@ commit 310de69.
 | 20 | 100 | 1.311 | 1.354 | 1.292 |
 
 Sixteen fingers meet the limit, but with only 5 % to spare at ss 125 C. Twenty fingers were chosen
-to leave about 10 % at every corner. The cost is input capacitance: an ngspice operating point of
-the schematic gave a gate capacitance of side A of 72 fF at 16 fingers and 104 fF at 24 fingers
-(tt 27 C), so about 90 fF is expected at 20. That is part of the 0.163 pF per side that the OTA's
+to leave about 10 % at every corner. The cost is input capacitance. While sizing, an ngspice
+operating point (tt 27 C, work tree on top of 058607b, a netlist with the generator's device list,
+not committed) gave a gate capacitance of side A of 72 fF at 16 fingers and 104 fF at 24 fingers,
+so about 90 fF is expected at 20. The 20-finger cell itself was not simulated for it. That is part of the 0.163 pF per side that the OTA's
 gain error row allows at its summing node, and the sizing of release 2 must account for it.
 
 For comparison, the kit's model of this device shifts its threshold by 1.37 times a random term of
 6.0 mV um / sqrt(W L) (`models_fet.spice`, `delvto` of `sky130_fd_pr__nfet_03v3_nvt`), which is
 3.68 mV per 10 x 0.5 um finger. That gives 3.68 / sqrt(20) = 0.82 mV per side and 1.16 mV for the
-20-finger pair, and 1.30 mV for the 16-finger pair. The 300-sample run of the bench on the
-16-finger schematic read 1.42 mV, about 9 % above this estimate from the threshold term alone, and
+20-finger pair, and 1.30 mV for the 16-finger pair. The bench on the 16-finger schematic read
+1.42 mV over 300 samples at tt 27 C (`signoff sim ... --schematic --samples 300` with a scratch
+configuration, work tree on top of 058607b, not committed), about 9 % above this estimate from the
+threshold term alone, and
 the 40-sample runs of the table are 4 to 16 % above it. A factor of 2 or a lost sqrt(2) would show.
 
 ### 4.2 Offset bench
