@@ -7,11 +7,15 @@ PYTHON ?= python3
 VENV   := .venv
 BUILD  := build
 
+# Run from this folder's own source, never the venv's editable link to where it was installed,
+# so that a copy of the project (a [[fault]] run) builds and checks its own code.
+BREQUA := $(VENV)/bin/python -m brequa.cli
+
 CASES   := $(wildcard tests/cases/*.toml)
 SEEN    := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.seen,$(CASES))
 SOURCES := $(shell find brequa -type f ! -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all test bench clean
+.PHONY: all centroid test bench clean
 
 all: $(VENV)/.stamp $(BUILD)/stamp/cases.built
 
@@ -37,7 +41,7 @@ $(BUILD)/stamp/%.seen: tests/cases/%.toml
 # One brequa process takes every stale case, and every case when the package or the venv changed.
 # The stamp is touched only when all of them built, so a failed case is tried again next time.
 $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
-	$(VENV)/bin/brequa build --out $(BUILD) \
+	$(BREQUA) build --out $(BUILD) \
 	    $(if $(filter-out $(SEEN),$?),$(CASES),$(patsubst $(BUILD)/stamp/%.seen,tests/cases/%.toml,$?))
 	@touch $@
 
@@ -45,9 +49,14 @@ $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
 # Test and timing
 # ------------------------------------------------------------------------------
 
+# Own checks on every built layout
+centroid: all
+	$(BREQUA) centroid $(BUILD)/gds/*.gds
+
 # signoff exits 0 on SIGNOFF OPEN too, when everything that fails stands in signoff/pending.
 test: all
 	$(VENV)/bin/pytest -q tests
+	$(BREQUA) centroid $(BUILD)/gds/*.gds
 	signoff run signoff/primitives.toml
 	@echo
 	@echo '## Pending (signoff/pending)'

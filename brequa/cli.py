@@ -7,10 +7,12 @@ import sys
 import tomllib
 
 from .primitives import diffpair as _diffpair
+from .verify import centroid as _centroid
 
-# Generators and their case keys
+# Generators, their case keys, and the keys a case may leave out with their defaults
 PRIMITIVES = {
-    "diffpair": (_diffpair.diffpair, ("device", "w_um", "l_um", "fingers", "dummies")),
+    "diffpair": (_diffpair.diffpair, ("device", "w_um", "l_um", "fingers", "dummies"),
+                 {"rows": 1}),
 }
 
 
@@ -31,14 +33,14 @@ def load_case(path):
     prim = data.get("primitive")
     if prim not in PRIMITIVES:
         raise ValueError(f"primitive = {prim!r}; known: {', '.join(PRIMITIVES)}")
-    gen, params = PRIMITIVES[prim]
-    unknown = sorted(set(data) - set(params) - {"primitive"})
+    gen, params, optional = PRIMITIVES[prim]
+    unknown = sorted(set(data) - set(params) - set(optional) - {"primitive"})
     if unknown:
         raise ValueError(f"unknown parameter(s) {', '.join(unknown)} for {prim}")
     missing = [p for p in params if p not in data]
     if missing:
         raise ValueError(f"missing parameter(s) {', '.join(missing)} for {prim}")
-    return gen, {p: data[p] for p in params}
+    return gen, {**optional, **{p: data[p] for p in (*params, *optional) if p in data}}
 
 
 def build_case(path, out_dir="build"):
@@ -59,7 +61,12 @@ def main(argv=None):
     build = commands.add_parser("build", help="build case TOMLs into GDS, SPICE and LEF")
     build.add_argument("cases", nargs="+", metavar="CASE", help="case TOML")
     build.add_argument("--out", default="build", help="output folder (default: build)")
+    centroid = commands.add_parser("centroid", help="check that matched devices share one centroid")
+    centroid.add_argument("gds", nargs="+", metavar="GDS", help="layout to check")
     args = parser.parse_args(argv)
+
+    if args.cmd == "centroid":
+        return _centroid.run(args.gds)
 
     # Every case is tried, so that one run names every bad case.
     failed = []

@@ -29,11 +29,12 @@ def outer_ext():
     return max(T.DIFF_OVER_GATE, T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC)
 
 
-def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
-    """Draw the row with its lower-left diffusion corner at (0, 0); each finger becomes one
+def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y0=0):
+    """Draw the row with its lower-left diffusion corner at (0, y0); each finger becomes one
     Device. `source` is the net listed as a finger's source wherever the finger touches it."""
     dev = T.DEVICES[device]
     n = len(labels)
+    first_shape = len(cell.shapes)
     if len(region_nets) != n + 1:
         raise ValueError("region_nets needs one net per diffusion region")
     row = Row()
@@ -89,11 +90,23 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source):
             raise ValueError(f"implant {layer} is not drawn by mos.py")
         cell.rect(layer, row.diff.grow(enclosure[layer]))
 
-    # one device per finger
+    # up to y0
+    if y0:
+        cell.shapes[first_shape:] = [(ly, b.moved(0, y0), net)
+                                     for (ly, b, net) in cell.shapes[first_shape:]]
+        row.diff = row.diff.moved(0, y0)
+        row.fingers = [f.moved(0, y0) for f in row.fingers]
+        row.straps = [b.moved(0, y0) for b in row.straps]
+
+    # one device per finger, numbered on from the cell's devices of the same label
+    count = {}
+    for dv in cell.devices:
+        lab = dv.name.rstrip("0123456789")
+        count[lab] = count.get(lab, 0) + 1
     for i, lab in enumerate(labels):
         d, s = region_nets[i], region_nets[i + 1]
         if d == source:
             d, s = s, d
-        cell.device(Device(f"{lab}{sum(1 for q in labels[:i + 1] if q == lab)}",
-                           dev["model"], d, gate_nets[lab], s, body, w, l))
+        count[lab] = count.get(lab, 0) + 1
+        cell.device(Device(f"{lab}{count[lab]}", dev["model"], d, gate_nets[lab], s, body, w, l))
     return row

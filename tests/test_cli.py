@@ -67,6 +67,8 @@ def run_many(tmp_path, names, capsys):
     (GOOD,   GOOD_CELL),
     (PFET,   "diffpair_plvt_w1p0_l0p5_nf2_d1"),
     (NATIVE, "diffpair_nnvt_w1p0_l0p5_nf2_d1"),
+    (GOOD + "rows = 1\n", GOOD_CELL),
+    (GOOD + "rows = 2\n", "diffpair_nlvt_w1p0_l0p5_nf2_d1_r2"),
 ])
 def test_good_case_builds(tmp_path, capsys, text, name):
     rc, err, out = run(tmp_path, text, capsys)
@@ -93,6 +95,9 @@ def test_good_case_builds(tmp_path, capsys, text, name):
     (PFET.replace("w_um = 1.0", "w_um = 0.415"), ["w_um", "0.415", "0.42"]),
     (NATIVE.replace("w_um = 1.0", "w_um = 5.0"), ["w_um = 5.0", "l_um = 0.5", "(10, 0.5)"]),
     (NATIVE.replace("l_um = 0.5", "l_um = 0.9"), ["w_um = 1.0", "l_um = 0.9", "(1, 0.6)"]),
+    (GOOD + "rows = 3\n", ["rows = 3", "two"]),
+    (GOOD + "rows = 0\n", ["rows = 0"]),
+    (GOOD + 'rows = "2"\n', ["rows", "integer"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_diffpair.py
-# The ABBA pair read back, and its parameter limits
+# The pair read back, and its parameter limits
 # ==============================================================================
 import re
 
@@ -11,30 +11,33 @@ from brequa import spice, tech
 from brequa.primitives import diffpair as dp
 
 SIZES = [
-    ("nfet_01v8_lvt", 0.42, 0.15, 2, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1),
-    ("nfet_01v8_lvt", 2.0, 0.35, 4, 2), ("nfet_01v8_lvt", 1.0, 1.0, 6, 3),
-    ("pfet_01v8_lvt", 0.42, 0.35, 2, 1), ("pfet_01v8_lvt", 2.0, 0.5, 4, 1),
-    ("pfet_01v8_lvt", 5.0, 1.0, 8, 2),
-    ("nfet_03v3_nvt", 0.42, 0.5, 2, 1), ("nfet_03v3_nvt", 0.42, 0.8, 4, 1),
-    ("nfet_03v3_nvt", 10.0, 0.5, 16, 2),
+    ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1, 1),
+    ("nfet_01v8_lvt", 2.0, 0.35, 4, 2, 1), ("nfet_01v8_lvt", 1.0, 1.0, 6, 3, 1),
+    ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 2), ("nfet_01v8_lvt", 1.0, 0.5, 4, 1, 2),
+    ("nfet_01v8_lvt", 1.0, 1.0, 6, 1, 2),
+    ("pfet_01v8_lvt", 0.42, 0.35, 2, 1, 1), ("pfet_01v8_lvt", 2.0, 0.5, 4, 1, 1),
+    ("pfet_01v8_lvt", 5.0, 1.0, 8, 2, 1), ("pfet_01v8_lvt", 2.0, 0.5, 2, 1, 2),
+    ("nfet_03v3_nvt", 0.42, 0.5, 2, 1, 1), ("nfet_03v3_nvt", 0.42, 0.8, 4, 1, 1),
+    ("nfet_03v3_nvt", 10.0, 0.5, 16, 2, 1), ("nfet_03v3_nvt", 4.0, 0.5, 8, 2, 2),
 ]
 GDS = {name: tech.LAYERS[name] for name in ("diff", "tap", "poly", "nwell", "nsdm", "psdm",
                                             "lvtn", "hvi", "lvid")}
 
 
 def size_id(p):
-    return "{}_w{}_l{}_nf{}_d{}".format(tech.DEVICES[p[0]]["tag"], *p[1:])
+    return "{}_w{}_l{}_nf{}_d{}_r{}".format(tech.DEVICES[p[0]]["tag"], *p[1:])
 
 
 @pytest.fixture(scope="module", params=SIZES, ids=size_id)
 def built(request, tmp_path_factory):
-    device, w, l, nf, d = request.param
-    cell = dp.diffpair(device, w, l, nf, d)
+    device, w, l, nf, d, rows = request.param
+    cell = dp.diffpair(device, w, l, nf, d, rows)
     out = tmp_path_factory.mktemp("dp")
     paths = cell.write(str(out))
     layout = kdb.Layout()
     layout.read(paths["gds"])
-    return dict(cell=cell, paths=paths, layout=layout, device=device, w=w, l=l, nf=nf, d=d)
+    return dict(cell=cell, paths=paths, layout=layout, device=device, w=w, l=l, nf=nf, d=d,
+                rows=rows)
 
 
 def region(layout, layer, dt):
@@ -58,13 +61,53 @@ def nm(layout, value_um):
 # Pattern and name
 # ------------------------------------------------------------------------------
 
-def test_pattern_and_nets():
-    assert "".join(dp.pattern(4, 2)) == "ddABBAABBAdd"
-    nets = dp.region_nets(dp.pattern(4, 2))
-    assert nets == ["s", "s", "da", "s", "db", "s", "da", "s", "db", "s", "da", "s", "s"]
-    for nf in (2, 4, 8):
-        nets = dp.region_nets(dp.pattern(nf, 1))
-        assert nets.count("da") == nf // 2 + 1 and nets.count("db") == nf // 2
+def rows_text(nf, d, rows):
+    return ["".join(row) for row in dp.pattern(nf, d, rows)]
+
+
+def test_pattern():
+    assert rows_text(2, 1, 1) == ["dABBAd"]
+    assert rows_text(4, 2, 1) == ["ddAABBBBAAdd"]
+    assert rows_text(6, 1, 1) == ["dABBAABBAABBAd"]
+    assert rows_text(8, 1, 1) == ["dAABBBBAAAABBBBAAd"]
+    assert rows_text(2, 1, 2) == ["dABd", "dBAd"]
+    assert rows_text(4, 1, 2) == ["dAABBd", "dBBAAd"]
+    assert rows_text(6, 1, 2) == ["dABBAABd", "dBAABBAd"]
+    assert rows_text(8, 1, 2) == ["dAABBBBAAd", "dBBAAAABBd"]
+
+
+def test_region_nets():
+    nets = dp.region_nets(dp.pattern(4, 2)[0])
+    assert nets == ["s", "s", "s", "da", "s", "db", "s", "db", "s", "da", "s", "s", "s"]
+    assert dp.region_nets(list("dABBAd")) == ["s", "da", "s", "db", "s", "da", "s"]
+    assert dp.region_nets(list("dBBAAd")) == ["s", "s", "db", "s", "da", "s", "s"]
+    for bad in ("dABABd", "dABAd", "dAdBBAd"):
+        with pytest.raises(ValueError):
+            dp.region_nets(list(bad))
+
+
+@pytest.mark.parametrize("nf", [2, 4, 6, 8, 16, 20, 64])
+@pytest.mark.parametrize("rows", [1, 2])
+def test_balance_and_centroid_by_pattern(nf, rows):
+    """Equal fingers and finger-index centroids for A and B in every pattern; equal drain
+    regions except in the one-row pattern of one-gate fingers, where da has one more."""
+    labels = dp.pattern(nf, 1, rows)
+    where = {"A": [], "B": []}
+    drains = {"da": 0, "db": 0}
+    for k, row in enumerate(labels):
+        assert len(row) == len(labels[0])
+        for i, lab in enumerate(row):
+            if lab in where:
+                where[lab].append((i, k))
+        for net, n in dp.drain_regions(dp.region_nets(row)).items():
+            drains[net] += n
+    assert len(where["A"]) == len(where["B"]) == nf
+    for axis in (0, 1):
+        assert sum(p[axis] for p in where["A"]) == sum(p[axis] for p in where["B"])
+    if rows == 1 and nf % 4:
+        assert drains["da"] == drains["db"] + 1
+    else:
+        assert drains["da"] == drains["db"]
 
 
 def test_name_encodes_parameters():
@@ -73,6 +116,7 @@ def test_name_encodes_parameters():
     assert dp.cell_name("nfet_01v8_lvt", 1.0, 0.5, 2, 1) != dp.cell_name("nfet_01v8_lvt", 1.0, 0.5, 2, 2)
     assert dp.cell_name("pfet_01v8_lvt", 0.42, 0.35, 2, 1) == "diffpair_plvt_w0p42_l0p35_nf2_d1"
     assert dp.cell_name("nfet_03v3_nvt", 10.0, 0.5, 16, 2) == "diffpair_nnvt_w10p0_l0p5_nf16_d2"
+    assert dp.cell_name("nfet_03v3_nvt", 4.0, 0.5, 8, 2, 2) == "diffpair_nnvt_w4p0_l0p5_nf8_d2_r2"
 
 
 # ------------------------------------------------------------------------------
@@ -84,10 +128,10 @@ def test_gates_drawn_equal_devices_listed(built):
     lay = built["layout"]
     g = gates(built)
     name, ports, devs = spice.read(open(built["paths"]["spice"]).read())
-    nf, d = built["nf"], built["d"]
-    assert g.count() == 2 * nf + 2 * d == len(devs)
+    nf, d, rows = built["nf"], built["d"], built["rows"]
+    assert g.count() == 2 * nf + 2 * d * rows == len(devs)
     by = {k: [x for x in devs if x["name"][0] == k] for k in "ABd"}
-    assert len(by["A"]) == len(by["B"]) == nf and len(by["d"]) == 2 * d
+    assert len(by["A"]) == len(by["B"]) == nf and len(by["d"]) == 2 * d * rows
     assert all(x["g"] == "ga" and {x["d"], x["s"]} == {"da", "s"} for x in by["A"])
     assert all(x["g"] == "gb" and {x["d"], x["s"]} == {"db", "s"} for x in by["B"])
     assert all(x["b"] == "b" for x in devs)
@@ -159,8 +203,11 @@ def test_lef_pins_match_layout(built):
     assert (round(bb.left, 3), round(bb.bottom, 3)) == (0, 0)
     assert (round(bb.right, 3), round(bb.top, 3)) == (sx, sy)
     assert set(pins) == set(dp.PORTS)
-    assert set(pins["da"]) == {"met3"} and len(pins["s"]["met3"]) == 2
-    assert set(pins["ga"]) == {"met1"} and len(pins["b"]["met1"]) == 4
+    rows = built["rows"]
+    assert set(pins["da"]) == {"met3"} and len(pins["da"]["met3"]) == rows
+    assert len(pins["s"]["met3"]) == {1: 2, 2: 1}[rows]
+    assert set(pins["ga"]) == {"met1"} and len(pins["ga"]["met1"]) == rows
+    assert len(pins["b"]["met1"]) == 4
     layer_no = {"met1": (68, 20), "met3": (70, 20)}
     for port, layers in pins.items():
         for metal, rects in layers.items():
@@ -234,6 +281,8 @@ def check_limit(base, kw, ok):
     (dict(w_um=1.0001), False), (dict(fingers=2.0), False), (dict(dummies=True), False),
     (dict(device="nokit"), False), (dict(device="nokit_nfet"), False),
     (dict(device="pfet_01v8_lvt"), True), (dict(device="nfet_03v3_nvt", w_um=1.0), True),
+    (dict(rows=0), False), (dict(rows=3), False), (dict(rows=2.0), False), (dict(rows=True), False),
+    (dict(rows=2), True), (dict(rows=1), True),
 ])
 def test_parameter_limits(kw, ok):
     check_limit(dict(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1), kw, ok)

@@ -1,10 +1,10 @@
 # ==============================================================================
 # diffpair.py
-# ABBA common-centroid pair with end dummies
+# Common-centroid pair in one or two rows, end dummies
 # ==============================================================================
 from .. import tech, mos, route
 from ..cell import Cell
-from ..draw import Box
+from ..draw import Box, centred
 from .guardring import ptap_ring, ntap_ring
 
 T = tech
@@ -30,12 +30,12 @@ def _bins_text(bins):
     return ", ".join(f"({w:g}, {l:g})" for w, l in bins)
 
 
-def validate(device, w_um, l_um, fingers, dummies):
+def validate(device, w_um, l_um, fingers, dummies, rows=1):
     """Check every parameter before anything is drawn; returns W and L on the grid."""
     if device not in T.DEVICES:
         raise ValueError(f"device = {device!r}: unknown; the devices are {', '.join(T.DEVICES)}")
     dev = T.DEVICES[device]
-    for name, v in (("fingers", fingers), ("dummies", dummies)):
+    for name, v in (("fingers", fingers), ("dummies", dummies), ("rows", rows)):
         if isinstance(v, bool) or not isinstance(v, int):
             raise ValueError(f"{name} = {v!r}: must be an integer")
     for name, v in (("w_um", w_um), ("l_um", l_um)):
@@ -58,10 +58,13 @@ def validate(device, w_um, l_um, fingers, dummies):
             raise ValueError(f"l_um = {l_um}: {device} is used at L >= {lmin} um and L <= {lmax} um")
 
     # pattern
+    if rows not in (1, 2):
+        raise ValueError(f"rows = {rows}: one row (ABBA) or two (cross-quad)")
     if fingers < 2 or fingers % 2:
-        raise ValueError(f"fingers = {fingers}: ABBA needs an even count per device, at least 2")
+        raise ValueError(f"fingers = {fingers}: a common centroid needs an even count per device, "
+                         f"at least 2")
     if fingers > 64:
-        raise ValueError(f"fingers = {fingers}: at most 64 per device in one row")
+        raise ValueError(f"fingers = {fingers}: at most 64 per device")
     if dummies < 1:
         raise ValueError(f"dummies = {dummies}: at least 1 per end")
     if dummies > 8:
@@ -69,123 +72,277 @@ def validate(device, w_um, l_um, fingers, dummies):
     return w, l
 
 
-def cell_name(device, w_um, l_um, fingers, dummies):
-    return f"diffpair_{T.DEVICES[device]['tag']}_w{_fmt(w_um)}_l{_fmt(l_um)}_nf{fingers}_d{dummies}"
+def cell_name(device, w_um, l_um, fingers, dummies, rows=1):
+    name = f"diffpair_{T.DEVICES[device]['tag']}_w{_fmt(w_um)}_l{_fmt(l_um)}_nf{fingers}_d{dummies}"
+    return name if rows == 1 else f"{name}_r{rows}"
 
 
-def pattern(fingers, dummies):
-    return ["d"] * dummies + list("ABBA" * (fingers // 2)) + ["d"] * dummies
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+def units(fingers, rows=1):
+    """Letters of each row, and the gates that one letter stands for. A two-gate unit is two
+    fingers around their own drain, so both devices get the same drain regions; it needs a
+    finger count divisible by 4. Otherwise each letter is one finger (one-gate ABBA). The
+    second row is the first with A and B exchanged."""
+    gates = 2 if fingers % 4 == 0 else 1
+    count = 2 * fingers // gates // rows
+    first = ("ABBA" * count)[:count]
+    letters = [first, first.translate(str.maketrans("AB", "BA"))][:rows]
+    return letters, gates
+
+
+def pattern(fingers, dummies, rows=1):
+    """Finger labels of each row, left to right, dummies ('d') included."""
+    letters, gates = units(fingers, rows)
+    return [["d"] * dummies + [c for c in row for _ in range(gates)] + ["d"] * dummies
+            for row in letters]
 
 
 def region_nets(labels):
-    """Net of each diffusion region. Between A and B the diffusion is the source, between two
-    A (two B) fingers their drain, and the dummy region next to the core is the core's drain."""
+    """Net of each diffusion region of one row. Across the core the regions alternate between
+    the source and a drain, and a drain region's fingers must all belong to one device; the
+    phase that starts on the source is taken when both hold. Regions outside the core are s."""
     drain = {"A": "da", "B": "db"}
     core = [i for i, lab in enumerate(labels) if lab != "d"]
     first, last = core[0], core[-1]
-    nets = ["s"] * (len(labels) + 1)
-    for k in range(first + 1, last + 1):
-        a, b = labels[k - 1], labels[k]
-        nets[k] = "s" if a != b else drain[a]
-    nets[first] = drain[labels[first]] if nets[first + 1] == "s" else "s"
-    nets[last + 1] = drain[labels[last]] if nets[last] == "s" else "s"
-    for i in core:
-        pair = {nets[i], nets[i + 1]}
-        if pair != {"s", drain[labels[i]]}:
-            raise ValueError(f"finger {i} ({labels[i]}) has regions {sorted(pair)}")
-    return nets
+    if core != list(range(first, last + 1)):
+        raise ValueError(f"row {''.join(labels)}: a dummy inside the core")
+    for phase in (1, 0):
+        nets = ["s"] * (len(labels) + 1)
+        for k in range(first, last + 2):
+            if (k - first) % 2 == phase:
+                devices = {labels[i] for i in (k - 1, k) if first <= i <= last}
+                if len(devices) != 1:
+                    break
+                nets[k] = drain[devices.pop()]
+        else:
+            return nets
+    raise ValueError(f"row {''.join(labels)}: no drain can be shared by one device's fingers")
+
+
+def drain_regions(nets):
+    """Drain regions of each device in one row, for the page's balance table."""
+    return {net: nets.count(net) for net in ("da", "db")}
+
+
+# ------------------------------------------------------------------------------
+# Gates
+# ------------------------------------------------------------------------------
+
+BAR_H     = T.LICON + 2 * T.LICON_POLY_ENC                                   # licon.8 in y
+BAR_W_MIN = T.LICON + 2 * T.LICON_POLY_ENC_1D                                # licon.8a in x
+BAR_GAP   = max(T.POLY_ENDCAP + T.POLY_SPACE,                                # poly.8, poly.2
+                T.POLYCON_DIFF_SPACE - T.LICON_POLY_ENC,                     # licon.14
+                T.SDM_DIFF_ENC + T.POLYCON_PSDM_SPACE - T.LICON_POLY_ENC)    # licon.9
+GATE      = {"A": "ga", "B": "gb"}
+
+
+def gate_bars(cell, row, up, dummies_up):
+    """Poly, li1 and met1 bars above and below one row: the fingers of letter `up` join the bar
+    above, the other device's the bar below. The dummies reach the bar on their side; their own
+    bars are drawn once the ring is placed. Returns the two met1 bars and the dummy bar height."""
+    f = row.fingers
+    labels = row.labels
+    y_up = row.diff.y1 + BAR_GAP
+    y_down = row.diff.y0 - BAR_GAP - BAR_H
+    bars = {}
+    for letter in "AB":
+        idx = [i for i, lab in enumerate(labels) if lab == letter]
+        to_up = letter == up
+        y = y_up if to_up else y_down
+        for i in idx:
+            cell.rect("poly", _reach(f[i], y, to_up), GATE[letter])
+        x0, x1 = f[idx[0]].x0, f[idx[-1]].x1
+        if x1 - x0 < BAR_W_MIN:
+            # one short finger: widen its bar toward the core's middle, away from the dummies'
+            if x0 + x1 < row.diff.x0 + row.diff.x1:
+                x1 = x0 + BAR_W_MIN
+            else:
+                x0 = x1 - BAR_W_MIN
+        _, li, _ = route.poly_bar(cell, x0, x1, y, GATE[letter])
+        bars[letter] = route.gate_bar_m1(cell, li, GATE[letter])
+    y_dummy = y_up if dummies_up else y_down
+    for i, lab in enumerate(labels):
+        if lab == "d":
+            cell.rect("poly", _reach(f[i], y_dummy, dummies_up), "b")
+
+    # npc over each bar row's poly contacts, one piece a side
+    for y in (y_up, y_down):
+        cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,        # licon.15
+                             row.diff.x1, y + BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+    return bars, y_dummy
+
+
+def _reach(finger, y_bar, up):
+    """Poly from a finger to its bar, overlapping both by one grid step so the poly is one piece."""
+    if up:
+        return Box(finger.x0, finger.y1 - 1, finger.x1, y_bar + 1)
+    return Box(finger.x0, y_bar + BAR_H - 1, finger.x1, finger.y0 + 1)
+
+
+def dummy_bars(cell, row, y, inner):
+    """Each end's dummies joined on a poly bar whose li1 runs out onto the ring."""
+    f = row.fingers
+    d = [i for i, lab in enumerate(row.labels) if lab == "d"]
+    left = [i for i in d if i < row.labels.index("A") and i < row.labels.index("B")]
+    right = [i for i in d if i not in left]
+    route.poly_bar(cell, row.diff.x0, f[left[-1]].x1, y, "b", li_to=inner.x0 - T.LICON)
+    route.poly_bar(cell, f[right[0]].x0, row.diff.x1, y, "b", li_to=inner.x1 + T.LICON)
+
+
+# ------------------------------------------------------------------------------
+# Tracks and columns
+# ------------------------------------------------------------------------------
+
+TRACK_STEP = route.M3_TRACK_H + T.M3_SPACE
+
+
+def track_span(row):
+    """x extent of a met3 track over the row's straps: met3.4 past the outer via2s, which sit
+    (strap - via2) / 2 inside the met1 strap's edge."""
+    overhang = T.M3_VIA2_ENC - (row.straps[0].w - T.VIA2) // 2
+    return row.straps[0].x0 - overhang, row.straps[-1].x1 + overhang
+
+
+def straps_to(cell, row, tracks, up):
+    """A met2 strap from every region of the row to its net's track, with its via2."""
+    for strap, net in zip(row.straps, row.region_nets):
+        for trk in tracks.get(net, ()):
+            lo, hi = route.strap_reach(trk)
+            m2 = route.m2_strap(cell, strap, strap.y0 if up else lo, hi if up else strap.y1, net)
+            route.via2_on(cell, m2, trk, net)
+
+
+def column(cell, x0, y_lo, y_hi, net):
+    """A vertical met2 column of strap width beside the rows."""
+    return cell.rect("met2", Box(x0, y_lo, x0 + route.M2_STRAP_W, y_hi), net)
+
+
+def via1_pad(cell, col_x0, bar, net):
+    """via1 from a met1 gate bar onto the met2 column at col_x0, with a met1 pad (via.4a,
+    via.5a) and the bar carried out to it. Returns the column's reach in y (met2.5)."""
+    cx0, cx1 = centred(2 * col_x0 + route.M2_STRAP_W, T.VIA1)
+    cy0, cy1 = centred(bar.y0 + bar.y1, T.VIA1)
+    cell.rect("via1", Box(cx0, cy0, cx1, cy1), net)
+    cell.rect("met1", Box(cx0 - T.M1_VIA1_ENC_1D, cy0 - T.M1_VIA1_ENC,
+                          cx1 + T.M1_VIA1_ENC_1D, cy1 + T.M1_VIA1_ENC), net)
+    cell.rect("met1", Box(min(cx0, bar.x0), bar.y0, max(cx1, bar.x1), bar.y1), net)
+    return cy0 - T.M2_VIA1_ENC_1D, cy1 + T.M2_VIA1_ENC_1D
 
 
 # ------------------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------------------
 
-def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1):
-    w, l = validate(device, w_um, l_um, fingers, dummies)
+def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1, rows=1):
+    w, l = validate(device, w_um, l_um, fingers, dummies, rows)
     dev = T.DEVICES[device]
-    name = cell_name(device, w_um, l_um, fingers, dummies)
-    labels = pattern(fingers, dummies)
-    nets = region_nets(labels)
+    name = cell_name(device, w_um, l_um, fingers, dummies, rows)
+    rows_labels = pattern(fingers, dummies, rows)
     cell = Cell(name, PORTS)
-    cell.comment = [f"ABBA pair {device}: W {w_um} um per finger, L {l_um} um, "
+    kind = "ABBA pair" if rows == 1 else "cross-quad pair"
+    cell.comment = [f"{kind} {device}: W {w_um} um per finger, L {l_um} um, "
                     f"{fingers} fingers per device, {dummies} dummies per end",
-                    f"row (left to right): {''.join(labels)}",
+                    *(f"row {k + 1} (left to right): {''.join(labels)}"
+                      for k, labels in enumerate(rows_labels)),
                     f"ports: da db drains, ga gb gates, s common source, b body ({RING_NAME[dev['type']]})"]
-    row = mos.draw_row(cell, device, labels, nets, {"A": "ga", "B": "gb", "d": "b"}, w, l,
-                       body="b", source="s")
-    f = row.fingers
-    a_idx = [i for i, lab in enumerate(labels) if lab == "A"]
-    b_idx = [i for i, lab in enumerate(labels) if lab == "B"]
-    d_left = [i for i in range(dummies)]
-    d_right = [len(labels) - 1 - i for i in range(dummies)]
+    gate_nets = {"A": "ga", "B": "gb", "d": "b"}
 
-    # gate bars, A and the dummies on top, B below
-    bar_h = T.LICON + 2 * T.LICON_POLY_ENC
-    bar_gap = max(T.POLY_ENDCAP + T.POLY_SPACE,                                # poly.8, poly.2
-                  T.POLYCON_DIFF_SPACE - T.LICON_POLY_ENC,                     # licon.14
-                  T.SDM_DIFF_ENC + T.POLYCON_PSDM_SPACE - T.LICON_POLY_ENC)    # licon.9
-    top_y = w + bar_gap
-    bot_y = -bar_gap - bar_h
-    # finger extensions overlap the finger and the bar by one grid step so the poly is one piece
-    for i in a_idx + d_left + d_right:
-        cell.rect("poly", Box(f[i].x0, f[i].y1 - 1, f[i].x1, top_y + 1), "b" if labels[i] == "d" else "ga")
-    for i in b_idx:
-        cell.rect("poly", Box(f[i].x0, bot_y + bar_h - 1, f[i].x1, f[i].y0 + 1), "gb")
-    _, li_a, _ = route.poly_bar(cell, f[a_idx[0]].x0, f[a_idx[-1]].x1, top_y, "ga")
-    _, li_b, _ = route.poly_bar(cell, f[b_idx[0]].x0, f[b_idx[-1]].x1, bot_y, "gb")
-    m1_a = route.gate_bar_m1(cell, li_a, "ga")
-    m1_b = route.gate_bar_m1(cell, li_b, "gb")
-    # npc over each side's poly contacts, one piece per side
-    x_lo, x_hi = row.diff.x0, row.diff.x1
-    for y0 in (top_y, bot_y):
-        cell.rect("npc", Box(x_lo, y0 + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,           # licon.15
-                             x_hi, y0 + bar_h - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+    def draw(labels, y0):
+        return mos.draw_row(cell, device, labels, region_nets(labels), gate_nets, w, l,
+                            body="b", source="s", y0=y0)
 
-    # met3 tracks, each drain next to its own gate bar and the source outermost
-    track_step = route.M3_TRACK_H + T.M3_SPACE
-    t0_top = max(m1_a.y1, top_y + bar_h) + T.M3_SPACE
-    t0_bot = min(m1_b.y0, bot_y) - T.M3_SPACE - route.M3_TRACK_H
-    # met3.4 past the outer via2s, which sit (strap - via2) / 2 inside the met1 strap's edge
-    overhang = T.M3_VIA2_ENC - (row.straps[0].w - T.VIA2) // 2
-    tx0 = row.straps[0].x0 - overhang
-    tx1 = row.straps[-1].x1 + overhang
-    trk = {
-        "da":    route.track(cell, tx0, tx1, t0_top, "da"),
-        "s_top": route.track(cell, tx0, tx1, t0_top + track_step, "s"),
-        "db":    route.track(cell, tx0, tx1, t0_bot, "db"),
-        "s_bot": route.track(cell, tx0, tx1, t0_bot - track_step, "s"),
-    }
-
-    # met2 straps from each region up or down to its tracks
-    for strap, net in zip(row.straps, nets):
-        ups = {"da": ["da"], "db": [], "s": ["s_top"]}[net]
-        downs = {"da": [], "db": ["db"], "s": ["s_bot"]}[net]
-        y_hi = max([route.strap_reach(trk[t])[1] for t in ups], default=strap.y1)
-        y_lo = min([route.strap_reach(trk[t])[0] for t in downs], default=strap.y0)
-        m2 = route.m2_strap(cell, strap, y_lo, y_hi, net)
-        for t in ups + downs:
-            route.via2_on(cell, m2, trk[t], net)
+    if rows == 1:
+        placed, dummy_y = _one_row(cell, draw(rows_labels[0], 0))
+    else:
+        placed, dummy_y = _two_rows(cell, draw, rows_labels)
 
     # body ring
     tap_space = T.MV_NDIFF_PTAP_SPACE if dev["hvi"] else T.DIFFTAP_SPACE      # difftap.15b, difftap.3
-    inner = cell.bbox().grow(RING_MARGIN).union(row.diff.grow(tap_space))
+    inner = cell.bbox().grow(RING_MARGIN)
+    for row in placed:
+        inner = inner.union(row.diff.grow(tap_space))
     if dev["type"] == "p":
         sides = ntap_ring(cell, inner, "b")
     else:
         sides = ptap_ring(cell, inner, "b", hvi=dev["hvi"])
-
-    # dummy gate bars, their li1 carried out onto the ring
-    ring_li_left = inner.x0 - T.LICON
-    ring_li_right = inner.x1 + T.LICON
-    route.poly_bar(cell, row.diff.x0, f[d_left[-1]].x1, top_y, "b", li_to=ring_li_left)
-    route.poly_bar(cell, f[d_right[-1]].x0, row.diff.x1, top_y, "b", li_to=ring_li_right)
-
-    # pins
+    for row, y in zip(placed, dummy_y):
+        dummy_bars(cell, row, y, inner)
     for side in sides:
         cell.pin("b", "met1", side)
-    cell.pin("ga", "met1", m1_a)
-    cell.pin("gb", "met1", m1_b)
-    for key, port in (("da", "da"), ("db", "db"), ("s_top", "s"), ("s_bot", "s")):
-        cell.pin(port, "met3", trk[key])
     cell.normalise()
     return cell
+
+
+def _one_row(cell, row):
+    """A above the row and B below: gate bar, then drain track, then a source track."""
+    bars, dummy_y = gate_bars(cell, row, up="A", dummies_up=True)
+    bar_top = row.diff.y1 + BAR_GAP + BAR_H
+    bar_bottom = row.diff.y0 - BAR_GAP - BAR_H
+    t0_top = max(bars["A"].y1, bar_top) + T.M3_SPACE
+    t0_bot = min(bars["B"].y0, bar_bottom) - T.M3_SPACE - route.M3_TRACK_H
+    x0, x1 = track_span(row)
+    da = route.track(cell, x0, x1, t0_top, "da")
+    s_top = route.track(cell, x0, x1, t0_top + TRACK_STEP, "s")
+    db = route.track(cell, x0, x1, t0_bot, "db")
+    s_bot = route.track(cell, x0, x1, t0_bot - TRACK_STEP, "s")
+    straps_to(cell, row, {"da": [da], "s": [s_top]}, up=True)
+    straps_to(cell, row, {"db": [db], "s": [s_bot]}, up=False)
+
+    cell.pin("ga", "met1", bars["A"])
+    cell.pin("gb", "met1", bars["B"])
+    for port, trk in (("da", da), ("db", db), ("s", s_top), ("s", s_bot)):
+        cell.pin(port, "met3", trk)
+    return [row], [dummy_y]
+
+
+def _two_rows(cell, draw, rows_labels):
+    """Row 1 and, above it, row 2 with A and B exchanged. Five met3 tracks run between the rows:
+    da and db of row 1, s, then da and db of row 2, so that in each row A's drain track is the
+    nearer in one row and B's in the other. Each device has one gate bar between the rows and
+    one outside them. The ga and da columns run up the left side, gb and db up the right."""
+    row1 = draw(rows_labels[0], 0)
+    bars1, dummy_y1 = gate_bars(cell, row1, up="A", dummies_up=False)
+    t0 = max(bars1["A"].y1, row1.diff.y1 + BAR_GAP + BAR_H) + T.M3_SPACE
+    x0, x1 = track_span(row1)
+    order = (("da1", "da"), ("db1", "db"), ("s", "s"), ("da2", "da"), ("db2", "db"))
+    trk = {key: route.track(cell, x0, x1, t0 + k * TRACK_STEP, net)
+           for k, (key, net) in enumerate(order)}
+    y2 = trk["db2"].y1 + T.M3_SPACE + BAR_H + BAR_GAP
+    row2 = draw(rows_labels[1], y2)
+    bars2, dummy_y2 = gate_bars(cell, row2, up="A", dummies_up=True)
+    straps_to(cell, row1, {"da": [trk["da1"]], "db": [trk["db1"]], "s": [trk["s"]]}, up=True)
+    straps_to(cell, row2, {"da": [trk["da2"]], "db": [trk["db2"]], "s": [trk["s"]]}, up=False)
+
+    # drain columns, one strap space outside the outer met2 straps, the tracks carried out to them
+    strap_x0 = min(centred(r.straps[0].cx2, route.M2_STRAP_W)[0] for r in (row1, row2))
+    strap_x1 = max(centred(r.straps[-1].cx2, route.M2_STRAP_W)[1] for r in (row1, row2))
+    col_x = {"da": strap_x0 - T.M2_SPACE - route.M2_STRAP_W, "db": strap_x1 + T.M2_SPACE}
+    overhang = T.M3_VIA2_ENC - (route.M2_STRAP_W - T.VIA2) // 2               # met3.4
+    for net, tracks in (("da", ("da1", "da2")), ("db", ("db1", "db2"))):
+        lo = route.strap_reach(trk[tracks[0]])[0]
+        hi = route.strap_reach(trk[tracks[1]])[1]
+        col = column(cell, col_x[net], lo, hi, net)
+        for t in tracks:
+            ext = Box(min(trk[t].x0, col.x0 - overhang), trk[t].y0,
+                      max(trk[t].x1, col.x1 + overhang), trk[t].y1)
+            cell.rect("met3", ext, net)
+            route.via2_on(cell, col, ext, net)
+
+    # gate columns outside the drain columns: ga from row 1's upper bar to row 2's upper bar,
+    # gb from row 1's lower bar to row 2's lower bar
+    gcol_x = {"ga": col_x["da"] - T.M2_SPACE - route.M2_STRAP_W,
+              "gb": col_x["db"] + route.M2_STRAP_W + T.M2_SPACE}
+    for letter, net in (("A", "ga"), ("B", "gb")):
+        lo, _ = via1_pad(cell, gcol_x[net], bars1[letter], net)
+        _, hi = via1_pad(cell, gcol_x[net], bars2[letter], net)
+        column(cell, gcol_x[net], lo, hi, net)
+
+    for letter, net in (("A", "ga"), ("B", "gb")):
+        cell.pin(net, "met1", bars1[letter])
+        cell.pin(net, "met1", bars2[letter])
+    for key, net in order:
+        cell.pin(net, "met3", trk[key])
+    return [row1, row2], [dummy_y1, dummy_y2]

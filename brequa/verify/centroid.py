@@ -1,0 +1,337 @@
+# ==============================================================================
+# centroid.py
+# Matched devices in a GDS share one centroid
+# ==============================================================================
+import os
+from decimal import ROUND_DOWN, Decimal
+from fractions import Fraction
+
+import klayout.db as kdb
+
+from .. import tech
+
+T = tech
+
+# layers that carry a net, and the pairs that a cut or contact joins
+CONDUCTORS = ("poly", "tap", "nwell", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3")
+JOINS = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"),
+         ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
+         ("met2", "via2"), ("via2", "met3"), ("nwell", "tap"))
+
+
+class CheckError(Exception):
+    """The check cannot run on a file or cell; the text names the cause."""
+
+
+# ------------------------------------------------------------------------------
+# Devices and groups
+# ------------------------------------------------------------------------------
+
+class Device:
+    """Fingers that share a gate net and one set of s/d nets. Gate areas and moments are
+    kept as integers in database units: twice the area, six times the first moments."""
+
+    def __init__(self, gate, sd):
+        self.gate = gate
+        self.sd = sd
+        self.fingers = 0
+        self.area2 = 0
+        self.moment_x6 = 0
+        self.moment_y6 = 0
+
+    def add(self, area2, moment_x6, moment_y6):
+        self.fingers += 1
+        self.area2 += area2
+        self.moment_x6 += moment_x6
+        self.moment_y6 += moment_y6
+
+    @property
+    def centroid(self):
+        return (Fraction(self.moment_x6, 3 * self.area2), Fraction(self.moment_y6, 3 * self.area2))
+
+    @property
+    def label(self):
+        return f"{self.gate} ({', '.join(sorted(self.sd))})"
+
+
+class Group:
+    def __init__(self, devices):
+        self.devices = sorted(devices, key=lambda d: (d.gate, sorted(d.sd)))
+
+    @property
+    def name(self):
+        return "{" + ",".join(sorted({d.gate for d in self.devices})) + "}"
+
+    @property
+    def centroid(self):
+        area2 = sum(d.area2 for d in self.devices)
+        return (Fraction(sum(d.moment_x6 for d in self.devices), 3 * area2),
+                Fraction(sum(d.moment_y6 for d in self.devices), 3 * area2))
+
+    @property
+    def spread(self):
+        xs = [d.centroid[0] for d in self.devices]
+        ys = [d.centroid[1] for d in self.devices]
+        return max(xs) - min(xs), max(ys) - min(ys)
+
+
+class CellReport:
+    def __init__(self, name, nm_per_dbu):
+        self.name = name
+        self.nm_per_dbu = nm_per_dbu
+        self.gates = 0
+        self.dummies = 0
+        self.groups = []
+        self.problems = []
+
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+def moments(polygon):
+    """Twice the area and six times the first moments of a polygon, holes taken out."""
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
+    total = [0, 0, 0]
+    for k, points in enumerate(contours):
+        area2 = moment_x6 = moment_y6 = 0
+        for p, q in zip(points, points[1:] + points[:1]):
+            cross = p.x * q.y - q.x * p.y
+            area2 += cross
+            moment_x6 += (p.x + q.x) * cross
+            moment_y6 += (p.y + q.y) * cross
+        sign = 1 if (area2 > 0) == (k == 0) else -1
+        total[0] += sign * area2
+        total[1] += sign * moment_x6
+        total[2] += sign * moment_y6
+    return tuple(total)
+
+
+def inside(polygon, dbu):
+    """A point strictly inside the polygon, in um, for probing a net."""
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    x = sum(Fraction(p.x) for p in points) / len(points)
+    y = sum(Fraction(p.y) for p in points) / len(points)
+    return kdb.DPoint(float(x) * dbu, float(y) * dbu)
+
+
+def place(polygon, dbu):
+    box = polygon.bbox()
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as e:
+        raise CheckError(f"{path}: not a readable GDS ({str(e).split(' in Layout.read')[0]})") from None
+
+    tops = list(layout.top_cells())
+    if not tops:
+        raise CheckError(f"{path}: no top cell")
+    if len(tops) > 1:
+        raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))})")
+    top = tops[0]
+    top.flatten(True)
+    return layout, top
+
+
+def extract(layout, top):
+    """Connect the drawn layers and return the extractor and its layers by name."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in ("diff",) + CONDUCTORS:
+        layers[name] = l2n.make_layer(layout.layer(*T.LAYERS[name]), name)
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+
+    for name in CONDUCTORS + ("sd",):
+        l2n.connect(layers[name])
+    for a, b in JOINS:
+        l2n.connect(layers[a], layers[b])
+
+    # pin shapes and labels on the routing metals
+    for metal in T.METALS:
+        pin = l2n.make_layer(layout.layer(*T.PIN[metal]), f"{metal}_pin")
+        text = l2n.make_text_layer(layout.layer(*T.LABEL[metal]), f"{metal}_label")
+        l2n.connect(pin)
+        l2n.connect(layers[metal], pin)
+        l2n.connect(layers[metal], text)
+        l2n.connect(pin, text)
+
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def flat(layout, top, name):
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*T.LAYERS[name]))).merged()
+
+
+# ------------------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------------------
+
+def read_cell(path):
+    layout, top = read(path)
+    dbu = layout.dbu
+    cell = CellReport(top.name, Fraction(str(dbu)) * 1000)
+    l2n, layers = extract(layout, top)
+
+    def net_of(layer, polygon):
+        """The net's label (None when it has none) and its key. Pieces that carry one label
+        are taken as one net, as the level above joins a cell's labelled pins."""
+        net = l2n.probe_net(layers[layer], inside(polygon, dbu))
+        if net is None:
+            raise CheckError(f"{cell.name}: no {layer} net found at {place(polygon, dbu)}")
+        return net.name or None, net.expanded_name()
+
+    # body nets, through tap and nwell
+    body = {net_of("tap", polygon)[1] for polygon in flat(layout, top, "tap").each()}
+
+    diff = flat(layout, top, "diff")
+    poly = flat(layout, top, "poly")
+    gates = poly & diff
+    sd = diff - poly
+    if gates.is_empty():
+        raise CheckError(f"{cell.name}: no gate found (poly over diff)")
+
+    # fingers into devices
+    devices = {}
+    for gate in gates.each():
+        cell.gates += 1
+        name, key = net_of("poly", gate)
+        if key in body:
+            cell.dummies += 1
+            continue
+        if name is None:
+            cell.problems.append(f"gate at {place(gate, dbu)}: its poly net {key} carries no label")
+            continue
+
+        edges = kdb.Region(gate).edges()
+        sides = [p for p in sd.interacting(kdb.Region(gate)).each()
+                 if not (kdb.Region(p).edges() & edges).is_empty()]
+        if len(sides) != 2:
+            cell.problems.append(f"gate {name} at {place(gate, dbu)}: s/d neighbours {len(sides)}, not 2")
+            continue
+        sd_nets = frozenset(net_of("sd", p)[1] for p in sides)
+
+        device = devices.setdefault((key, sd_nets), Device(name, sd_nets))
+        device.add(*moments(gate))
+
+    if cell.problems:
+        return cell
+    if not devices:
+        raise CheckError(f"{cell.name}: all {cell.gates} gates are dummies, no device found")
+
+    # groups joined through any net but the body
+    owner = {}
+    parent = {device: device for device in devices.values()}
+
+    def root(device):
+        while parent[device] is not device:
+            device = parent[device]
+        return device
+
+    for (gate, sd_nets), device in devices.items():
+        for net in {gate} | sd_nets:
+            if net in body:
+                continue
+            if net in owner:
+                parent[root(device)] = root(owner[net])
+            else:
+                owner[net] = device
+
+    members = {}
+    for device in devices.values():
+        members.setdefault(root(device), []).append(device)
+    cell.groups = sorted((Group(group) for group in members.values()), key=lambda g: g.name)
+    for group in cell.groups:
+        if len(group.devices) == 1:
+            cell.problems.append(f"device {group.devices[0].label} has no partner")
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def nm_text(value):
+    """One decimal, cut toward zero: +x and -x print alike, and a spread under the limit never
+    prints as the limit."""
+    exact = Decimal(value.numerator) / Decimal(value.denominator)
+    return str(exact.quantize(Decimal("0.1"), rounding=ROUND_DOWN) + 0)
+
+
+def table(cell):
+    um = cell.nm_per_dbu / 1000
+    lines = [f"{cell.name}: gates {cell.gates}, dummies {cell.dummies}"]
+    if not cell.groups:
+        return lines
+    lines += [f"  {'device':<24}{'fingers':>8}{'x um':>12}{'y um':>12}{'dx nm':>9}{'dy nm':>9}"]
+    for group in cell.groups:
+        centre_x, centre_y = group.centroid
+        for device in group.devices:
+            x, y = device.centroid
+            lines.append(f"  {device.label:<24}{device.fingers:>8}"
+                         f"{float(x * um):>12.4f}{float(y * um):>12.4f}"
+                         f"{nm_text((x - centre_x) * cell.nm_per_dbu):>9}"
+                         f"{nm_text((y - centre_y) * cell.nm_per_dbu):>9}")
+        spread_x, spread_y = group.spread
+        lines.append(f"  {'group ' + group.name + ' spread':<56}"
+                     f"{nm_text(spread_x * cell.nm_per_dbu):>9}{nm_text(spread_y * cell.nm_per_dbu):>9}")
+    return lines
+
+
+def verdicts(cell):
+    """Verdict lines and whether the cell passed."""
+    lines = [f"centroid: FAIL {cell.name}: {problem}" for problem in cell.problems]
+    for group in cell.groups:
+        if len(group.devices) < 2:
+            continue
+        spreads = [(axis, spread * cell.nm_per_dbu) for axis, spread in zip("xy", group.spread)]
+        misses = [(axis, spread) for axis, spread in spreads if spread >= T.GRID_NM]
+        for axis, spread in misses:
+            lines.append(f"centroid: FAIL {cell.name} group {group.name}: "
+                         f"spread {axis} {nm_text(spread)} nm >= {T.GRID_NM} nm")
+        if not misses:
+            lines.append(f"centroid: pass {cell.name} group {group.name}: spread x "
+                         f"{nm_text(spreads[0][1])} nm, y {nm_text(spreads[1][1])} nm < {T.GRID_NM} nm")
+    return lines, not any(line.startswith("centroid: FAIL") for line in lines)
+
+
+def run(paths, out=print):
+    """Check every file; returns the exit status (1 on any miss)."""
+    failed = 0
+    for path in paths:
+        try:
+            cell = read_cell(path)
+        except CheckError as e:
+            out(f"centroid: FAIL {e}")
+            failed += 1
+            continue
+        except RuntimeError as e:
+            out(f"centroid: FAIL {path}: klayout stopped ({e})")
+            failed += 1
+            continue
+        for line in table(cell):
+            out(line)
+        lines, passed = verdicts(cell)
+        for line in lines:
+            out(line)
+        failed += not passed
+
+    noun = "cell" if len(paths) == 1 else "cells"
+    if failed:
+        out(f"centroid: FAIL ({failed} of {len(paths)} {noun})")
+        return 1
+    out(f"centroid: PASS ({len(paths)} {noun})")
+    return 0
