@@ -23,9 +23,10 @@ _N = r"\s+([^\s=]+)"
 _X = re.compile(r"^X([^\s=]+)" + _N * 5 + r"((?:\s+\w+=\S+)*)\s*$", re.I)
 
 
-def read(text):
+def read(text, parasitics=False):
     """Parse one subcircuit: returns (name, ports, devices), each device a dict with name,
-    model, d, g, s, b and its parameters as floats. Anything it cannot parse is an error."""
+    model, d, g, s, b and its parameters as floats. Anything it cannot parse is an error. With
+    `parasitics`, the R and C elements of an extracted netlist are passed over."""
     name, ports, devices, ended = None, None, [], False
     for ln, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -43,6 +44,8 @@ def read(text):
             if name is None:
                 raise ValueError(f"line {ln}: .ends before .subckt")
             ended = True
+        elif parasitics and line[0] in "RrCc" and name is not None and not ended:
+            continue
         elif line[0] in "Xx":
             if name is None or ended:
                 raise ValueError(f"line {ln}: device outside the subcircuit")

@@ -8,6 +8,8 @@ This page holds the project's answer to the design review of the plan, one row f
 DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
 review, and IR-6 to IR-10 come from the review of the rows added in the second turn. The design
 rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
+Section 5 names the tests of the project's own checks, which the specification asks for beside the
+findings.
 
 A row stays open until the test or run that covers it passes in CI. An open row names the step of
 the plan's Order of work that lands that test or run. A row is covered when a named test or run
@@ -73,11 +75,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious
      - Every ring case encloses a device wired to pins: an nfet in the p-tap ring, a pfet in the
        n-well ring and an nfet in the deep-n-well p-well.
-     - Covered in part by the diffpair cases: nine nfet pairs (nfet_01v8_lvt and
-       nfet_03v3_nvt) in closed p-tap rings and three pfet_01v8_lvt pairs in closed n-tap rings
-       with their n-well. ``signoff run signoff/primitives.toml`` (signoff 1.6c, commit 310de69)
-       passed lvs on all twelve cells. Open: the ring primitive's own cases, one of each ring kind
-       around a device and the deep n-well, at step 4.
+     - Covered in part by the diffpair cases: thirteen nfet pairs (nfet_01v8_lvt and
+       nfet_03v3_nvt) in closed p-tap rings and four pfet_01v8_lvt pairs in closed n-tap rings
+       with their n-well. ``signoff run signoff/primitives.toml`` (signoff 1.6c, commit a292e84)
+       passed lvs on all seventeen cells. Open: the ring primitive's own cases, one of each ring
+       kind around a device and the deep n-well, at step 4.
    * - DR-5. The OTA's schematic and layout were built on separate paths
      - The end dummies of a ``dABBAd`` pair with shared diffusion have terminals on different nets,
        so LVS compares them. A schematic written from ``sizing.toml`` would leave them out, netgen
@@ -264,3 +266,36 @@ kT/q at -40 C (233.15 K) is 20.1 mV, and with n = 1.4, n kT/q = 28.1 mV. In weak
 1.3 to 1.5 the factor is 2.15 to 1.94. Halving the current is the planted fault that must break
 pm_diff or settling, and doubling it can break idd. Whether a 20 mV error is likely is for the
 sizing to show.
+
+5. The project's own checks and their tests
+--------------------------------------------
+
+The specification asks for two checks that read each layout back, each with a ``[[fault]]`` entry
+that it must catch. The table below names each check, its tests and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 32 24
+
+   * - Check
+     - What it must catch
+     - Tests, and the fault
+     - State
+   * - Centroid check, ``brequa centroid GDS...`` (``doc/checks/centroid.md``)
+     - Matched devices whose gate-area centroids are one grid step (5 nm) or more apart in x or
+       in y, read from the layout alone, so that misplaced fingers fail even where the netlist
+       and LVS agree.
+     - ``tests/test_centroid.py``: a spread of exactly 5 nm in x and in y (fail), 2.5 nm and
+       4.5 nm (pass), equal centroids (pass), A and B drawn in both orders, a missing file, a
+       garbled file, no or two top cells, no gate, an unlabelled gate, a lone device, a gate at
+       the end of the diffusion, and three built pairs against a hand count from the pattern and
+       the pitch. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
+       swaps the first A and B units of the two-gate pattern.
+     - Covered. ``make test`` runs the check on every built layout. ``signoff run
+       signoff/primitives.toml`` at commit a292e84 passed its faults check with the swap caught
+       on the ten two-gate cases.
+   * - Ring check, ``brequa ring GDS...``
+     - A guard ring that is not one closed loop of tap, li1 and met1 around its devices.
+     - Not written yet.
+     - Open: step 4, with the ring-cut fault.
+

@@ -3,13 +3,12 @@
 # Drain diffusion of A and B, read from Magic's extraction
 # ==============================================================================
 import pathlib
-import re
 import shutil
 import subprocess
 
 import pytest
 
-from brequa import cli
+from brequa import cli, spice
 from brequa.primitives import diffpair as dp
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -18,9 +17,6 @@ CONFIG = "signoff/primitives.toml"
 # One-gate pattern in one row: da has one drain region more than db, so A over B is (n + 1) / n
 # with n = fingers / 2, for the area and for the perimeter (every region is one pitch wide).
 BALANCE_TOL = 0.01
-
-_PARAM = re.compile(r"(\w+)=(\S+)")
-
 
 def pair_cases():
     cases = []
@@ -38,38 +34,20 @@ def pair_cases():
 def drain_diffusion(text, nets=("da", "db")):
     """Area (um2) and perimeter (um) of the diffusion on each net, summed over the devices of an
     extracted subcircuit, dummies included. Magic splits a shared region between the devices on
-    it, so the sum is the region's own. Only X devices, C parasitics and R (Magic's substrate ties)
-    may appear; any other line, or a device without ad, as, pd and ps, is an error."""
-    area = {n: 0.0 for n in nets}
-    perim = {n: 0.0 for n in nets}
-    devices = 0
-    inside = False
-    for ln, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        low = line.lower()
-        if low.startswith(".subckt"):
-            inside = True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and low[0] in "cr":
-            continue
-        elif inside and low[0] == "x":
-            fields = line.split()
-            params = dict(_PARAM.findall(line))
-            if len(fields) < 6 or not {"ad", "as", "pd", "ps"} <= set(params):
-                raise ValueError(f"line {ln}: no ad, as, pd and ps on {line!r}")
-            d, s = fields[1], fields[3]
-            for net, a, p in ((d, "ad", "pd"), (s, "as", "ps")):
-                if net in area:
-                    area[net] += float(params[a])
-                    perim[net] += float(params[p])
-            devices += 1
-        else:
-            raise ValueError(f"line {ln}: cannot read {line!r}")
+    it, so the sum is the region's own. A device without ad, as, pd and ps is an error, and so is
+    any line that brequa.spice.read cannot parse."""
+    _, _, devices = spice.read(text, parasitics=True)
     if not devices:
         raise ValueError("no device in the extracted netlist")
+    area = {n: 0.0 for n in nets}
+    perim = {n: 0.0 for n in nets}
+    for device in devices:
+        if not {"ad", "as", "pd", "ps"} <= set(device):
+            raise ValueError(f"device {device['name']}: no ad, as, pd and ps")
+        for net, a, p in ((device["d"], "ad", "pd"), (device["s"], "as", "ps")):
+            if net in area:
+                area[net] += device[a]
+                perim[net] += device[p]
     return area, perim
 
 

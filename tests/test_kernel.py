@@ -86,3 +86,12 @@ def test_spice_reader_reads():
 def test_spice_reader_refuses_garbled(text):
     with pytest.raises(ValueError):
         spice.read(text)
+
+
+def test_spice_reader_passes_over_parasitics_only_when_asked():
+    text = GOOD.replace(".ends p", "Cw0 b da 1e-15\nRsub x 0 1m\n.ends p")
+    with pytest.raises(ValueError):
+        spice.read(text)
+    assert len(spice.read(text, parasitics=True)[2]) == 1
+    with pytest.raises(ValueError):
+        spice.read(GOOD + "Cw0 b da 1e-15\n", parasitics=True)          # outside the subckt

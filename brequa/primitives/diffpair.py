@@ -83,8 +83,8 @@ def cell_name(device, w_um, l_um, fingers, dummies, rows=1):
 
 def units(fingers, rows=1):
     """Letters of each row, and the gates that one letter stands for. A two-gate unit is two
-    fingers around their own drain, so both devices get the same drain regions; it needs a
-    finger count divisible by 4. Otherwise each letter is one finger (one-gate ABBA). The
+    fingers around their own drain, which gives both devices the same drain regions. It needs a
+    finger count divisible by 4, and otherwise each letter is one finger (one-gate ABBA). The
     second row is the first with A and B exchanged."""
     gates = 2 if fingers % 4 == 0 else 1
     count = 2 * fingers // gates // rows
@@ -102,8 +102,9 @@ def pattern(fingers, dummies, rows=1):
 
 def region_nets(labels):
     """Net of each diffusion region of one row. Across the core the regions alternate between
-    the source and a drain, and a drain region's fingers must all belong to one device; the
-    phase that starts on the source is taken when both hold. Regions outside the core are s."""
+    the source and a drain, and a drain region's fingers must all belong to one device. The
+    phase that starts on the source is taken when both phases hold. Regions outside the core
+    are s."""
     drain = {"A": "da", "B": "db"}
     core = [i for i, lab in enumerate(labels) if lab != "d"]
     first, last = core[0], core[-1]
@@ -123,7 +124,7 @@ def region_nets(labels):
 
 
 def drain_regions(nets):
-    """Drain regions of each device in one row, for the page's balance table."""
+    """Drain regions of each device in one row."""
     return {net: nets.count(net) for net in ("da", "db")}
 
 
@@ -140,9 +141,10 @@ GATE      = {"A": "ga", "B": "gb"}
 
 
 def gate_bars(cell, row, up, dummies_up):
-    """Poly, li1 and met1 bars above and below one row: the fingers of letter `up` join the bar
-    above, the other device's the bar below. The dummies reach the bar on their side; their own
-    bars are drawn once the ring is placed. Returns the two met1 bars and the dummy bar height."""
+    """Poly, li1 and met1 gate bars above and below one row. The fingers of letter `up` join the
+    bar above and the other device's fingers the bar below. The dummies reach up or down to the
+    level of a bar, and their own bars are drawn once the ring is placed. Returns the two met1
+    bars and the y of the dummies' bars."""
     f = row.fingers
     labels = row.labels
     y_up = row.diff.y1 + BAR_GAP
@@ -242,7 +244,7 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1, r
     name = cell_name(device, w_um, l_um, fingers, dummies, rows)
     rows_labels = pattern(fingers, dummies, rows)
     cell = Cell(name, PORTS)
-    kind = "ABBA pair" if rows == 1 else "cross-quad pair"
+    kind = "one-row pair" if rows == 1 else "cross-quad pair"
     cell.comment = [f"{kind} {device}: W {w_um} um per finger, L {l_um} um, "
                     f"{fingers} fingers per device, {dummies} dummies per end",
                     *(f"row {k + 1} (left to right): {''.join(labels)}"
@@ -299,10 +301,10 @@ def _one_row(cell, row):
 
 
 def _two_rows(cell, draw, rows_labels):
-    """Row 1 and, above it, row 2 with A and B exchanged. Five met3 tracks run between the rows:
-    da and db of row 1, s, then da and db of row 2, so that in each row A's drain track is the
-    nearer in one row and B's in the other. Each device has one gate bar between the rows and
-    one outside them. The ga and da columns run up the left side, gb and db up the right."""
+    """Row 1 and, above it, row 2 with A and B exchanged. Five met3 tracks run between the rows,
+    from row 1 up da and db of row 1, s, then da and db of row 2, so that A's drain track is the
+    nearer one in row 1 and B's in row 2. Each device has one gate bar between the rows and one
+    outside them. The ga and da columns run up the left side, gb and db up the right."""
     row1 = draw(rows_labels[0], 0)
     bars1, dummy_y1 = gate_bars(cell, row1, up="A", dummies_up=False)
     t0 = max(bars1["A"].y1, row1.diff.y1 + BAR_GAP + BAR_H) + T.M3_SPACE

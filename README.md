@@ -6,10 +6,10 @@ drawn with gdstk and read back with klayout.db.
 
 ## 1. Primitives
 
-Release 1 so far holds one primitive, the ABBA differential pair (`doc/primitives/diffpair.md`),
-in all three devices: `nfet_01v8_lvt` and `nfet_03v3_nvt` inside a closed p-tap ring, and
-`pfet_01v8_lvt` inside a closed n-tap ring and its n-well. Each primitive writes the three files
-listed below.
+Release 1 so far holds one primitive, the common-centroid differential pair
+(`doc/primitives/diffpair.md`), in one row or as a two-row cross-quad, in all three devices:
+`nfet_01v8_lvt` and `nfet_03v3_nvt` inside a closed p-tap ring, and `pfet_01v8_lvt` inside a
+closed n-tap ring and its n-well. Each primitive writes the three files listed below.
 
 | file | what it is |
 | --- | --- |
@@ -23,8 +23,14 @@ listed below.
     make test
 
 `make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into
-`build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the
-sign-off, then prints the pending list.
+`build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the centroid
+check on every built layout, then the sign-off, then prints the pending list. The build and the
+checks run the package from this folder's own source (`python -m brequa.cli`), so that a copy of
+the project, as signoff makes for a `[[fault]]`, builds and checks its own code.
+
+The project's own check is the centroid check (`doc/checks/centroid.md`), run alone by
+`make centroid` or as `brequa centroid GDS...`. It reads each layout with klayout.db and fails any
+group of matched devices whose centroids are one grid step (5 nm) or more apart.
 
 ## 3. Sign-off
 
@@ -39,11 +45,12 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 `pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
 that are not built yet.
 
-State at commit 310de69, from `signoff run signoff/primitives.toml` (signoff 1.6c): drc, lvs,
-pex and lef pass on all twelve cases, and `pair_offset` is met at 1.311 mV sigma (tt, 40 samples,
-on the extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends
-`SIGNOFF OPEN` on `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not
-built yet. Nothing is signed off yet.
+State at commit a292e84, from `signoff run signoff/primitives.toml` (signoff 1.6c): drc, lvs,
+pex and lef pass on all seventeen cases, the `[[fault]]` entry `finger_swap` is caught by the
+centroid check, and `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the extraction of
+the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends `SIGNOFF OPEN` on
+`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not built yet.
+Nothing is signed off yet.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses
 them, and `$PDK_ROOT` holding `sky130A`.
@@ -51,33 +58,44 @@ them, and `$PDK_ROOT` holding `sky130A`.
 ## 4. Build speed
 
 `make` builds every stale case in one `brequa build` process, so the import is paid once per build
-and not once per case. Expected: well under a second for the whole suite. `make bench`
+and not once per case. Expected: about a second for the whole suite of 17 cases. `make bench`
 (`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
 
-Build time: `make bench`, work tree on top of 310de69, Python 3.11.7, 8 cores.
+Build time: `make bench`, work tree on top of a292e84, Python 3.11.7, 8 cores.
 
-The whole suite, 12 cases in one `brequa build` process, import included, 5 runs:
+The whole suite, 17 cases in one `brequa build` process, import included, 5 runs:
 
 | cases | best wall (s) | median wall (s) | median CPU (s) |
 | ---: | ---: | ---: | ---: |
-| 12 | 0.63 | 0.82 | 0.81 |
+| 17 | 0.73 | 1.28 | 1.28 |
 
 Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 9.1 | 9.4 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.5 | 8.9 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 14.5 | 14.8 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 20.1 | 20.5 |
-| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 7.7 | 7.8 |
-| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 10.0 | 12.4 |
-| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 83.9 | 87.7 |
-| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 96.7 | 117.3 |
-| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 28.7 | 29.3 |
-| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 7.5 | 7.7 |
-| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 14.8 | 14.9 |
-| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 40.0 | 41.2 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.4 | 6.6 |
+| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 8.8 | 8.9 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.0 | 8.1 |
+| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 7.3 | 8.6 |
+| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 10.3 | 10.4 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 10.3 | 14.1 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 18.6 | 22.9 |
+| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 4.2 | 4.3 |
+| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 7.9 | 10.7 |
+| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 50.3 | 73.4 |
+| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 60.6 | 87.9 |
+| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 14.8 | 15.7 |
+| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 19.9 | 20.5 |
+| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 4.1 | 4.1 |
+| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 7.7 | 7.9 |
+| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 7.8 | 8.4 |
+| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 21.3 | 23.3 |
+
+The per-case times are not comparable with the table of commit 310de69 in this page's history,
+which read 20.1 ms for `diffpair_nlvt_w5_l1_nf8`. Generating that cell and its three views in
+memory, best of 7, took 36.9 ms with the generator of 97d9948 and 37.5 ms with the work tree on
+top of a292e84, run back to back. The new patterns therefore cost nothing measurable, and the
+difference from the old table does not come from the code.
 
 For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s

@@ -1,10 +1,10 @@
-# diffpair: ABBA common-centroid pair
+# diffpair: common-centroid pair
 
 ## 1. Design
 
-The pair is drawn by `brequa/primitives/diffpair.py` in one row of fingers on shared diffusion,
-with dummies at both ends and a closed tap ring around it. A case TOML gives
-`primitive = "diffpair"` and the parameters below.
+The pair is drawn by `brequa/primitives/diffpair.py` as one row of fingers on shared diffusion, or
+as two rows (the cross-quad), with dummies at both ends of each row and a closed tap ring around
+it. A case TOML gives `primitive = "diffpair"` and the parameters below.
 
 | parameter | meaning | range |
 |---|---|---|
@@ -12,7 +12,8 @@ with dummies at both ends and a closed tap ring around it. A case TOML gives
 | `w_um` | W of one finger | lvt devices: at least 0.42 um; native: one of the nine model sizes below |
 | `l_um` | L of one finger | nfet_01v8_lvt 0.15 to 20 um; pfet_01v8_lvt 0.35 to 20 um; native: one of the nine model sizes |
 | `fingers` | fingers per device | even, 2 to 64 |
-| `dummies` | dummy fingers per end | 1 to 8 |
+| `dummies` | dummy fingers per end of each row | 1 to 8 |
+| `rows` | 1 for one row, 2 for the cross-quad; may be left out, default 1 | 1 or 2 |
 
 The native `nfet_03v3_nvt` has a model only at these finger sizes (W, L) in um: (0.42, 0.5),
 (0.42, 0.6), (0.42, 0.8), (0.7, 0.5), (0.7, 0.6), (1, 0.5), (1, 0.6), (4, 0.5) and (10, 0.5).
@@ -20,21 +21,20 @@ Any other size is refused before anything is drawn. The pfet is refused under L 
 poly.1b sets that length for a pfet under lvtn.
 
 The cell name carries every parameter: `diffpair_<tag>_w<W>_l<L>_nf<fingers>_d<dummies>`, with the
-tags `nlvt`, `plvt` and `nnvt`, for example `diffpair_nnvt_w10p0_l0p5_nf20_d2`.
-
-The two-row cross-quad option is not built yet (pending row `todo:primitive:diffpair_abba`).
+tags `nlvt`, `plvt` and `nnvt`, and `_r2` added for two rows, for example
+`diffpair_nnvt_w10p0_l0p5_nf20_d2` and `diffpair_nnvt_w4p0_l0p5_nf8_d2_r2`.
 
 ## 2. Ports
 
 The ports and the metal that carries each of them are listed below. The subcircuit's port order
 is `da db ga gb s b`.
 
-| port | layer | function |
-|---|---|---|
-| `da`, `db` | met3 track (A on top, B at the bottom) | drains of A and B |
-| `ga`, `gb` | met1 bar (A on top, B at the bottom) | gates of A and B, every finger contacted on a poly bar |
-| `s` | two met3 tracks, outermost top and bottom, joined by the met2 straps | common source |
-| `b` | met1 on all four sides of the tap ring | body, and the gates of the dummies |
+| port | layer, one row | layer, two rows | function |
+|---|---|---|---|
+| `da`, `db` | one met3 track each (A on top, B at the bottom) | two met3 tracks each between the rows, joined by a met2 column (A on the left, B on the right) | drains of A and B |
+| `ga`, `gb` | met1 bar (A on top, B at the bottom) | two met1 bars each, joined by a met2 column on the side of the device's drain column | gates of A and B, every finger contacted on a poly bar |
+| `s` | two met3 tracks, outermost top and bottom, joined by the met2 straps | one met3 track in the middle | common source |
+| `b` | met1 on all four sides of the tap ring | the same | body, and the gates of the dummies |
 
 The netlist lists every finger as one device (`XA1`, `XB1`, `XD1` and so on), dummies included.
 For `nfet_01v8_lvt` and `nfet_03v3_nvt`, `b` is the p-tap ring and so the substrate. For
@@ -42,22 +42,50 @@ For `nfet_01v8_lvt` and `nfet_03v3_nvt`, `b` is the p-tap ring and so the substr
 
 ## 3. Structure
 
-### 3.1 Row and routing
+### 3.1 Patterns
 
-- The row is `d..d ABBA..ABBA d..d` at a pitch of L + 0.28 um (licon.11, licon.1, licon.11).
-  Between an A and a B finger the diffusion is `s`. Between two A fingers, or two B fingers, it is
-  their drain.
-- A's gate bar and the dummies' bars are on top, B's bar at the bottom, 0.34 um from the diffusion
-  (poly.8 and poly.2). The same gap holds licon.14, and licon.9 for the pfet. npc covers the poly
-  contacts (licon.15).
+Where the finger count allows it, each letter of the pattern is a two-gate unit: two fingers of one
+device around their own drain, with the source on both outer sides. Each device then has the same
+number of drain regions, every drain region lies between two of the device's own fingers, and the
+outermost regions and the dummies sit on the source. Where it does not, each letter is one finger
+(one-gate ABBA), and the drain regions alternate with the source across the row. The patterns for
+each case are listed below, written left to right with the dummies as `d`. Row 2 is always row 1
+with A and B exchanged, so the cross-quad is common-centroid in x and in y.
+
+| rows | fingers | letter | row 1 | row 2 |
+|---:|---|---|---|---|
+| 1 | divisible by 4 | two gates | `d AABBBBAA AABBBBAA .. d` | |
+| 1 | 2, 6, 10 ... | one gate | `d ABBA ABBA .. d` | |
+| 2 | divisible by 4 | two gates | `d AABB BBAA .. d` (half the fingers) | `d BBAA AABB .. d` |
+| 2 | 2, 6, 10 ... | one gate | `d AB BA AB .. d` (half the fingers) | `d BA AB BA .. d` |
+
+Row 1 repeats ABBA and is cut at its length, so a row of the two-gate cross-quad with 8 fingers a
+device is `dAABBBBAAd` and one of the one-gate cross-quad with 6 fingers is `dABBAABd`. Only the
+one-row pattern of one-gate fingers gives A one drain region more than B (section 5.1).
+
+### 3.2 Row and routing
+
+- The fingers sit at a pitch of L + 0.28 um (licon.11, licon.1, licon.11).
+- Each row has a gate bar above it and one below, 0.34 um from the diffusion (poly.8 and poly.2).
+  The same gap holds licon.14, and licon.9 for the pfet. npc covers the poly contacts (licon.15).
+  A bar over one finger shorter than 0.33 um is widened to 0.33 um for its contact (licon.8a),
+  toward the middle of the row and away from the dummies.
 - Each diffusion region is contacted by licon, li1, mcon and a met1 strap, and reaches its met3
-  tracks through via1, a met2 strap and via2. Each drain track lies next to its own gate bar, and
-  the source tracks are outermost.
+  track through via1, a met2 strap and via2.
+- One row: A's gate bar and the dummies' bars are on top, B's bar at the bottom. Each drain track
+  lies next to its own gate bar, and the source tracks are outermost.
+- Two rows: in row 1 A's bar lies between the rows and B's bar outside, and in row 2 the other way
+  round, so each device has one inner and one outer bar. The dummies of each row join a bar on the
+  outer side. Five met3 tracks run between the rows, from row 1 up: `da` and `db` of row 1, `s`,
+  `da` and `db` of row 2. A's drain straps are short in row 1 and long in row 2, and B's the other
+  way round. Outside the outermost met2 straps, one met2 column on the left joins the two `da`
+  tracks and one on the right the two `db` tracks. Further out, a column joins each device's two
+  gate bars through via1, `ga` on the left and `gb` on the right.
 - The ring's tap is 0.29 um wide, with licons, li1, mcons and met1 along its whole length. Its inner
   edge is 0.3 um clear of the core's outermost shape, implants included, and at least difftap.3
   (0.27 um) from the diffusion, or difftap.15b (0.37 um) for the native device.
 
-### 3.2 Layers of each device
+### 3.3 Layers of each device
 
 The layers that make each device, and the rules that place them, are listed below.
 
@@ -78,27 +106,37 @@ derives it for its own checks and found no error.
 ### 4.1 Sizing
 
 The OTA's input pair is the native `diffpair_nnvt_w10p0_l0p5_nf20_d2`: 20 fingers of
-10 x 0.5 um a side and two dummies per end, 568 um2. The locked row `pair_offset` holds its offset
-at 1.5 mV sigma or less over 40 fixed-seed samples on the extraction.
+10 x 0.5 um a side in one row of two-gate units, with two dummies per end, 568 um2. The locked row
+`pair_offset` holds its offset at 1.5 mV sigma or less over 40 fixed-seed samples on the
+extraction.
 
-The size was chosen from the runs in the table below. The bench of section 4.2 was run with 40
-samples per corner on the extraction of each cell. The 16-finger figures come from
-`signoff sim` with a scratch configuration that pointed the same deck at
-`diffpair_nnvt_w10p0_l0p5_nf16_d2` (work tree on top of commit 310de69, not committed). The
-20-finger figures come from `signoff sim signoff/primitives.toml pair --corner C --samples 40` at
-commit 310de69.
+The size was chosen from the first two rows of the table below, which were run while the pair was
+still drawn in one-gate ABBA. The bench of section 4.2 was run with 40 samples per corner on the
+extraction of each cell. The 16-finger figures come from `signoff sim` with a scratch
+configuration that pointed the same deck at `diffpair_nnvt_w10p0_l0p5_nf16_d2` (work tree on top
+of commit 310de69, not committed). The 20-finger figures come from
+`signoff sim signoff/primitives.toml pair --corner C --samples 40` at commit 310de69, and for the
+two-gate pattern at commit a292e84.
 
-| fingers a side | gate area a side (um2) | sigma tt 27 C (mV) | sigma ss 125 C (mV) | sigma ff -40 C (mV) |
-|---:|---:|---:|---:|---:|
-| 16 | 80 | 1.374 | 1.418 | 1.357 |
-| 20 | 100 | 1.311 | 1.354 | 1.292 |
+| fingers a side | pattern | gate area a side (um2) | sigma tt 27 C (mV) | sigma ss 125 C (mV) | sigma ff -40 C (mV) |
+|---:|---|---:|---:|---:|---:|
+| 16 | one-gate ABBA | 80 | 1.374 | 1.418 | 1.357 |
+| 20 | one-gate ABBA | 100 | 1.311 | 1.354 | 1.292 |
+| 20 | two-gate units | 100 | 1.226 | 1.268 | 1.207 |
 
 Sixteen fingers meet the limit, but with only 5 % to spare at ss 125 C. Twenty fingers were chosen
-to leave about 10 % at every corner. The cost is input capacitance. While sizing, an ngspice
-operating point (tt 27 C, work tree on top of 058607b, a netlist with the generator's device list,
-not committed) gave a gate capacitance of side A of 72 fF at 16 fingers and 104 fF at 24 fingers,
-so about 90 fF is expected at 20. The 20-finger cell itself was not simulated for it. That is part of the 0.163 pF per side that the OTA's
-gain error row allows at its summing node, and the sizing of release 2 must account for it.
+to leave about 10 % at every corner. The kit's mismatch model draws one random threshold shift per
+finger and has no gradient term, so the pattern by itself cannot change the sigma. The two
+20-finger rows differ by about 6.5 %, because the extraction lists the fingers in another order
+and each sample's draws fall on other fingers. A 40-sample sigma has a spread of about 11 % (one
+sigma), so the two rows agree.
+
+The cost of the size is input capacitance. While sizing, an ngspice operating point (tt 27 C, work
+tree on top of 058607b, a netlist with the generator's device list, not committed) gave a gate
+capacitance of side A of 72 fF at 16 fingers and 104 fF at 24 fingers, so about 90 fF is expected
+at 20. The 20-finger cell itself was not simulated for it. That is part of the 0.163 pF per side
+that the OTA's gain error row allows at its summing node, and the sizing of release 2 must account
+for it.
 
 For comparison, the kit's model of this device shifts its threshold by 1.37 times a random term of
 6.0 mV um / sqrt(W L) (`models_fet.spice`, `delvto` of `sky130_fd_pr__nfet_03v3_nvt`), which is
@@ -106,8 +144,29 @@ For comparison, the kit's model of this device shifts its threshold by 1.37 time
 20-finger pair, and 1.30 mV for the 16-finger pair. The bench on the 16-finger schematic read
 1.42 mV over 300 samples at tt 27 C (`signoff sim ... --schematic --samples 300` with a scratch
 configuration, work tree on top of 058607b, not committed), about 9 % above this estimate from the
-threshold term alone, and
-the 40-sample runs of the table are 4 to 16 % above it. A factor of 2 or a lost sqrt(2) would show.
+threshold term alone. A factor of 2 or a lost sqrt(2) would show.
+
+The 20-finger pair in two-gate units was run with 300 samples at commit a292e84, and with 40 on
+its schematic at each corner. The runs were `signoff sim signoff/primitives.toml pair --corner C
+--samples N`, with `--schematic` where the table says so.
+
+| view | samples | tt 27 C (mV) | ss 125 C (mV) | ff -40 C (mV) |
+|---|---:|---:|---:|---:|
+| extracted | 40 | 1.226 | 1.268 | 1.207 |
+| extracted | 300 | 1.302 | 1.348 | not run |
+| schematic | 40 | 1.475 | 1.531 | 1.446 |
+| schematic | 300 | not run | 1.264 | not run |
+
+The 300-sample figures are 9 to 16 % above the estimate from the threshold term, as at 16
+fingers. A 40-sample sigma scatters by about 11 % (one sigma) around them. The schematic's draws
+fall on the fingers in another order than the extraction's, and its 40-sample figure at ss 125 C,
+1.531 mV, is above the limit of 1.5 mV, while 300 samples of the same netlist read 1.264 mV. The
+row is judged by `signoff run` on the extraction at tt, which read 1.226 mV. The true sigma is
+about 1.30 mV at tt and 1.35 mV at ss, 13 % and 10 % under the limit, so a change that reorders
+the extracted devices can move a 40-sample figure over the limit. Twenty-four fingers a side would
+give about 1.19 mV at tt by the same ratio (an estimate, not run), with about 104 fF of gate
+capacitance a side. That choice is left to the OTA's sizing in release 2, which owns the input
+capacitance budget.
 
 ### 4.2 Offset bench
 
@@ -127,17 +186,19 @@ side A reads positive. A run whose currents never cross inside the sweep prints 
 signoff then voids it. The deck also prints the pair's VDS and VGS at the crossing.
 
 The operating point of the 20-finger pair at the crossing, from the nominal
-`signoff sim signoff/primitives.toml pair --corner C --samples 0` on the extraction at commit
-310de69, is given below.
+`signoff sim signoff/primitives.toml pair --corner tt,ss,ff --samples 0` on the extraction, is
+given below for the one-gate pattern (commit 310de69) and the two-gate units (commit a292e84).
 
-| corner | VGS (mV) | VDS (mV) | nominal vos_mv (mV) |
-|---|---:|---:|---:|
-| tt 27 C | -244 | 306 | -0.005 |
-| ss 125 C | -334 | 216 | -0.030 |
-| ff -40 C | -189 | 361 | -0.001 |
+| corner | VGS (mV) | VDS (mV) | nominal vos_mv, one-gate (mV) | nominal vos_mv, two-gate (mV) |
+|---|---:|---:|---:|---:|
+| tt 27 C | -244 | 306 | -0.005 | 0.000 |
+| ss 125 C | -334 | 216 | -0.030 | 0.000 |
+| ff -40 C | -189 | 361 | -0.001 | 0.000 |
 
-The smallest VDS, 216 mV at ss 125 C, is more than six times kT/q. A lower common mode would give
-more VDS but turns the end dummies on further (section 5.2).
+VGS and VDS agree between the two patterns to the millivolt. The smallest VDS, 216 mV at ss 125 C,
+is more than six times kT/q. In the two-gate pattern the dummies sit between source regions, so
+the nominal offset of the one-gate pattern, which came from dummy leakage into `da` (section 5.2),
+is gone, and a lower common mode for more VDS no longer costs offset through the dummies.
 
 ### 4.3 Check of the measurement
 
@@ -152,19 +213,39 @@ the run.
 
 ### 5.1 Unequal drains
 
-The core's two end regions are A drains, so `da` has fingers/2 + 1 diffusion regions and `db` has
-fingers/2. The drain junction capacitance of A is therefore larger than B's (2:1 at fingers = 2).
-This is inherent to one-row ABBA on shared diffusion. Use the pair where the drain nodes have a low
-impedance, as in the folded cascode, until the balanced pattern and the cross-quad exist.
+Only the one-row pattern of one-gate fingers is unbalanced. Its core's two end regions are A
+drains, so `da` has fingers/2 + 1 diffusion regions and `db` has fingers/2, and A's drain junction
+capacitance is larger than B's (2:1 at fingers = 2). Every other pattern gives both devices the
+same drain regions. `tests/test_drain_balance.py` extracts every pair case with
+`signoff extract signoff/primitives.toml` and sums the drain area and perimeter over the devices
+on each drain net, dummies included. The ratios at commit a292e84 are listed below.
+
+| cells | pattern | `da` / `db`, area and perimeter |
+|---|---|---:|
+| the four one-row cases with 2 fingers a side (`diffpair_nlvt_w0p42_l0p15_nf2_d1`, `diffpair_nlvt_w1p0_l0p5_nf2_d1`, `diffpair_plvt_w0p42_l0p35_nf2_d1`, `diffpair_nnvt_w0p42_l0p5_nf2_d1`) | one-gate, one row | 2.000 |
+| the eight one-row cases with 4 to 20 fingers a side | two-gate units | 1.000 |
+| the five cross-quad cases | one-gate or two-gate, two rows | 1.000 |
+
+The test holds the balanced cases to 1 % and the one-gate one-row cases to (n + 1) / n, with n
+fingers/2, within 1 %. As a hand check, the 8-finger `diffpair_nlvt_w5p0_l1p0_nf8_d1` has four
+drain regions a device of 5 x 0.28 um, which is 5.6 um2 on each drain, and the extraction reads
+5.6 um2 on each. In one-gate ABBA, `signoff extract` at commit 97d9948 read 7.0 um2 on `da`
+against 5.6 um2 on `db`. Use the one-gate one-row pair where the drain nodes have a
+low impedance, as in the folded cascode, or choose 4, 8 or more fingers a side, or two rows.
 
 ### 5.2 End dummies
 
-Every dummy gate is on `b`. The dummy region next to the core is `da` and every other dummy region
-is `s`, so the first dummy at each end is an off device from `da` to `s`, which LVS compares. In
-the native pair these dummies are not fully off. Their leakage into `da` puts -5 uV (tt 27 C) and
--30 uV (ss 125 C) on the nominal offset in the table of section 4.2. A nominal run on the
-16-finger schematic with the common mode lowered to 0.2 V read about -0.1 mV at ss 125 C, so the
-OTA's choice of common mode must keep this term in view.
+Every dummy gate is on `b`. In the two-gate patterns, the dummy regions are all `s`, so every
+dummy is an off device from `s` to `s`. In the one-gate patterns the core's end regions are
+drains. The first dummy at each end is then an off device from `da` to `s` in one row (both ends
+on `da`), and from `da` to `s` at one end and `db` to `s` at the other in each row of the
+cross-quad, so the cross-quad's dummy leakage is the same for A and B. LVS compares these dummies
+like any device, because their terminals are not all on one net.
+
+In the native pair these dummies are not fully off. When the 20-finger pair was one-gate ABBA,
+their leakage into `da` put -5 uV (tt 27 C) and -30 uV (ss 125 C) on the nominal offset (table of
+section 4.2), and a nominal run on the 16-finger schematic with the common mode lowered to 0.2 V
+read about -0.1 mV at ss 125 C. A native one-gate pair in one row still has this term.
 
 ### 5.3 Bad input
 
@@ -174,27 +255,33 @@ model sizes (W 5 um at L 0.5 um, or L 0.9 um) and an unknown device such as `nok
 
 ## 6. Sign-off state
 
-`signoff run signoff/primitives.toml` at commit 310de69 (signoff 1.6c) passed drc (the KLayout
-deck and Magic), lvs, pex and lef on every cell below, and met `pair_offset` at 1.311 mV sigma
-(tt, 40 samples, extracted). The run ended `SIGNOFF OPEN` on `nmirror_ratio`, `pmirror_ratio` and
-`cascode_headroom` only, whose cells are not built yet. The area (signoff's `CELL.area_um2`, the
-bounding box including the implant, n-well or hvi around the ring) and the wiring capacitance
-(`CELL.wiring_fF`) from that run are listed below.
+`signoff run signoff/primitives.toml` at commit a292e84 (signoff 1.6c) passed drc (the KLayout
+deck and Magic), lvs, pex and lef on every cell below, caught the finger-swap fault, and met
+`pair_offset` at 1.226 mV sigma (tt, 40 samples, extracted). The run ended `SIGNOFF OPEN` on
+`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not built yet.
+`make centroid` at the same commit passed every cell with a spread of 0.0 nm in x and in y. The
+area (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi around the
+ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
 
-| cell | device | W x L (um), fingers, dummies | area (um2) | wiring (fF) |
-|---|---|---|---:|---:|
-| diffpair_nlvt_w0p42_l0p15_nf2_d1 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 27.1 | 5.6 |
-| diffpair_nlvt_w1p0_l0p5_nf2_d1 | nfet_01v8_lvt | 1 x 0.5, 2, 1 | 43.3 | 8.0 |
-| diffpair_nlvt_w2p0_l0p35_nf4_d2 | nfet_01v8_lvt | 2 x 0.35, 4, 2 | 71.5 | 16.8 |
-| diffpair_nlvt_w5p0_l1p0_nf8_d1 | nfet_01v8_lvt | 5 x 1, 8, 1 | 262.1 | 49.3 |
-| diffpair_plvt_w0p42_l0p35_nf2_d1 | pfet_01v8_lvt | 0.42 x 0.35, 2, 1 | 35.5 | 12.2 |
-| diffpair_plvt_w2p0_l0p5_nf4_d1 | pfet_01v8_lvt | 2 x 0.5, 4, 1 | 75.2 | 28.5 |
-| diffpair_plvt_w5p0_l1p0_nf8_d2 | pfet_01v8_lvt | 5 x 1, 8, 2 | 293.0 | 97.8 |
-| diffpair_nnvt_w0p42_l0p5_nf2_d1 | nfet_03v3_nvt | 0.42 x 0.5, 2, 1 | 40.8 | 6.8 |
-| diffpair_nnvt_w0p42_l0p8_nf4_d1 | nfet_03v3_nvt | 0.42 x 0.8, 4, 1 | 77.4 | 14.2 |
-| diffpair_nnvt_w4p0_l0p5_nf8_d1 | nfet_03v3_nvt | 4 x 0.5, 8, 1 | 154.8 | 37.2 |
-| diffpair_nnvt_w10p0_l0p5_nf16_d2 | nfet_03v3_nvt | 10 x 0.5, 16, 2 | 470.4 | 125.3 |
-| diffpair_nnvt_w10p0_l0p5_nf20_d2 | nfet_03v3_nvt | 10 x 0.5, 20, 2 | 567.5 | 153.5 |
+| cell | device | W x L (um), fingers, dummies | rows, letter | area (um2) | wiring (fF) |
+|---|---|---|---|---:|---:|
+| diffpair_nlvt_w0p42_l0p15_nf2_d1 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 1, one-gate | 27.1 | 5.6 |
+| diffpair_nlvt_w1p0_l0p5_nf2_d1 | nfet_01v8_lvt | 1 x 0.5, 2, 1 | 1, one-gate | 43.3 | 8.0 |
+| diffpair_nlvt_w2p0_l0p35_nf4_d2 | nfet_01v8_lvt | 2 x 0.35, 4, 2 | 1, two-gate | 71.5 | 15.4 |
+| diffpair_nlvt_w5p0_l1p0_nf8_d1 | nfet_01v8_lvt | 5 x 1, 8, 1 | 1, two-gate | 262.1 | 47.5 |
+| diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 2, one-gate | 44.3 | 9.6 |
+| diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | nfet_01v8_lvt | 1 x 0.5, 4, 1 | 2, two-gate | 79.2 | 15.3 |
+| diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | nfet_01v8_lvt | 1 x 1, 6, 1 | 2, one-gate | 133.6 | 27.7 |
+| diffpair_plvt_w0p42_l0p35_nf2_d1 | pfet_01v8_lvt | 0.42 x 0.35, 2, 1 | 1, one-gate | 35.5 | 12.2 |
+| diffpair_plvt_w2p0_l0p5_nf4_d1 | pfet_01v8_lvt | 2 x 0.5, 4, 1 | 1, two-gate | 75.2 | 27.2 |
+| diffpair_plvt_w5p0_l1p0_nf8_d2 | pfet_01v8_lvt | 5 x 1, 8, 2 | 1, two-gate | 293.0 | 95.8 |
+| diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | pfet_01v8_lvt | 2 x 0.5, 2, 1 | 2, one-gate | 79.1 | 27.2 |
+| diffpair_nnvt_w0p42_l0p5_nf2_d1 | nfet_03v3_nvt | 0.42 x 0.5, 2, 1 | 1, one-gate | 40.8 | 6.8 |
+| diffpair_nnvt_w0p42_l0p8_nf4_d1 | nfet_03v3_nvt | 0.42 x 0.8, 4, 1 | 1, two-gate | 77.4 | 13.4 |
+| diffpair_nnvt_w4p0_l0p5_nf8_d1 | nfet_03v3_nvt | 4 x 0.5, 8, 1 | 1, two-gate | 154.8 | 35.3 |
+| diffpair_nnvt_w10p0_l0p5_nf16_d2 | nfet_03v3_nvt | 10 x 0.5, 16, 2 | 1, two-gate | 470.4 | 121.4 |
+| diffpair_nnvt_w10p0_l0p5_nf20_d2 | nfet_03v3_nvt | 10 x 0.5, 20, 2 | 1, two-gate | 567.5 | 149.6 |
+| diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | nfet_03v3_nvt | 4 x 0.5, 8, 2 | 2, two-gate | 204.9 | 41.7 |
 
-Not built yet: the centroid check and the finger-swap fault, the guard-ring primitive with its ring
-check and ring-cut fault, and the cross-quad option.
+Not built yet: the guard-ring primitive with its ring check and ring-cut fault. The pair's ring is
+still drawn by its own helper.
