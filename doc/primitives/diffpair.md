@@ -68,8 +68,8 @@ one-row pattern of one-gate fingers gives A one drain region more than B (sectio
 - The fingers sit at a pitch of L + 0.28 um (licon.11, licon.1, licon.11).
 - Each row has a gate bar above it and one below, 0.34 um from the diffusion (poly.8 and poly.2).
   The same gap holds licon.14, and licon.9 for the pfet. npc covers the poly contacts (licon.15).
-  A bar over one finger shorter than 0.33 um is widened to 0.33 um for its contact (licon.8a),
-  toward the middle of the row and away from the dummies.
+  A bar that joins a single finger of L under 0.33 um is widened to 0.33 um for its contact
+  (licon.8a), toward the middle of the row and away from the dummies.
 - Each diffusion region is contacted by licon, li1, mcon and a met1 strap, and reaches its met3
   track through via1, a met2 strap and via2.
 - One row: A's gate bar and the dummies' bars are on top, B's bar at the bottom. Each drain track
@@ -125,11 +125,11 @@ two-gate pattern at commit a292e84.
 | 20 | two-gate units | 100 | 1.226 | 1.268 | 1.207 |
 
 Sixteen fingers meet the limit, but with only 5 % to spare at ss 125 C. Twenty fingers were chosen
-to leave about 10 % at every corner. The kit's mismatch model draws one random threshold shift per
-finger and has no gradient term, so the pattern by itself cannot change the sigma. The two
-20-finger rows differ by about 6.5 %, because the extraction lists the fingers in another order
-and each sample's draws fall on other fingers. A 40-sample sigma has a spread of about 11 % (one
-sigma), so the two rows agree.
+to leave about 10 % at every corner. The kit's mismatch model draws its random terms for each
+finger on its own and knows nothing of a finger's place, so the pattern by itself cannot change
+the sigma. The two 20-finger rows differ by about 6.5 %. The new extraction lists the fingers in
+another order, so each sample's draws fall on other fingers, and a 40-sample sigma has a spread of
+about 11 % (one sigma). The two rows agree within that spread.
 
 The cost of the size is input capacitance. While sizing, an ngspice operating point (tt 27 C, work
 tree on top of 058607b, a netlist with the generator's device list, not committed) gave a gate
@@ -230,8 +230,8 @@ The test holds the balanced cases to 1 % and the one-gate one-row cases to (n + 
 fingers/2, within 1 %. As a hand check, the 8-finger `diffpair_nlvt_w5p0_l1p0_nf8_d1` has four
 drain regions a device of 5 x 0.28 um, which is 5.6 um2 on each drain, and the extraction reads
 5.6 um2 on each. In one-gate ABBA, `signoff extract` at commit 97d9948 read 7.0 um2 on `da`
-against 5.6 um2 on `db`. Use the one-gate one-row pair where the drain nodes have a
-low impedance, as in the folded cascode, or choose 4, 8 or more fingers a side, or two rows.
+against 5.6 um2 on `db`. Use the one-gate one-row pair where the drain nodes have a low
+impedance, as in the folded cascode, or choose a finger count divisible by 4, or two rows.
 
 ### 5.2 End dummies
 
@@ -251,7 +251,8 @@ read about -0.1 mV at ss 125 C. A native one-gate pair in one row still has this
 
 A parameter outside its range raises a `ValueError` that names the parameter, its value and the
 limit, and no file is written. This covers the pfet at L = 0.15 um, a native size off the nine
-model sizes (W 5 um at L 0.5 um, or L 0.9 um) and an unknown device such as `nokit_nfet`.
+model sizes (W 5 um at L 0.5 um, or L 0.9 um), an unknown device such as `nokit_nfet`, and a
+`rows` other than 1 or 2.
 
 ## 6. Sign-off state
 
