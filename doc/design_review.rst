@@ -292,8 +292,8 @@ that it must catch. The table below names each check, its tests and its state.
        the pitch. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
        swaps the first A and B units of the two-gate pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
-       signoff/primitives.toml`` at commit a292e84 passed its faults check with the swap caught
-       on the ten two-gate cases.
+       signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
+       log of the b9f59ba run shows the swap caught on the ten two-gate cases.
    * - Ring check, ``brequa ring GDS...``
      - A guard ring that is not one closed loop of tap, li1 and met1 around its devices.
      - Not written yet.

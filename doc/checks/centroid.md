@@ -94,10 +94,13 @@ a swapped A and B would show.
 The `[[fault]]` entry `finger_swap` in `signoff/primitives.toml` applies
 `tests/faults/finger_swap.patch` to a copy of the project, rebuilds the cases and runs
 `make centroid`, which must print `centroid: FAIL`. The patch exchanges the first A and B units of
-row 1 in the two-gate pattern. Netlist and layout change together, so DRC and LVS still pass. In
-`signoff run signoff/primitives.toml --only faults` at commit a292e84 the check failed the ten
-two-gate cases, for example by 312 nm in x on `diffpair_nnvt_w10p0_l0p5_nf20_d2`, and passed on
-the clean copy. The seven one-gate cases are not touched by the patch.
+row 1 in the two-gate pattern. Netlist and layout change together, so LVS still matches. In the
+fault run of `signoff run signoff/primitives.toml` at commit b9f59ba, the check failed the ten
+two-gate cases (`centroid: FAIL (10 of 17 cells)`), for example by 312 nm in x on
+`diffpair_nnvt_w10p0_l0p5_nf20_d2`, and passed all 17 on the clean copy. The seven one-gate cases
+are not touched by the patch. On a clone of b9f59ba with the patch applied and every case
+rebuilt, `signoff run signoff/primitives.toml --only drc,lvs` passed drc and lvs on all 17 cells,
+so only the centroid check sees the swap.
 
 ## 6. Limits of the method
 
