@@ -50,13 +50,15 @@ $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
 # ------------------------------------------------------------------------------
 
 # Own checks on every built layout
+CENTROID := $(BREQUA) centroid $(BUILD)/gds/*.gds
+
 centroid: all
-	$(BREQUA) centroid $(BUILD)/gds/*.gds
+	$(CENTROID)
 
 # signoff exits 0 on SIGNOFF OPEN too, when everything that fails stands in signoff/pending.
 test: all
 	$(VENV)/bin/pytest -q tests
-	$(BREQUA) centroid $(BUILD)/gds/*.gds
+	$(CENTROID)
 	signoff run signoff/primitives.toml
 	@echo
 	@echo '## Pending (signoff/pending)'

@@ -201,10 +201,15 @@ def dummy_bars(cell, row, y, inner):
 TRACK_STEP = route.M3_TRACK_H + T.M3_SPACE
 
 
+def track_overhang(strap_w):
+    """How far a met3 track must reach past a strap of width strap_w that carries a centred
+    via2 (met3.4)."""
+    return T.M3_VIA2_ENC - (strap_w - T.VIA2) // 2
+
+
 def track_span(row):
-    """x extent of a met3 track over the row's straps: met3.4 past the outer via2s, which sit
-    (strap - via2) / 2 inside the met1 strap's edge."""
-    overhang = T.M3_VIA2_ENC - (row.straps[0].w - T.VIA2) // 2
+    """x extent of a met3 track over the row's straps, met3.4 past the outer via2s."""
+    overhang = track_overhang(row.straps[0].w)
     return row.straps[0].x0 - overhang, row.straps[-1].x1 + overhang
 
 
@@ -322,7 +327,7 @@ def _two_rows(cell, draw, rows_labels):
     strap_x0 = min(centred(r.straps[0].cx2, route.M2_STRAP_W)[0] for r in (row1, row2))
     strap_x1 = max(centred(r.straps[-1].cx2, route.M2_STRAP_W)[1] for r in (row1, row2))
     col_x = {"da": strap_x0 - T.M2_SPACE - route.M2_STRAP_W, "db": strap_x1 + T.M2_SPACE}
-    overhang = T.M3_VIA2_ENC - (route.M2_STRAP_W - T.VIA2) // 2               # met3.4
+    overhang = track_overhang(route.M2_STRAP_W)
     for net, tracks in (("da", ("da1", "da2")), ("db", ("db1", "db2"))):
         lo = route.strap_reach(trk[tracks[0]])[0]
         hi = route.strap_reach(trk[tracks[1]])[1]
