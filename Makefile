@@ -15,7 +15,7 @@ CASES   := $(wildcard tests/cases/*.toml)
 SEEN    := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.seen,$(CASES))
 SOURCES := $(shell find brequa -type f ! -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all centroid test bench clean
+.PHONY: all centroid ring test bench clean
 
 all: $(VENV)/.stamp $(BUILD)/stamp/cases.built
 
@@ -49,16 +49,21 @@ $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
 # Test and timing
 # ------------------------------------------------------------------------------
 
-# Own checks on every built layout
-CENTROID := $(BREQUA) centroid $(BUILD)/gds/*.gds
+# Own checks: the centroid check on the cells of matched devices, the ring check on every cell
+CENTROID := $(BREQUA) centroid $(BUILD)/gds/diffpair_*.gds
+RING     := $(BREQUA) ring $(BUILD)/gds/*.gds
 
 centroid: all
 	$(CENTROID)
+
+ring: all
+	$(RING)
 
 # signoff exits 0 on SIGNOFF OPEN too, when everything that fails stands in signoff/pending.
 test: all
 	$(VENV)/bin/pytest -q tests
 	$(CENTROID)
+	$(RING)
 	signoff run signoff/primitives.toml
 	@echo
 	@echo '## Pending (signoff/pending)'

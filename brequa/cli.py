@@ -1,18 +1,22 @@
 # ==============================================================================
 # cli.py
-# brequa command: case TOMLs to GDS, SPICE and LEF
+# brequa command: build cases, check centroids and rings
 # ==============================================================================
 import argparse
 import sys
 import tomllib
 
 from .primitives import diffpair as _diffpair
+from .primitives import guardring as _guardring
 from .verify import centroid as _centroid
+from .verify import ring as _ring
 
 # Generators, their case keys, and the keys a case may leave out with their defaults
 PRIMITIVES = {
     "diffpair": (_diffpair.diffpair, ("device", "w_um", "l_um", "fingers", "dummies"),
                  {"rows": 1}),
+    "guardring": (_guardring.guardring, ("kind", "device", "w_um", "l_um", "fingers"),
+                  {"contact_rows": 1, "ring_w_um": None}),
 }
 
 
@@ -63,10 +67,14 @@ def main(argv=None):
     build.add_argument("--out", default="build", help="output folder (default: build)")
     centroid = commands.add_parser("centroid", help="check that matched devices share one centroid")
     centroid.add_argument("gds", nargs="+", metavar="GDS", help="layout to check")
+    ring = commands.add_parser("ring", help="check that every guard ring is a closed loop")
+    ring.add_argument("gds", nargs="+", metavar="GDS", help="layout to check")
     args = parser.parse_args(argv)
 
     if args.cmd == "centroid":
         return _centroid.run(args.gds)
+    if args.cmd == "ring":
+        return _ring.run(args.gds)
 
     # Every case is tried, so that one run names every bad case.
     failed = []

@@ -9,6 +9,54 @@ from .draw import Box, cut_positions, cut_array
 T = tech
 
 
+# ------------------------------------------------------------------------------
+# Sizes and names
+# ------------------------------------------------------------------------------
+
+def integer(name, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} = {value!r}: must be an integer")
+    return value
+
+
+def size(device, w_um, l_um):
+    """W and L of one finger on the grid, refused where the device has no model."""
+    if device not in T.DEVICES:
+        raise ValueError(f"device = {device!r}: unknown; the devices are {', '.join(T.DEVICES)}")
+    dev = T.DEVICES[device]
+    for name, v in (("w_um", w_um), ("l_um", l_um)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise ValueError(f"{name} = {v!r}: must be a number of microns")
+    w = T.to_grid(w_um, "w_um")
+    l = T.to_grid(l_um, "l_um")
+
+    if "bins_um" in dev:
+        if (w, l) not in {(T.to_grid(bw), T.to_grid(bl)) for bw, bl in dev["bins_um"]}:
+            bins = ", ".join(f"({bw:g}, {bl:g})" for bw, bl in dev["bins_um"])
+            raise ValueError(f"w_um = {w_um}, l_um = {l_um}: {device} has a model only at the "
+                             f"finger sizes (W, L) in um {bins}")
+    else:
+        wmin, wmax = dev["w_um"]
+        lmin, lmax = dev["l_um"]
+        if w < T.to_grid(wmin) or w > T.to_grid(wmax):
+            raise ValueError(f"w_um = {w_um}: {device} has a model for W per finger {wmin} to {wmax} um")
+        if l < T.to_grid(lmin) or l > T.to_grid(lmax):
+            raise ValueError(f"l_um = {l_um}: {device} is used at L >= {lmin} um and L <= {lmax} um")
+    return w, l
+
+
+def tag_um(v_um):
+    """A size in a cell name: 0.42 -> 0p42, 1 -> 1p0."""
+    s = f"{v_um:.3f}".rstrip("0")
+    if s.endswith("."):
+        s += "0"
+    return s.replace(".", "p")
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
 class Row:
     def __init__(self):
         self.diff        = None

@@ -71,3 +71,49 @@ def gate_bar_m1(cell, li, net):
         grow = need - (x1 - x0)
         x0, x1 = x0 - grow // 2, x1 + grow - grow // 2
     return cell.rect("met1", Box(x0, y0, x1, y1), net)
+
+
+# ------------------------------------------------------------------------------
+# Gate bars
+# ------------------------------------------------------------------------------
+
+BAR_H     = T.LICON + 2 * T.LICON_POLY_ENC                                   # licon.8 in y
+BAR_W_MIN = T.LICON + 2 * T.LICON_POLY_ENC_1D                                # licon.8a in x
+BAR_GAP   = max(T.POLY_ENDCAP + T.POLY_SPACE,                                # poly.8, poly.2
+                T.POLYCON_DIFF_SPACE - T.LICON_POLY_ENC,                     # licon.14
+                T.SDM_DIFF_ENC + T.POLYCON_PSDM_SPACE - T.LICON_POLY_ENC)    # licon.9
+
+
+def reach(finger, y_bar, up):
+    """Poly from a finger to its bar, overlapping both by one grid step so the poly is one piece."""
+    if up:
+        return Box(finger.x0, finger.y1 - 1, finger.x1, y_bar + 1)
+    return Box(finger.x0, y_bar + BAR_H - 1, finger.x1, finger.y0 + 1)
+
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+
+TRACK_STEP = M3_TRACK_H + T.M3_SPACE
+
+
+def track_overhang(strap_w):
+    """How far a met3 track must reach past a strap of width strap_w that carries a centred
+    via2 (met3.4)."""
+    return T.M3_VIA2_ENC - (strap_w - T.VIA2) // 2
+
+
+def track_span(row):
+    """x extent of a met3 track over the row's straps, met3.4 past the outer via2s."""
+    overhang = track_overhang(row.straps[0].w)
+    return row.straps[0].x0 - overhang, row.straps[-1].x1 + overhang
+
+
+def straps_to(cell, row, tracks, up):
+    """A met2 strap from every region of the row to its net's track, with its via2."""
+    for strap, net in zip(row.straps, row.region_nets):
+        for trk in tracks.get(net, ()):
+            lo, hi = strap_reach(trk)
+            m2 = m2_strap(cell, strap, strap.y0 if up else lo, hi if up else strap.y1, net)
+            via2_on(cell, m2, trk, net)

@@ -23,6 +23,13 @@ dummies = 1
 GOOD_CELL = "diffpair_nlvt_w1p0_l0p5_nf2_d1"
 PFET      = GOOD.replace('"nfet_01v8_lvt"', '"pfet_01v8_lvt"')
 NATIVE    = GOOD.replace('"nfet_01v8_lvt"', '"nfet_03v3_nvt"')
+RING      = """primitive = "guardring"
+kind = "dnw"
+device = "nfet_01v8_lvt"
+w_um = 1.0
+l_um = 0.5
+fingers = 2
+"""
 
 # Three good cases of different cells, and a bad one
 MIXED = {
@@ -69,6 +76,8 @@ def run_many(tmp_path, names, capsys):
     (NATIVE, "diffpair_nnvt_w1p0_l0p5_nf2_d1"),
     (GOOD + "rows = 1\n", GOOD_CELL),
     (GOOD + "rows = 2\n", "diffpair_nlvt_w1p0_l0p5_nf2_d1_r2"),
+    (RING, "guardring_dnw_nlvt_w1p0_l0p5_nf2"),
+    (RING + "contact_rows = 2\nring_w_um = 1.0\n", "guardring_dnw_nlvt_w1p0_l0p5_nf2_c2_rw1p0"),
 ])
 def test_good_case_builds(tmp_path, capsys, text, name):
     rc, err, out = run(tmp_path, text, capsys)
@@ -98,6 +107,12 @@ def test_good_case_builds(tmp_path, capsys, text, name):
     (GOOD + "rows = 3\n", ["rows = 3", "two"]),
     (GOOD + "rows = 0\n", ["rows = 0"]),
     (GOOD + 'rows = "2"\n', ["rows", "integer"]),
+    (RING.replace('kind = "dnw"\n', ""), ["missing", "kind"]),
+    (RING.replace('"dnw"', '"nokit"'), ["kind", "nokit"]),
+    (RING.replace('"dnw"', '"nwell"'), ["nfet_01v8_lvt", "nwell", "pfet_01v8_lvt"]),
+    (RING + "contact_rows = 5\n", ["contact_rows = 5"]),
+    (RING + "ring_w_um = 0.285\n", ["ring_w_um = 0.285", "0.29"]),
+    (RING + "dummies = 1\n", ["unknown", "dummies"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)

@@ -5,57 +5,23 @@
 from .. import tech, mos, route
 from ..cell import Cell
 from ..draw import Box, centred
-from .guardring import ptap_ring, ntap_ring
+from . import guardring
 
 T = tech
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 
-# core shapes, implants included, to the ring: clears poly.5, li.3 and met1.2
-RING_MARGIN = T.um(0.3)
-RING_NAME   = {"n": "p-tap ring", "p": "n-tap ring and n-well"}
+RING_NAME = {"n": "p-tap ring", "p": "n-tap ring and n-well"}
 
 
 # ------------------------------------------------------------------------------
 # Parameters and name
 # ------------------------------------------------------------------------------
 
-def _fmt(v_um):
-    s = f"{v_um:.3f}".rstrip("0")
-    if s.endswith("."):
-        s += "0"
-    return s.replace(".", "p")
-
-
-def _bins_text(bins):
-    return ", ".join(f"({w:g}, {l:g})" for w, l in bins)
-
-
 def validate(device, w_um, l_um, fingers, dummies, rows=1):
     """Check every parameter before anything is drawn; returns W and L on the grid."""
-    if device not in T.DEVICES:
-        raise ValueError(f"device = {device!r}: unknown; the devices are {', '.join(T.DEVICES)}")
-    dev = T.DEVICES[device]
+    w, l = mos.size(device, w_um, l_um)
     for name, v in (("fingers", fingers), ("dummies", dummies), ("rows", rows)):
-        if isinstance(v, bool) or not isinstance(v, int):
-            raise ValueError(f"{name} = {v!r}: must be an integer")
-    for name, v in (("w_um", w_um), ("l_um", l_um)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)):
-            raise ValueError(f"{name} = {v!r}: must be a number of microns")
-    w = T.to_grid(w_um, "w_um")
-    l = T.to_grid(l_um, "l_um")
-
-    # model sizes
-    if "bins_um" in dev:
-        if (w, l) not in {(T.to_grid(bw), T.to_grid(bl)) for bw, bl in dev["bins_um"]}:
-            raise ValueError(f"w_um = {w_um}, l_um = {l_um}: {device} has a model only at the "
-                             f"finger sizes (W, L) in um {_bins_text(dev['bins_um'])}")
-    else:
-        wmin, wmax = dev["w_um"]
-        lmin, lmax = dev["l_um"]
-        if w < T.to_grid(wmin) or w > T.to_grid(wmax):
-            raise ValueError(f"w_um = {w_um}: {device} has a model for W per finger {wmin} to {wmax} um")
-        if l < T.to_grid(lmin) or l > T.to_grid(lmax):
-            raise ValueError(f"l_um = {l_um}: {device} is used at L >= {lmin} um and L <= {lmax} um")
+        mos.integer(name, v)
 
     # pattern
     if rows not in (1, 2):
@@ -73,7 +39,8 @@ def validate(device, w_um, l_um, fingers, dummies, rows=1):
 
 
 def cell_name(device, w_um, l_um, fingers, dummies, rows=1):
-    name = f"diffpair_{T.DEVICES[device]['tag']}_w{_fmt(w_um)}_l{_fmt(l_um)}_nf{fingers}_d{dummies}"
+    tag = T.DEVICES[device]["tag"]
+    name = f"diffpair_{tag}_w{mos.tag_um(w_um)}_l{mos.tag_um(l_um)}_nf{fingers}_d{dummies}"
     return name if rows == 1 else f"{name}_r{rows}"
 
 
@@ -132,11 +99,6 @@ def drain_regions(nets):
 # Gates
 # ------------------------------------------------------------------------------
 
-BAR_H     = T.LICON + 2 * T.LICON_POLY_ENC                                   # licon.8 in y
-BAR_W_MIN = T.LICON + 2 * T.LICON_POLY_ENC_1D                                # licon.8a in x
-BAR_GAP   = max(T.POLY_ENDCAP + T.POLY_SPACE,                                # poly.8, poly.2
-                T.POLYCON_DIFF_SPACE - T.LICON_POLY_ENC,                     # licon.14
-                T.SDM_DIFF_ENC + T.POLYCON_PSDM_SPACE - T.LICON_POLY_ENC)    # licon.9
 GATE      = {"A": "ga", "B": "gb"}
 
 
@@ -147,41 +109,34 @@ def gate_bars(cell, row, up, dummies_up):
     bars and the y of the dummies' bars."""
     f = row.fingers
     labels = row.labels
-    y_up = row.diff.y1 + BAR_GAP
-    y_down = row.diff.y0 - BAR_GAP - BAR_H
+    y_up = row.diff.y1 + route.BAR_GAP
+    y_down = row.diff.y0 - route.BAR_GAP - route.BAR_H
     bars = {}
     for letter in "AB":
         idx = [i for i, lab in enumerate(labels) if lab == letter]
         to_up = letter == up
         y = y_up if to_up else y_down
         for i in idx:
-            cell.rect("poly", _reach(f[i], y, to_up), GATE[letter])
+            cell.rect("poly", route.reach(f[i], y, to_up), GATE[letter])
         x0, x1 = f[idx[0]].x0, f[idx[-1]].x1
-        if x1 - x0 < BAR_W_MIN:
+        if x1 - x0 < route.BAR_W_MIN:
             # one short finger: widen its bar toward the core's middle, away from the dummies'
             if x0 + x1 < row.diff.x0 + row.diff.x1:
-                x1 = x0 + BAR_W_MIN
+                x1 = x0 + route.BAR_W_MIN
             else:
-                x0 = x1 - BAR_W_MIN
+                x0 = x1 - route.BAR_W_MIN
         _, li, _ = route.poly_bar(cell, x0, x1, y, GATE[letter])
         bars[letter] = route.gate_bar_m1(cell, li, GATE[letter])
     y_dummy = y_up if dummies_up else y_down
     for i, lab in enumerate(labels):
         if lab == "d":
-            cell.rect("poly", _reach(f[i], y_dummy, dummies_up), "b")
+            cell.rect("poly", route.reach(f[i], y_dummy, dummies_up), "b")
 
     # npc over each bar row's poly contacts, one piece a side
     for y in (y_up, y_down):
         cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,        # licon.15
-                             row.diff.x1, y + BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+                             row.diff.x1, y + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
     return bars, y_dummy
-
-
-def _reach(finger, y_bar, up):
-    """Poly from a finger to its bar, overlapping both by one grid step so the poly is one piece."""
-    if up:
-        return Box(finger.x0, finger.y1 - 1, finger.x1, y_bar + 1)
-    return Box(finger.x0, y_bar + BAR_H - 1, finger.x1, finger.y0 + 1)
 
 
 def dummy_bars(cell, row, y, inner):
@@ -197,30 +152,6 @@ def dummy_bars(cell, row, y, inner):
 # ------------------------------------------------------------------------------
 # Tracks and columns
 # ------------------------------------------------------------------------------
-
-TRACK_STEP = route.M3_TRACK_H + T.M3_SPACE
-
-
-def track_overhang(strap_w):
-    """How far a met3 track must reach past a strap of width strap_w that carries a centred
-    via2 (met3.4)."""
-    return T.M3_VIA2_ENC - (strap_w - T.VIA2) // 2
-
-
-def track_span(row):
-    """x extent of a met3 track over the row's straps, met3.4 past the outer via2s."""
-    overhang = track_overhang(row.straps[0].w)
-    return row.straps[0].x0 - overhang, row.straps[-1].x1 + overhang
-
-
-def straps_to(cell, row, tracks, up):
-    """A met2 strap from every region of the row to its net's track, with its via2."""
-    for strap, net in zip(row.straps, row.region_nets):
-        for trk in tracks.get(net, ()):
-            lo, hi = route.strap_reach(trk)
-            m2 = route.m2_strap(cell, strap, strap.y0 if up else lo, hi if up else strap.y1, net)
-            route.via2_on(cell, m2, trk, net)
-
 
 def column(cell, x0, y_lo, y_hi, net):
     """A vertical met2 column of strap width beside the rows."""
@@ -267,18 +198,9 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1, r
         placed, dummy_y = _two_rows(cell, draw, rows_labels)
 
     # body ring
-    tap_space = T.MV_NDIFF_PTAP_SPACE if dev["hvi"] else T.DIFFTAP_SPACE      # difftap.15b, difftap.3
-    inner = cell.bbox().grow(RING_MARGIN)
-    for row in placed:
-        inner = inner.union(row.diff.grow(tap_space))
-    if dev["type"] == "p":
-        sides = ntap_ring(cell, inner, "b")
-    else:
-        sides = ptap_ring(cell, inner, "b", hvi=dev["hvi"])
+    inner = guardring.enclose(cell, "nwell" if dev["type"] == "p" else "ptap", "b", hvi=dev["hvi"])
     for row, y in zip(placed, dummy_y):
         dummy_bars(cell, row, y, inner)
-    for side in sides:
-        cell.pin("b", "met1", side)
     cell.normalise()
     return cell
 
@@ -286,17 +208,17 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1, r
 def _one_row(cell, row):
     """A above the row and B below: gate bar, then drain track, then a source track."""
     bars, dummy_y = gate_bars(cell, row, up="A", dummies_up=True)
-    bar_top = row.diff.y1 + BAR_GAP + BAR_H
-    bar_bottom = row.diff.y0 - BAR_GAP - BAR_H
+    bar_top = row.diff.y1 + route.BAR_GAP + route.BAR_H
+    bar_bottom = row.diff.y0 - route.BAR_GAP - route.BAR_H
     t0_top = max(bars["A"].y1, bar_top) + T.M3_SPACE
     t0_bot = min(bars["B"].y0, bar_bottom) - T.M3_SPACE - route.M3_TRACK_H
-    x0, x1 = track_span(row)
+    x0, x1 = route.track_span(row)
     da = route.track(cell, x0, x1, t0_top, "da")
-    s_top = route.track(cell, x0, x1, t0_top + TRACK_STEP, "s")
+    s_top = route.track(cell, x0, x1, t0_top + route.TRACK_STEP, "s")
     db = route.track(cell, x0, x1, t0_bot, "db")
-    s_bot = route.track(cell, x0, x1, t0_bot - TRACK_STEP, "s")
-    straps_to(cell, row, {"da": [da], "s": [s_top]}, up=True)
-    straps_to(cell, row, {"db": [db], "s": [s_bot]}, up=False)
+    s_bot = route.track(cell, x0, x1, t0_bot - route.TRACK_STEP, "s")
+    route.straps_to(cell, row, {"da": [da], "s": [s_top]}, up=True)
+    route.straps_to(cell, row, {"db": [db], "s": [s_bot]}, up=False)
 
     cell.pin("ga", "met1", bars["A"])
     cell.pin("gb", "met1", bars["B"])
@@ -312,22 +234,22 @@ def _two_rows(cell, draw, rows_labels):
     outside them. The ga and da columns run up the left side, gb and db up the right."""
     row1 = draw(rows_labels[0], 0)
     bars1, dummy_y1 = gate_bars(cell, row1, up="A", dummies_up=False)
-    t0 = max(bars1["A"].y1, row1.diff.y1 + BAR_GAP + BAR_H) + T.M3_SPACE
-    x0, x1 = track_span(row1)
+    t0 = max(bars1["A"].y1, row1.diff.y1 + route.BAR_GAP + route.BAR_H) + T.M3_SPACE
+    x0, x1 = route.track_span(row1)
     order = (("da1", "da"), ("db1", "db"), ("s", "s"), ("da2", "da"), ("db2", "db"))
-    trk = {key: route.track(cell, x0, x1, t0 + k * TRACK_STEP, net)
+    trk = {key: route.track(cell, x0, x1, t0 + k * route.TRACK_STEP, net)
            for k, (key, net) in enumerate(order)}
-    y2 = trk["db2"].y1 + T.M3_SPACE + BAR_H + BAR_GAP
+    y2 = trk["db2"].y1 + T.M3_SPACE + route.BAR_H + route.BAR_GAP
     row2 = draw(rows_labels[1], y2)
     bars2, dummy_y2 = gate_bars(cell, row2, up="A", dummies_up=True)
-    straps_to(cell, row1, {"da": [trk["da1"]], "db": [trk["db1"]], "s": [trk["s"]]}, up=True)
-    straps_to(cell, row2, {"da": [trk["da2"]], "db": [trk["db2"]], "s": [trk["s"]]}, up=False)
+    route.straps_to(cell, row1, {"da": [trk["da1"]], "db": [trk["db1"]], "s": [trk["s"]]}, up=True)
+    route.straps_to(cell, row2, {"da": [trk["da2"]], "db": [trk["db2"]], "s": [trk["s"]]}, up=False)
 
     # drain columns, one strap space outside the outer met2 straps, the tracks carried out to them
     strap_x0 = min(centred(r.straps[0].cx2, route.M2_STRAP_W)[0] for r in (row1, row2))
     strap_x1 = max(centred(r.straps[-1].cx2, route.M2_STRAP_W)[1] for r in (row1, row2))
     col_x = {"da": strap_x0 - T.M2_SPACE - route.M2_STRAP_W, "db": strap_x1 + T.M2_SPACE}
-    overhang = track_overhang(route.M2_STRAP_W)
+    overhang = route.track_overhang(route.M2_STRAP_W)
     for net, tracks in (("da", ("da1", "da2")), ("db", ("db1", "db2"))):
         lo = route.strap_reach(trk[tracks[0]])[0]
         hi = route.strap_reach(trk[tracks[1]])[1]

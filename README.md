@@ -6,10 +6,15 @@ drawn with gdstk and read back with klayout.db.
 
 ## 1. Primitives
 
-Release 1 so far holds one primitive, the common-centroid differential pair
-(`doc/primitives/diffpair.md`), in one row or as a two-row cross-quad, in all three devices:
-`nfet_01v8_lvt` and `nfet_03v3_nvt` inside a closed p-tap ring, and `pfet_01v8_lvt` inside a
-closed n-tap ring and its n-well. Each primitive writes the three files listed below.
+Release 1 so far holds two primitives:
+
+- the common-centroid differential pair (`doc/primitives/diffpair.md`), in one row or as a
+  two-row cross-quad, in all three devices;
+- the guard ring (`doc/primitives/guardring.md`): a p-tap ring, an n-well ring, and a p-tap ring
+  in a p-well isolated by deep n-well and closed by an n-well ring. Its own cases hold one device
+  each, and every other primitive calls it for its ring.
+
+Each primitive writes the three files listed below.
 
 | file | what it is |
 | --- | --- |
@@ -24,13 +29,18 @@ closed n-tap ring and its n-well. Each primitive writes the three files listed b
 
 `make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into
 `build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the centroid
-check on every built layout, then the sign-off, then prints the pending list. The build and the
+check on every pair layout and the ring check on every built layout, then the sign-off, then
+prints the pending list. The build and the
 checks run the package from this folder's own source (`python -m brequa.cli`), so that a copy of
 the project, as signoff makes for a `[[fault]]`, builds and checks its own code.
 
-The project's own check is the centroid check (`doc/checks/centroid.md`), run alone by
-`make centroid` or as `brequa centroid GDS...`. It reads each layout with klayout.db and fails any
-group of matched devices whose centroids are one grid step (5 nm) or more apart.
+The project's own checks read each layout with klayout.db alone:
+
+- the centroid check (`doc/checks/centroid.md`), run alone by `make centroid` or as
+  `brequa centroid GDS...`, fails any group of matched devices whose centroids are one grid step
+  (5 nm) or more apart;
+- the ring check (`doc/checks/ring.md`), run alone by `make ring` or as `brequa ring GDS...`,
+  fails any cell whose tap rings are not closed loops of tap, li1 and met1 around its devices.
 
 ## 3. Sign-off
 

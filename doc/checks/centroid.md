@@ -8,8 +8,9 @@ nets and their groups are found from the drawn layers and the pin labels alone, 
 fingers were placed wrongly fails here even when its netlist and LVS agree. The code is
 `brequa/verify/centroid.py`.
 
-`make centroid` runs it on every layout in `build/gds/`, and `make test` runs it after pytest and
-before `signoff run`.
+`make centroid` runs it on every pair layout in `build/gds/` (`diffpair_*.gds`), and `make test`
+runs it after pytest and before `signoff run`. The ring cases hold a single device, which has no
+partner to match, so they are left out.
 
 ## 2. Method
 

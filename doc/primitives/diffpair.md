@@ -284,5 +284,6 @@ ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed bel
 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | nfet_03v3_nvt | 10 x 0.5, 20, 2 | 1, two-gate | 567.5 | 149.6 |
 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | nfet_03v3_nvt | 4 x 0.5, 8, 2 | 2, two-gate | 204.9 | 41.7 |
 
-Not built yet: the guard-ring primitive with its ring check and ring-cut fault. The pair's ring is
-still drawn by its own helper.
+The pair's ring is drawn by the guard-ring generator's `enclose()` (`doc/primitives/guardring.md`),
+which left every pair cell's shapes as they were, and the ring check (`doc/checks/ring.md`) reads
+it in every pair cell.
