@@ -75,11 +75,13 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious
      - Every ring case encloses a device wired to pins: an nfet in the p-tap ring, a pfet in the
        n-well ring and an nfet in the deep-n-well p-well.
-     - Covered in part by the diffpair cases: thirteen nfet pairs (nfet_01v8_lvt and
-       nfet_03v3_nvt) in closed p-tap rings and four pfet_01v8_lvt pairs in closed n-tap rings
-       with their n-well. ``signoff run signoff/primitives.toml`` (signoff 1.6c, commit a292e84)
-       passed lvs on all seventeen cells. Open: the ring primitive's own cases, one of each ring
-       kind around a device and the deep n-well, at step 4.
+     - Covered by the seven ring cases of ``tests/cases/guardring_*.toml``: an nfet_01v8_lvt or
+       nfet_03v3_nvt in three p-tap rings, a pfet_01v8_lvt in two n-well rings and an
+       nfet_01v8_lvt in the p-well of two deep n-well rings. ``signoff run
+       signoff/primitives.toml`` (signoff 1.6c, in ``.ci/run`` on a clean clone of commit
+       2bd5f2b) passed drc and lvs on all seven and on the seventeen pairs.
+       ``tests/test_guardring.py`` reads each ring case's extraction and finds every device body
+       on ``b``, and the substrate a node of its own in the n-well and deep n-well kinds.
    * - DR-5. The OTA's schematic and layout were built on separate paths
      - The end dummies of a ``dABBAd`` pair with shared diffusion have terminals on different nets,
        so LVS compares them. A schematic written from ``sizing.toml`` would leave them out, netgen
@@ -293,9 +295,20 @@ that it must catch. The table below names each check, its tests and its state.
        swaps the first A and B units of the two-gate pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
-       log of the b9f59ba run shows the swap caught on the ten two-gate cases.
-   * - Ring check, ``brequa ring GDS...``
-     - A guard ring that is not one closed loop of tap, li1 and met1 around its devices.
-     - Not written yet.
-     - Open: step 4, with the ring-cut fault.
+       log of the b9f59ba run shows the swap caught on the ten two-gate cases. The check runs on
+       the pair layouts only, since a ring case holds one device with no partner.
+   * - Ring check, ``brequa ring GDS...`` (``doc/checks/ring.md``)
+     - A guard ring that is not one closed loop of tap, li1 and met1 around its devices,
+       contacted on every side, with its n-well over the tap and over the deep n-well's edge.
+     - ``tests/test_ring.py``: a tap cut by one grid step on each side, met1 or li1 cut over a
+       whole tap, no li1 or met1, two rings written in both orders with none, the inner or the
+       outer one cut, a side with no licon or no mcon, a stretch of 1.0 um without a cut (pass)
+       and 1.005 um (fail), diffusion outside the ring, no diffusion, no tap, an n-tap ring
+       outside its n-well, a deep n-well edge left open, a deep n-well with no ring, a missing
+       file, a garbled file, no or two top cells, and the enclosed area against a hand count of
+       the drawn hole. The ``[[fault]]`` entry ``ring_cut`` (``tests/faults/ring_cut.patch``)
+       leaves out the right side of every tap ring.
+     - Covered. ``make test`` runs the check on every built layout. ``signoff run
+       signoff/primitives.toml`` (in ``.ci/run`` on a clean clone of commit 2bd5f2b) passed its
+       faults check with both faults caught, and the ring-cut log shows all 24 cells failed.
 

@@ -55,10 +55,11 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 `pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
 that are not built yet.
 
-State at commit a292e84, from `signoff run signoff/primitives.toml` (signoff 1.6c): drc, lvs,
-pex and lef pass on all seventeen cases, the `[[fault]]` entry `finger_swap` is caught by the
-centroid check, and `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the extraction of
-the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends `SIGNOFF OPEN` on
+State at commit 2bd5f2b, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
+a clean clone: drc, lvs, pex and lef pass on all twenty-four cases (seventeen pairs and seven ring
+cases), both `[[fault]]` entries are caught (`finger_swap` by the centroid check, `ring_cut` by the
+ring check), and `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the extraction of the
+OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends `SIGNOFF OPEN` on
 `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not built yet.
 Nothing is signed off yet.
 
@@ -68,38 +69,45 @@ them, and `$PDK_ROOT` holding `sky130A`.
 ## 4. Build speed
 
 `make` builds every stale case in one `brequa build` process, so the import is paid once per build
-and not once per case. Expected: about a second for the whole suite of 17 cases. `make bench`
+and not once per case. Expected: about a second for the whole suite of 24 cases. `make bench`
 (`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
 
-Build time: `make bench`, work tree on top of a292e84, Python 3.11.7, 8 cores.
+Build time: `make bench`, work tree on top of 2bd5f2b, Python 3.11.7, 8 cores.
 
-The whole suite, 17 cases in one `brequa build` process, import included, 5 runs:
+The whole suite, 24 cases in one `brequa build` process, import included, 5 runs:
 
 | cases | best wall (s) | median wall (s) | median CPU (s) |
 | ---: | ---: | ---: | ---: |
-| 17 | 0.73 | 1.28 | 1.28 |
+| 24 | 0.91 | 1.01 | 1.00 |
 
 Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.4 | 6.6 |
-| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 8.8 | 8.9 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.0 | 8.1 |
-| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 7.3 | 8.6 |
-| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 10.3 | 10.4 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 10.3 | 14.1 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 18.6 | 22.9 |
-| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 4.2 | 4.3 |
-| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 7.9 | 10.7 |
-| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 50.3 | 73.4 |
-| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 60.6 | 87.9 |
-| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 14.8 | 15.7 |
-| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 19.9 | 20.5 |
-| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 4.1 | 4.1 |
-| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 7.7 | 7.9 |
-| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 7.8 | 8.4 |
-| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 21.3 | 23.3 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 3.7 | 4.4 |
+| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 5.1 | 5.3 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 4.9 | 5.2 |
+| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 8.0 | 8.2 |
+| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 11.8 | 14.2 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 8.1 | 9.0 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 19.8 | 21.9 |
+| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 5.6 | 6.7 |
+| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 6.4 | 10.5 |
+| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 72.8 | 88.2 |
+| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 76.8 | 84.9 |
+| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 16.6 | 18.5 |
+| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 23.8 | 37.8 |
+| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 4.4 | 4.6 |
+| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 9.5 | 12.3 |
+| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 11.6 | 12.1 |
+| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 32.4 | 34.8 |
+| guardring_dnw_nlvt_w1_l0p5_nf2 | guardring_dnw_nlvt_w1p0_l0p5_nf2 | 4.1 | 4.6 |
+| guardring_dnw_nlvt_w2_l0p5_nf4_c2_rw1 | guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | 9.3 | 9.6 |
+| guardring_nwell_plvt_w1_l0p35_nf2 | guardring_nwell_plvt_w1p0_l0p35_nf2 | 2.8 | 2.9 |
+| guardring_nwell_plvt_w2_l0p5_nf4_c2 | guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | 6.6 | 7.2 |
+| guardring_ptap_nlvt_w0p42_l0p15_nf1 | guardring_ptap_nlvt_w0p42_l0p15_nf1 | 2.8 | 3.4 |
+| guardring_ptap_nlvt_w1_l0p5_nf2 | guardring_ptap_nlvt_w1p0_l0p5_nf2 | 3.3 | 3.7 |
+| guardring_ptap_nnvt_w1_l0p5_nf2_c2 | guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | 3.7 | 3.8 |
 
 The per-case times are not comparable with the table of commit 310de69 in this page's history,
 which read 20.1 ms for `diffpair_nlvt_w5_l1_nf8`. Generating that cell and its three views in

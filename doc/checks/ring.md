@@ -177,7 +177,12 @@ drawn hole's sides, 4.5 x 3.2 um = 14.40 um2 and 4.505 x 3.195 um = 14.393475 um
 must give the same value to the square database unit. A factor of 2, or the outer box taken for
 the hole, would show.
 
-No ring-cut `[[fault]]` run has been made with this check, and it is not yet part of `make test`.
+`make test` runs the check on every built layout. The `[[fault]]` entry `ring_cut`
+(`tests/faults/ring_cut.patch`) leaves out the right side of every tap ring, with its contacts.
+In `signoff run signoff/primitives.toml`, run by `.ci/run` on a clean clone of commit 2bd5f2b, the
+patched copy printed `ring: FAIL (24 of 24 cells)`, naming 26 open taps (the deep n-well cases
+lose both of their rings), and the faults check passed. What DRC and LVS make of the same patch
+is written in `doc/primitives/guardring.md`, section 4.
 
 ## 6. Limits of the method
 

@@ -174,4 +174,22 @@ or contact row count out of range, a ring width under the least width for its co
 ## 6. Sign-off state
 
 The cases are the seven `tests/cases/guardring_*.toml`: three p-tap rings (one of them around the
-native device under hvi), two n-well rings and two deep n-well rings.
+native device under hvi), two n-well rings and two deep n-well rings. `signoff run
+signoff/primitives.toml` (signoff 1.6c), run by `.ci/run` on a clean clone of commit 2bd5f2b,
+passed drc (the KLayout deck and Magic), lvs, pex and lef on all seven, and its faults check caught
+`ring_cut`. `make ring` in the same run passed every ring of every cell. The area (signoff's
+`CELL.area_um2`, the bounding box including implants and wells) and the wiring capacitance
+(`CELL.wiring_fF`) from that run are listed below.
+
+| cell | device | W x L (um), fingers | ring width (um), contact rows | area (um2) | wiring (fF) |
+|---|---|---|---|---:|---:|
+| guardring_ptap_nlvt_w1p0_l0p5_nf2 | nfet_01v8_lvt | 1 x 0.5, 2 | 0.29, 1 | 16.6 | 2.5 |
+| guardring_ptap_nlvt_w0p42_l0p15_nf1 | nfet_01v8_lvt | 0.42 x 0.15, 1 | 0.29, 1 | 10.0 | 1.2 |
+| guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | nfet_03v3_nvt | 1 x 0.5, 2 | 0.65, 2 | 24.1 | 2.6 |
+| guardring_nwell_plvt_w1p0_l0p35_nf2 | pfet_01v8_lvt | 1 x 0.35, 2 | 0.29, 1 | 16.1 | 5.5 |
+| guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | pfet_01v8_lvt | 2 x 0.5, 4 | 0.65, 2 | 38.6 | 12.2 |
+| guardring_dnw_nlvt_w1p0_l0p5_nf2 | nfet_01v8_lvt | 1 x 0.5, 2 | 0.29, 1 | 48.5 | 13.6 |
+| guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | nfet_01v8_lvt | 2 x 0.5, 4 | 1.0, 2 | 93.6 | 29.9 |
+
+The deep n-well kind costs about three times the area of the p-tap kind around the same device,
+because nwell.5 and nwell.6 set an n-well ring 1.43 um wide outside the p-tap ring.
