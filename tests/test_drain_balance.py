@@ -3,8 +3,6 @@
 # Drain diffusion of A and B, read from Magic's extraction
 # ==============================================================================
 import pathlib
-import shutil
-import subprocess
 
 import pytest
 
@@ -12,7 +10,6 @@ from brequa import cli, spice
 from brequa.primitives import diffpair as dp
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "signoff/primitives.toml"
 
 # One-gate pattern in one row: da has one drain region more than db, so A over B is (n + 1) / n
 # with n = fingers / 2, for the area and for the perimeter (every region is one pitch wide).
@@ -81,19 +78,8 @@ def test_reader_refuses_garbled(text):
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH: the extraction cannot run")
-    cases = pair_cases()
-    missing = [c for _, c, _ in cases if not (ROOT / "build" / "gds" / f"{c}.gds").is_file()]
-    if missing:
-        pytest.fail(f"not built (run make): {', '.join(missing)}")
-    out = tmp_path_factory.mktemp("extract")
-    run = subprocess.run(["signoff", "extract", CONFIG, *(c for _, c, _ in cases),
-                          "--out", str(out / "logs"), "--to", str(out / "cells")],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return {cell: (out / "cells" / f"{cell}.spice").read_text() for _, cell, _ in cases}
+def extracted(extract):
+    return extract([cell for _, cell, _ in pair_cases()])
 
 
 def expected_ratio(kwargs):

@@ -3,8 +3,6 @@
 # The ring cases read back, and their parameter limits
 # ==============================================================================
 import pathlib
-import shutil
-import subprocess
 
 import klayout.db as kdb
 import pytest
@@ -13,7 +11,6 @@ from brequa import cli, spice, tech
 from brequa.primitives import guardring as gr
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "signoff/primitives.toml"
 
 # kind, device, w_um, l_um, fingers, contact_rows, ring_w_um
 SIZES = [
@@ -249,19 +246,8 @@ def ring_cases():
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH: the extraction cannot run")
-    cases = ring_cases()
-    missing = [c for _, c, _ in cases if not (ROOT / "build" / "gds" / f"{c}.gds").is_file()]
-    if missing:
-        pytest.fail(f"not built (run make): {', '.join(missing)}")
-    out = tmp_path_factory.mktemp("extract")
-    run = subprocess.run(["signoff", "extract", CONFIG, *(c for _, c, _ in cases),
-                          "--out", str(out / "logs"), "--to", str(out / "cells")],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return {cell: (out / "cells" / f"{cell}.spice").read_text() for _, cell, _ in cases}
+def extracted(extract):
+    return extract([cell for _, cell, _ in ring_cases()])
 
 
 def test_every_kind_has_two_cases():

@@ -2,13 +2,14 @@
 # centroid.py
 # Matched devices in a GDS share one centroid
 # ==============================================================================
-import os
 from decimal import ROUND_DOWN, Decimal
 from fractions import Fraction
 
 import klayout.db as kdb
 
 from .. import tech
+from . import gds
+from .gds import CheckError, read
 
 T = tech
 
@@ -17,10 +18,6 @@ CONDUCTORS = ("poly", "tap", "nwell", "licon", "li1", "mcon", "met1", "via1", "m
 JOINS = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"),
          ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
          ("met2", "via2"), ("via2", "met3"), ("nwell", "tap"))
-
-
-class CheckError(Exception):
-    """The check cannot run on a file or cell; the text names the cause."""
 
 
 # ------------------------------------------------------------------------------
@@ -125,25 +122,6 @@ def place(polygon, dbu):
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def read(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise CheckError(f"{path}: not a readable GDS ({str(e).split(' in Layout.read')[0]})") from None
-
-    tops = list(layout.top_cells())
-    if not tops:
-        raise CheckError(f"{path}: no top cell")
-    if len(tops) > 1:
-        raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))})")
-    top = tops[0]
-    top.flatten(True)
-    return layout, top
-
 
 def extract(layout, top):
     """Connect the drawn layers and return the extractor and its layers by name."""
@@ -308,30 +286,12 @@ def verdicts(cell):
     return lines, not any(line.startswith("centroid: FAIL") for line in lines)
 
 
+def check(path):
+    cell = read_cell(path)
+    lines, passed = verdicts(cell)
+    return table(cell) + lines, passed
+
+
 def run(paths, out=print):
     """Check every file; returns the exit status (1 on any miss)."""
-    failed = 0
-    for path in paths:
-        try:
-            cell = read_cell(path)
-        except CheckError as e:
-            out(f"centroid: FAIL {e}")
-            failed += 1
-            continue
-        except RuntimeError as e:
-            out(f"centroid: FAIL {path}: klayout stopped ({e})")
-            failed += 1
-            continue
-        for line in table(cell):
-            out(line)
-        lines, passed = verdicts(cell)
-        for line in lines:
-            out(line)
-        failed += not passed
-
-    noun = "cell" if len(paths) == 1 else "cells"
-    if failed:
-        out(f"centroid: FAIL ({failed} of {len(paths)} {noun})")
-        return 1
-    out(f"centroid: PASS ({len(paths)} {noun})")
-    return 0
+    return gds.run("centroid", paths, check, out)

@@ -7,7 +7,8 @@ from decimal import Decimal
 import klayout.db as kdb
 
 from .. import tech
-from .centroid import CheckError, read
+from . import gds
+from .gds import CheckError, read
 
 T = tech
 
@@ -301,30 +302,12 @@ def verdicts(cell):
     return lines, not lines
 
 
+def check(path):
+    cell = read_cell(path)
+    lines, passed = verdicts(cell)
+    return table(cell) + lines, passed
+
+
 def run(paths, out=print):
     """Check every file; returns the exit status (1 on any miss)."""
-    failed = 0
-    for path in paths:
-        try:
-            cell = read_cell(path)
-        except CheckError as e:
-            out(f"ring: FAIL {e}")
-            failed += 1
-            continue
-        except RuntimeError as e:
-            out(f"ring: FAIL {path}: klayout stopped ({e})")
-            failed += 1
-            continue
-        for line in table(cell):
-            out(line)
-        lines, passed = verdicts(cell)
-        for line in lines:
-            out(line)
-        failed += not passed
-
-    noun = "cell" if len(paths) == 1 else "cells"
-    if failed:
-        out(f"ring: FAIL ({failed} of {len(paths)} {noun})")
-        return 1
-    out(f"ring: PASS ({len(paths)} {noun})")
-    return 0
+    return gds.run("ring", paths, check, out)
