@@ -99,7 +99,7 @@ def drain_regions(nets):
 # Gates
 # ------------------------------------------------------------------------------
 
-GATE      = {"A": "ga", "B": "gb"}
+GATE = {"A": "ga", "B": "gb"}
 
 
 def gate_bars(cell, row, up, dummies_up):
