@@ -119,8 +119,8 @@ For comparison, `/usr/bin/time` over five runs each on the same machine gave the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
 wall and 4.8 CPU-s, and the work tree on top of 058607b built all four in one process in 0.42 s wall and 0.40 CPU-s.
 
-`.ci/run` prints each step's wall time on every landing. On a clean clone of commit b9f59ba with an
-empty HOME it printed build 31 s (the venv's install included) and test 38 s on 8 cores, and build
-29 s and test 76 s when held to two cores with `taskset -c 0,1`. The test step holds pytest (with
-one `signoff extract` of every pair case), the centroid check and `signoff run`, whose fault run
-rebuilds a patched copy of the project.
+`.ci/run` prints each step's wall time on every landing. On a clean clone of commit 81a2029 with an
+empty HOME it printed build 25 s (the venv's install included) and test 46 s on 8 cores, and build
+25 s and test 88 s when held to two cores with `taskset -c 0,1`. The test step holds pytest (with
+one `signoff extract` of every pair case and one of every ring case), the centroid and ring
+checks, and `signoff run`, whose two fault runs each rebuild a patched copy of the project.
