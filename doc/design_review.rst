@@ -288,10 +288,10 @@ that it must catch. The table below names each check, its tests and its state.
        in y, read from the layout alone, so that misplaced fingers fail even where the netlist
        and LVS agree.
      - ``tests/test_centroid.py``: a spread of exactly 5 nm in x and in y (fail), 2.5 nm and
-       4.5 nm (pass), equal centroids (pass), A and B drawn in both orders, a missing file, a
-       garbled file, no or two top cells, no gate, an unlabelled gate, a lone device, a gate at
-       the end of the diffusion, and three built pairs against a hand count from the pattern and
-       the pitch. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
+       4.5 nm (pass), equal centroids (pass), A and B drawn in both orders, no gate, an
+       unlabelled gate, a lone device, a gate at the end of the diffusion, and three built pairs
+       against a hand count from the pattern and the pitch. ``tests/test_gds.py``: a missing
+       file, a garbled file, no or two top cells, for both checks. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
        swaps the first A and B units of the two-gate pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
@@ -304,9 +304,8 @@ that it must catch. The table below names each check, its tests and its state.
        whole tap, no li1 or met1, two rings written in both orders with none, the inner or the
        outer one cut, a side with no licon or no mcon, a stretch of 1.0 um without a cut (pass)
        and 1.005 um (fail), diffusion outside the ring, no diffusion, no tap, an n-tap ring
-       outside its n-well, a deep n-well edge left open, a deep n-well with no ring, a missing
-       file, a garbled file, no or two top cells, and the enclosed area against a hand count of
-       the drawn hole. The ``[[fault]]`` entry ``ring_cut`` (``tests/faults/ring_cut.patch``)
+       outside its n-well, a deep n-well edge left open, a deep n-well with no ring, and the
+       enclosed area against a hand count of the drawn hole. ``tests/test_gds.py`` as above. The ``[[fault]]`` entry ``ring_cut`` (``tests/faults/ring_cut.patch``)
        leaves out the right side of every tap ring.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` (in ``.ci/run`` on a clean clone of commit 2bd5f2b) passed its

@@ -3,7 +3,6 @@
 # The centroid check on drawn pairs and bad files
 # ==============================================================================
 import pathlib
-import random
 import subprocess
 import sys
 from fractions import Fraction
@@ -167,35 +166,8 @@ def test_order_of_a_and_b(tmp_path, step_nm):
 
 
 # ------------------------------------------------------------------------------
-# Inputs that stop the check
+# Cells that stop the check (the files that stop it are in test_gds.py)
 # ------------------------------------------------------------------------------
-
-def test_missing_file(tmp_path):
-    path = tmp_path / "none.gds"
-    assert check(path) == (1, [f"centroid: FAIL {path}: no such file", "centroid: FAIL (1 of 1 cell)"])
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(1).randbytes(4096))
-    status, lines = check(path)
-    assert status == 1
-    assert lines[0].startswith(f"centroid: FAIL {path}: not a readable GDS")
-
-
-def test_no_top_cell_and_several(tmp_path):
-    empty = Drawing("x")
-    empty.layout.delete_cell(empty.top.cell_index())
-    two = Drawing("one")
-    two.layout.create_cell("two")
-    lines = []
-    status = centroid.run([empty.write(tmp_path / "empty.gds"), two.write(tmp_path / "two.gds")],
-                          out=lines.append)
-    assert status == 1
-    assert lines == [f"centroid: FAIL {tmp_path / 'empty.gds'}: no top cell",
-                     f"centroid: FAIL {tmp_path / 'two.gds'}: 2 top cells (one, two)",
-                     "centroid: FAIL (2 of 2 cells)"]
-
 
 def test_no_gate(tmp_path):
     drawing = Drawing("bare")
@@ -290,10 +262,3 @@ def test_cli(tmp_path):
     assert "centroid: pass good_pair group {ga,gb}" in both.stdout
     alone = run(good)
     assert alone.returncode == 0 and alone.stdout.splitlines()[-1] == "centroid: PASS (1 cell)"
-
-
-def test_cli_needs_a_file(capsys):
-    with pytest.raises(SystemExit) as stop:
-        cli.main(["centroid"])
-    assert stop.value.code == 2
-    assert "the following arguments are required: GDS" in capsys.readouterr().err

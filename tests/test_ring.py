@@ -3,7 +3,6 @@
 # The ring check on drawn rings and bad files
 # ==============================================================================
 import pathlib
-import random
 import subprocess
 import sys
 from decimal import Decimal
@@ -429,36 +428,6 @@ def test_enclosed_area_by_hand(tmp_path, hole, area):
 
 
 # ------------------------------------------------------------------------------
-# Inputs that stop the check
-# ------------------------------------------------------------------------------
-
-def test_missing_file(tmp_path):
-    path = tmp_path / "none.gds"
-    assert check(path) == (1, [f"ring: FAIL {path}: no such file", "ring: FAIL (1 of 1 cell)"])
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(1).randbytes(4096))
-    status, lines = check(path)
-    assert status == 1
-    assert lines[0].startswith(f"ring: FAIL {path}: not a readable GDS")
-
-
-def test_no_top_cell_and_two(tmp_path):
-    empty = Drawing("x")
-    empty.layout.delete_cell(empty.top.cell_index())
-    two = Drawing("one")
-    draw_ring(two)
-    two.layout.create_cell("two")
-    status, lines = check(empty.write(tmp_path / "empty.gds"), two.write(tmp_path / "two.gds"))
-    assert status == 1
-    assert lines == [f"ring: FAIL {tmp_path / 'empty.gds'}: no top cell",
-                     f"ring: FAIL {tmp_path / 'two.gds'}: 2 top cells (one, two)",
-                     "ring: FAIL (2 of 2 cells)"]
-
-
-# ------------------------------------------------------------------------------
 # Built cases
 # ------------------------------------------------------------------------------
 
@@ -505,10 +474,3 @@ def test_cli(tmp_path):
                                              "ring: FAIL (1 of 2 cells)"]
     alone = run(good)
     assert alone.returncode == 0 and alone.stdout.splitlines()[-1] == "ring: PASS (1 cell)"
-
-
-def test_cli_needs_a_file(capsys):
-    with pytest.raises(SystemExit) as stop:
-        cli.main(["ring"])
-    assert stop.value.code == 2
-    assert "the following arguments are required: GDS" in capsys.readouterr().err

@@ -31,13 +31,15 @@ def read(path):
     return layout, top
 
 
-def run(label, paths, check, out=print):
-    """Run `check(path)`, which returns the report's lines and whether the cell passed, on
-    every file. Returns the exit status (1 on any miss)."""
+def run(label, paths, read_cell, table, verdicts, out=print):
+    """Read every file into a cell report with `read_cell`, print its `table` and its
+    `verdicts` (the miss lines and whether it passed). Returns the exit status (1 on any miss)."""
     failed = 0
     for path in paths:
         try:
-            lines, passed = check(path)
+            cell = read_cell(path)
+            lines, passed = verdicts(cell)
+            lines = table(cell) + lines
         except CheckError as e:
             out(f"{label}: FAIL {e}")
             failed += 1

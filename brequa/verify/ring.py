@@ -302,12 +302,6 @@ def verdicts(cell):
     return lines, not lines
 
 
-def check(path):
-    cell = read_cell(path)
-    lines, passed = verdicts(cell)
-    return table(cell) + lines, passed
-
-
 def run(paths, out=print):
     """Check every file; returns the exit status (1 on any miss)."""
-    return gds.run("ring", paths, check, out)
+    return gds.run("ring", paths, read_cell, table, verdicts, out)

@@ -80,12 +80,15 @@ It holds the cases below.
 | `test_under_one_step_passes` | 2.5 nm in x and in y, and 4.5 nm in x | pass |
 | `test_equal_centroids_pass` | `dABBAd` as drawn | pass, spread 0.0 nm |
 | `test_order_of_a_and_b` | `dABBAd` and `dBAABd`, centred and with a 5 nm spread | the same spread and verdict in both orders |
-| `test_missing_file`, `test_garbled_file` | no file; 4096 random bytes | fail, cause named |
-| `test_no_top_cell_and_several` | an empty layout; two top cells | fail, cause named |
 | `test_no_gate`, `test_unlabelled_gate` | poly beside diffusion; a gate bar without its label | fail, cause named |
 | `test_lone_device`, `test_gate_on_diffusion_end` | `dAAd`; a finger at the end of the diffusion | fail, cause named |
 | `test_built_pair_by_hand` | three built cases, one row and two rows | the check's centroids equal a hand count from the pattern and the pitch, exactly |
-| `test_cli`, `test_cli_needs_a_file` | a good and a bad file; no file | exit 1 naming the bad cell; exit 0 on the good one alone; usage error |
+| `test_cli` | a good and a bad file | exit 1 naming the bad cell; exit 0 on the good one alone |
+
+The files that stop the check are tested in `tests/test_gds.py`, which runs each case on both own
+checks, since they share one reader (`brequa/verify/gds.py`): no file, 4096 random bytes, an empty
+layout and one with two top cells each fail with the cause named, and the command without a file
+is a usage error.
 
 The hand count is the second method for the check's figures. Each finger sits at the diffusion's
 edge plus poly.7's end region plus its index times the pitch, L + 2 x 0.055 + 0.17 um (licon.11,

@@ -168,9 +168,12 @@ the cases below. The file runs in about 4 s.
 | `test_deep_nwell_edge_uncovered` | the dnwell's right edge moved into the n-well frame's hole | fail, the open edge named |
 | `test_deep_nwell_with_no_ring`, `test_ptap_ring_partly_over_deep_nwell` | dnwell with no n-tap ring; dnwell over part of a p-tap ring | fail, cause named |
 | `test_enclosed_area_by_hand` | holes of 4.5 x 3.2 um and 4.505 x 3.195 um | 14.40 and 14.393475 um2, exact |
-| `test_missing_file`, `test_garbled_file`, `test_no_top_cell_and_two` | no file; 4096 random bytes; an empty layout and two top cells | fail, cause named |
 | `test_built_cases` | every case in `tests/cases` built into a temporary folder | pass, with each cell's rings of the kinds its case names, outermost first |
-| `test_cli`, `test_cli_needs_a_file` | a good and a cut file; no file | exit 1 naming the cut ring; exit 0 on the good one alone; usage error |
+| `test_cli` | a good and a cut file | exit 1 naming the cut ring; exit 0 on the good one alone |
+
+The files that stop the check (no file, 4096 random bytes, an empty layout, two top cells, and
+the command without a file) are tested for both own checks in `tests/test_gds.py`, because they
+share one reader, `brequa/verify/gds.py`.
 
 The enclosed area is the second method for the check's figure. The hand count multiplies the
 drawn hole's sides, 4.5 x 3.2 um = 14.40 um2 and 4.505 x 3.195 um = 14.393475 um2, and the check
