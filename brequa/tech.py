@@ -94,7 +94,6 @@ NWELL_TAP_ENC       = um(0.18)      # difftap.10: nwell around an n+ tap
 NWELL_DNWELL_ENC    = um(0.4)       # nwell.5: nwell past the dnwell's edge
 DNWELL_NWELL_ENC    = um(1.03)      # nwell.6: dnwell past the inner edge of its nwell ring
 DNWELL_W_MIN        = um(3.0)       # dnwell.2
-NDIFF_NWELL_SPACE   = um(0.34)      # difftap.9: n+ diff to nwell
 PTAP_NWELL_SPACE    = um(0.13)      # difftap.11: p+ tap to nwell
 
 # diffusion and tap

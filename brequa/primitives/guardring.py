@@ -19,6 +19,8 @@ KIND_DEVICES = {"ptap": ("nfet_01v8_lvt", "nfet_03v3_nvt"), "nwell": ("pfet_01v8
 
 # core shapes, implants included, to the ring: clears poly.5, li.3 and met1.2
 RING_MARGIN      = T.um(0.3)
+
+# the generator's parameter ranges, not rules
 CONTACT_ROWS_MAX = 4
 RING_W_MAX       = T.um(5.0)
 
@@ -209,6 +211,8 @@ def guardring(kind="ptap", device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2
     cell.rect("npc", Box(row.diff.x0, y_bar + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,      # licon.15
                          row.diff.x1, y_bar + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
 
+    # no rule ties met3 to poly: the met3 space (met3.2) is kept below the fingers' poly ends
+    # only so that the tracks clear the row
     t_x0, t_x1 = route.track_span(row)
     t_d = row.diff.y0 - T.POLY_ENDCAP - T.M3_SPACE - route.M3_TRACK_H
     d = route.track(cell, t_x0, t_x1, t_d, "d")

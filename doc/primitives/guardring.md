@@ -109,9 +109,11 @@ its value in `brequa/tech.py`.
 | nwell.5 | 0.4 um | n-well past the deep n-well's outer edge |
 | nwell.6 | 1.03 um | deep n-well past the inner edge of the n-well ring |
 | dnwell.2 | 3.0 um | least width of the deep n-well |
-| difftap.9 | 0.34 um | n+ diffusion to n-well (held by the p-tap ring between them) |
 | difftap.10 | 0.18 um | n-well past the n+ tap |
 | difftap.11 | 0.13 um | p+ tap to n-well |
+
+difftap.9 (n+ diffusion to n-well, 0.34 um) needs no value of its own, because the p-tap ring lies
+between the nfet and the n-well: the gap is at least 0.27 + 0.29 + 0.13 = 0.69 um.
 
 The two deep n-well cases measure as below, read from their GDS with klayout.db (work tree on top
 of commit 4f8a266).
