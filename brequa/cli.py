@@ -8,6 +8,7 @@ import tomllib
 
 from .primitives import diffpair as _diffpair
 from .primitives import guardring as _guardring
+from .primitives import mirror as _mirror
 from .verify import centroid as _centroid
 from .verify import ring as _ring
 
@@ -17,6 +18,8 @@ PRIMITIVES = {
                  {"rows": 1}),
     "guardring": (_guardring.guardring, ("kind", "device", "w_um", "l_um", "fingers"),
                   {"contact_rows": 1, "ring_w_um": None}),
+    "mirror": (_mirror.mirror, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
+               {"rows": 1}),
 }
 
 

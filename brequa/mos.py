@@ -77,6 +77,28 @@ def outer_ext():
     return max(T.DIFF_OVER_GATE, T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC)
 
 
+def region_nets(labels, drains):
+    """Net of each diffusion region of one row, `drains` giving each letter's drain net. Across
+    the core the regions alternate between the source and a drain, and a drain region's fingers
+    must all belong to one device. The phase that starts on the source is taken when both
+    phases hold. Regions outside the core are s."""
+    core = [i for i, lab in enumerate(labels) if lab != "d"]
+    first, last = core[0], core[-1]
+    if core != list(range(first, last + 1)):
+        raise ValueError(f"row {''.join(labels)}: a dummy inside the core")
+    for phase in (1, 0):
+        nets = ["s"] * (len(labels) + 1)
+        for k in range(first, last + 2):
+            if (k - first) % 2 == phase:
+                devices = {labels[i] for i in (k - 1, k) if first <= i <= last}
+                if len(devices) != 1:
+                    break
+                nets[k] = drains[devices.pop()]
+        else:
+            return nets
+    raise ValueError(f"row {''.join(labels)}: no drain can be shared by one device's fingers")
+
+
 def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y0=0):
     """Draw the row with its lower-left diffusion corner at (0, y0); each finger becomes one
     Device. `source` is the net listed as a finger's source wherever the finger touches it."""

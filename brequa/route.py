@@ -117,3 +117,32 @@ def straps_to(cell, row, tracks, up):
             lo, hi = strap_reach(trk)
             m2 = m2_strap(cell, strap, strap.y0 if up else lo, hi if up else strap.y1, net)
             via2_on(cell, m2, trk, net)
+
+
+# ------------------------------------------------------------------------------
+# Dummies and side columns
+# ------------------------------------------------------------------------------
+
+def dummy_bars(cell, row, y, inner):
+    """Each end's dummies joined on a poly bar whose li1 runs out onto the ring."""
+    f = row.fingers
+    core = [i for i, lab in enumerate(row.labels) if lab != "d"]
+    poly_bar(cell, row.diff.x0, f[core[0] - 1].x1, y, "b", li_to=inner.x0 - T.LICON)
+    poly_bar(cell, f[core[-1] + 1].x0, row.diff.x1, y, "b", li_to=inner.x1 + T.LICON)
+
+
+def column(cell, x0, y_lo, y_hi, net):
+    """A vertical met2 column of strap width beside the rows."""
+    return cell.rect("met2", Box(x0, y_lo, x0 + M2_STRAP_W, y_hi), net)
+
+
+def via1_pad(cell, col_x0, bar, net):
+    """via1 from a met1 gate bar onto the met2 column at col_x0, with a met1 pad (via.4a,
+    via.5a) and the bar carried out to it. Returns the column's reach in y (met2.5)."""
+    cx0, cx1 = centred(2 * col_x0 + M2_STRAP_W, T.VIA1)
+    cy0, cy1 = centred(bar.y0 + bar.y1, T.VIA1)
+    cell.rect("via1", Box(cx0, cy0, cx1, cy1), net)
+    cell.rect("met1", Box(cx0 - T.M1_VIA1_ENC_1D, cy0 - T.M1_VIA1_ENC,
+                          cx1 + T.M1_VIA1_ENC_1D, cy1 + T.M1_VIA1_ENC), net)
+    cell.rect("met1", Box(min(cx0, bar.x0), bar.y0, max(cx1, bar.x1), bar.y1), net)
+    return cy0 - T.M2_VIA1_ENC_1D, cy1 + T.M2_VIA1_ENC_1D

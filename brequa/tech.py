@@ -95,6 +95,7 @@ NWELL_DNWELL_ENC    = um(0.4)       # nwell.5: nwell past the dnwell's edge
 DNWELL_NWELL_ENC    = um(1.03)      # nwell.6: dnwell past the inner edge of its nwell ring
 DNWELL_W_MIN        = um(3.0)       # dnwell.2
 PTAP_NWELL_SPACE    = um(0.13)      # difftap.11: p+ tap to nwell
+TAP_REACH           = um(14.915)    # LU.2 / LU.3, as Magic grows a tap's licons (17 x 0.84 + 0.635)
 
 # diffusion and tap
 DIFF_W_MIN          = um(0.15)      # difftap.1

@@ -3,6 +3,7 @@
 # The centroid check on drawn pairs and bad files
 # ==============================================================================
 import pathlib
+import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -11,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from brequa import cli, tech
-from brequa.primitives import diffpair
+from brequa.primitives import diffpair, mirror
 from brequa.verify import centroid
 
 T = tech
@@ -201,21 +202,14 @@ def test_gate_on_diffusion_end(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Built pair against a hand count
+# Built cells against a hand count
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", ["diffpair_nlvt_w5_l1_nf8", "diffpair_nnvt_w4_l0p5_nf8_r2",
-                                  "diffpair_plvt_w2_l0p5_nf2_r2"])
-def test_built_pair_by_hand(tmp_path, case):
-    case = ROOT / "tests" / "cases" / f"{case}.toml"
-    name = cli.build_case(case, tmp_path)
-    path = tmp_path / "gds" / f"{name}.gds"
-    _, params = cli.load_case(case)
-    rows = diffpair.pattern(params["fingers"], params["dummies"], params["rows"])
-
-    # pitch and first finger, in nm, from the rules that mos.py draws to
+def hand_centroids(path, rows, l_um):
+    """Finger count and gate centroid in nm of each letter of the pattern, from the rules
+    that mos.py draws to and each row's diffusion."""
     nm = T.GRID_NM
-    l_nm = T.to_grid(params["l_um"]) * nm
+    l_nm = T.to_grid(l_um) * nm
     pitch_nm = l_nm + (2 * T.LICON_GATE_SPACE + T.LICON) * nm                   # licon.11, licon.1
     outer_nm = max(T.DIFF_OVER_GATE,                                            # poly.7
                    T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC) * nm        # licon.11, .1, .5a
@@ -227,20 +221,77 @@ def test_built_pair_by_hand(tmp_path, case):
     boxes = sorted((polygon.bbox() for polygon in diff.each()), key=lambda box: box.bottom)
     assert len(boxes) == len(rows)
 
+    where = {}
+    for labels, box in zip(rows, boxes):
+        for i, item in enumerate(labels):
+            where.setdefault(item, []).append((box.left + outer_nm + i * pitch_nm + Fraction(l_nm, 2),
+                                               Fraction(box.bottom + box.top, 2)))
+    return {item: (len(points), [sum(p[axis] for p in points) / len(points) for axis in (0, 1)])
+            for item, points in where.items() if item != "d"}
+
+
+def built(tmp_path, case):
+    case = ROOT / "tests" / "cases" / f"{case}.toml"
+    name = cli.build_case(case, tmp_path)
+    _, params = cli.load_case(case)
+    return tmp_path / "gds" / f"{name}.gds", params
+
+
+@pytest.mark.parametrize("case", ["diffpair_nlvt_w5_l1_nf8", "diffpair_nnvt_w4_l0p5_nf8_r2",
+                                  "diffpair_plvt_w2_l0p5_nf2_r2"])
+def test_built_pair_by_hand(tmp_path, case):
+    path, params = built(tmp_path, case)
+    rows = diffpair.pattern(params["fingers"], params["dummies"], params["rows"])
+    hand = hand_centroids(path, rows, params["l_um"])
+
     cell = centroid.read_cell(str(path))
     assert len(cell.groups) == 1
     devices = {device.gate: device for device in cell.groups[0].devices}
     assert sorted(devices) == ["ga", "gb"]
     for gate, label in (("ga", "A"), ("gb", "B")):
-        xs, ys = [], []
-        for labels, box in zip(rows, boxes):
-            for i, item in enumerate(labels):
-                if item == label:
-                    xs.append(box.left + outer_nm + i * pitch_nm + Fraction(l_nm, 2))
-                    ys.append(Fraction(box.bottom + box.top, 2))
-        assert devices[gate].fingers == params["fingers"] == len(xs)
-        assert [c * cell.nm_per_dbu for c in devices[gate].centroid] == [sum(xs) / len(xs),
-                                                                         sum(ys) / len(ys)]
+        fingers, point = hand[label]
+        assert devices[gate].fingers == params["fingers"] == fingers
+        assert [c * cell.nm_per_dbu for c in devices[gate].centroid] == point
+
+
+@pytest.mark.parametrize("case", ["mirror_nlvt_w1_l1_k1x2x4_nf2", "mirror_nlvt_w1_l1_k1x2_nf2_r2"])
+def test_built_mirror_is_one_group_by_hand(tmp_path, case):
+    """The reference and every output share the gate and the source, so they form one group,
+    each device found by its drain."""
+    path, params = built(tmp_path, case)
+    ratios = params["ratios"]
+    rows = mirror.pattern(ratios, params["fingers"], params["dummies"], params["rows"])
+    hand = hand_centroids(path, rows, params["l_um"])
+
+    cell = centroid.read_cell(str(path))
+    assert len(cell.groups) == 1
+    devices = {device.sd: device for device in cell.groups[0].devices}
+    assert len(devices) == len(ratios)
+    for (letter, net), r in zip(mirror.drains(ratios).items(), ratios):
+        device = devices[frozenset((net, "s"))]
+        fingers, point = hand[letter]
+        assert device.gate == "ref"
+        assert device.fingers == r * params["fingers"] == fingers
+        assert [c * cell.nm_per_dbu for c in device.centroid] == point
+
+
+def test_mirror_pair_swap_fails(tmp_path):
+    """tests/faults/mirror_swap.patch, applied to a copy of the package, moves one output pair
+    off the middle; the netlist follows, so only this check can see it."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "mirror_swap.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    case = ROOT / "tests" / "cases" / "mirror_nlvt_w1_l1_k1x2x4_nf2.toml"
+    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", "out"],
+                         cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    status, lines = check(next((copy / "out" / "gds").glob("*.gds")))
+    assert status == 1
+    assert len(misses(lines)) == 2, lines
+    assert "group {ref}: spread x" in misses(lines)[0]
+    assert lines[-1] == "centroid: FAIL (1 of 1 cell)"
 
 
 # ------------------------------------------------------------------------------

@@ -30,6 +30,14 @@ w_um = 1.0
 l_um = 0.5
 fingers = 2
 """
+MIRROR    = """primitive = "mirror"
+device = "nfet_01v8_lvt"
+w_um = 1.0
+l_um = 1.0
+ratios = [1, 2]
+fingers = 2
+dummies = 1
+"""
 
 # Three good cases of different cells, and a bad one
 MIXED = {
@@ -78,6 +86,8 @@ def run_many(tmp_path, names, capsys):
     (GOOD + "rows = 2\n", "diffpair_nlvt_w1p0_l0p5_nf2_d1_r2"),
     (RING, "guardring_dnw_nlvt_w1p0_l0p5_nf2"),
     (RING + "contact_rows = 2\nring_w_um = 1.0\n", "guardring_dnw_nlvt_w1p0_l0p5_nf2_c2_rw1p0"),
+    (MIRROR, "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1"),
+    (MIRROR + "rows = 2\n", "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2"),
 ])
 def test_good_case_builds(tmp_path, capsys, text, name):
     rc, err, out = run(tmp_path, text, capsys)
@@ -113,6 +123,16 @@ def test_good_case_builds(tmp_path, capsys, text, name):
     (RING + "contact_rows = 5\n", ["contact_rows = 5"]),
     (RING + "ring_w_um = 0.285\n", ["ring_w_um = 0.285", "0.29"]),
     (RING + "dummies = 1\n", ["unknown", "dummies"]),
+    (MIRROR.replace("ratios = [1, 2]\n", ""), ["missing", "ratios"]),
+    (MIRROR.replace("[1, 2]", "[1, 0]"), ["ratios", "[1, 0]"]),
+    (MIRROR.replace("[1, 2]", "[1, -2]"), ["ratios", "[1, -2]"]),
+    (MIRROR.replace("[1, 2]", "[1, 2.5]"), ["ratios", "2.5", "integer"]),
+    (MIRROR.replace("[1, 2]", '"1:2"'), ["ratios", "'1:2'"]),
+    (MIRROR.replace("[1, 2]", "[2, 3]").replace("fingers = 2", "fingers = 1"), ["2:3", "holds it"]),
+    (MIRROR.replace('"nfet_01v8_lvt"', '"nfet_03v3_nvt"').replace("l_um = 1.0", "l_um = 0.5"),
+     ["nfet_03v3_nvt", "native"]),
+    (MIRROR.replace('"nfet_01v8_lvt"', '"nokit_nfet"'), ["device", "nokit_nfet"]),
+    (MIRROR.replace("l_um = 1.0", "l_um = 20.005"), ["l_um", "20.005"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)

@@ -2,13 +2,12 @@
 # test_diffpair.py
 # The pair read back, and its parameter limits
 # ==============================================================================
-import re
-
 import klayout.db as kdb
 import pytest
 
 from brequa import spice, tech
 from brequa.primitives import diffpair as dp
+from readback import nm, parse_lef, region
 
 SIZES = [
     ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1, 1),
@@ -40,21 +39,12 @@ def built(request, tmp_path_factory):
                 rows=rows)
 
 
-def region(layout, layer, dt):
-    top = layout.top_cell()
-    return kdb.Region(top.begin_shapes_rec(layout.layer(layer, dt))).merged()
-
-
 def layer(built, name):
     return region(built["layout"], *GDS[name])
 
 
 def gates(built):
     return layer(built, "poly") & layer(built, "diff")
-
-
-def nm(layout, value_um):
-    return round(value_um / layout.dbu)
 
 
 # ------------------------------------------------------------------------------
@@ -178,22 +168,6 @@ def test_ports_labelled_on_metal(built):
                 found.setdefault(s.text.string, 0)
                 found[s.text.string] += 1
     assert set(found) == set(dp.PORTS)
-
-
-def parse_lef(text):
-    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
-    pins = {}
-    for m in re.finditer(r"PIN (\S+)\n(.*?)END \1\n", text, re.S):
-        layers = {}
-        cur = None
-        for line in m.group(2).splitlines():
-            line = line.strip()
-            if line.startswith("LAYER"):
-                cur = line.split()[1]
-            elif line.startswith("RECT"):
-                layers.setdefault(cur, []).append(tuple(float(v) for v in line.split()[1:5]))
-        pins[m.group(1)] = layers
-    return (float(size.group(1)), float(size.group(2))), pins
 
 
 def test_lef_pins_match_layout(built):

@@ -8,6 +8,8 @@ import klayout.db as kdb
 import pytest
 
 from brequa import cli, spice, tech
+from brequa.cell import Cell
+from brequa.draw import Box
 from brequa.primitives import guardring as gr
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -268,3 +270,59 @@ def test_body_tie_in_extraction(extracted, case, cell, kind):
     substrate = "untied_substrate" in text
     assert substrate == (kind != "ptap")
     assert ("nw" in ports) == (kind == "dnw")
+
+
+# ------------------------------------------------------------------------------
+# Tap reach (LU.2, LU.3)
+# ------------------------------------------------------------------------------
+
+def test_depth_by_hand():
+    assert gr.depth2(0, 10, 0, 100) == 20
+    assert gr.depth2(90, 100, 0, 100) == 20
+    assert gr.depth2(40, 60, 0, 100) == 100
+    assert gr.depth2(0, 100, 0, 100) == 100
+    assert gr.depth2(60, 70, 0, 101) == 2 * 41
+    assert gr.depth2(10, 30, 0, 101) == 2 * 30
+
+
+def diffusions(*boxes):
+    """A cell holding only the diffusion boxes given, in grid counts."""
+    cell = Cell("reach", ["b"])
+    for box in boxes:
+        cell.rect("diff", Box(*box))
+    return cell
+
+
+# The innermost licon row of a one-row ring sits this far outside its inner edge.
+GAP = gr.RING_W - gr.across(gr.RING_W, tech.LICON, tech.LICON_SPACE, 1)[-1] - tech.LICON
+
+
+def test_reach_at_the_limit_passes_and_one_step_past_fails():
+    limit = tech.TAP_REACH - GAP
+    inner = Box(0, 0, tech.um(100.0), 2 * limit)
+    gr.check_reach(diffusions((tech.um(40.0), limit - 10, tech.um(60.0), limit + 10)), inner, gr.RING_W, 1)
+    inner = Box(0, 0, tech.um(100.0), 2 * limit + 2)
+    with pytest.raises(ValueError) as e:
+        gr.check_reach(diffusions((tech.um(40.0), limit - 10, tech.um(60.0), limit + 10)), inner,
+                       gr.RING_W, 1)
+    assert "14.92 um from the ring's licons" in str(e.value) and "LU.2" in str(e.value)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["deep_last", "deep_first"])
+def test_reach_takes_the_deepest_diffusion(order):
+    inner = Box(0, 0, tech.um(100.0), tech.um(40.0))
+    shallow = (tech.um(1.0), tech.um(1.0), tech.um(2.0), tech.um(2.0))
+    deep = (tech.um(40.0), tech.um(19.0), tech.um(60.0), tech.um(21.0))
+    with pytest.raises(ValueError) as e:
+        gr.check_reach(diffusions(*[shallow, deep][::order]), inner, gr.RING_W, 1)
+    assert f"{20.0 + tech.to_um(GAP):g} um" in str(e.value)
+
+
+def test_reach_with_more_contact_rows_is_measured_from_the_inner_row():
+    width = gr.least_width(2)
+    gap = width - gr.across(width, tech.LICON, tech.LICON_SPACE, 2)[-1] - tech.LICON
+    limit = tech.TAP_REACH - gap
+    body = (tech.um(40.0), limit - 10, tech.um(60.0), limit + 10)
+    gr.check_reach(diffusions(body), Box(0, 0, tech.um(100.0), 2 * limit), width, 2)
+    with pytest.raises(ValueError):
+        gr.check_reach(diffusions(body), Box(0, 0, tech.um(100.0), 2 * limit + 2), width, 2)

@@ -2,78 +2,35 @@
 # test_pair_bench.py
 # Offset bench read against planted offsets, direct ngspice
 # ==============================================================================
-import math
-import os
 import pathlib
 import re
-import subprocess
 
 import pytest
+
+from deckrun import figure, run_deck, with_header
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "pair.sp"
 CELL = re.search(r"^Xdut\s.*\s(\S+)\s*$", DECK.read_text(), re.M).group(1)
 CELL_SPICE = ROOT / "build" / "spice" / f"{CELL}.spice"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 
 PLANT_LINE = re.compile(r"^\.param vos_plant_mv\s*=\s*0\s*$", re.M)
-FIGURE_LINE = re.compile(r"^[ \t]*vos_mv[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 SWEEP_LINE = re.compile(r"^dc Vdiff (\S+) (\S+) (\S+)\s*$", re.M)
 
 
 # ------------------------------------------------------------------------------
-# Deck runner
+# Deck
 # ------------------------------------------------------------------------------
-def kit_header(cell_spice):
-    """tt 27 C at 1.0 V, mismatch switched off, the cell's schematic included."""
-    files = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
-             "models_global", "models_fet"]
-    lines = [".param MC_MM_SWITCH = 0 MC_PR_SWITCH = 0",
-             ".param corner_factor = 1 process_mc_factor = 1 mismatch_factor = 1"]
-    lines += [f".include {KIT / 'continuous' / name}.spice" for name in files]
-    lines += [f".include {cell_spice}", ".temp 27", ".param vdd = 1.0"]
-    return "\n".join(lines) + "\n"
-
-
 def bench_deck(plant_mv, cell_spice, deck_text=None):
     text = DECK.read_text() if deck_text is None else deck_text
     text, count = PLANT_LINE.subn(f".param vos_plant_mv = {plant_mv!r}", text)
     if count != 1:
         raise ValueError(f"{DECK.name}: expected one '.param vos_plant_mv = 0' line, found {count}")
-    title, rest = text.split("\n", 1)
-    return title + "\n" + kit_header(cell_spice) + rest
+    return with_header(text, cell_spice)
 
 
 def parse_vos(output):
-    """The one vos_mv figure of a run; anything else is an error."""
-    found = FIGURE_LINE.findall(output)
-    if len(found) != 1:
-        raise ValueError(f"expected one 'vos_mv = ' line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"vos_mv = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"vos_mv = {found[0]!r} is not finite")
-    return value
-
-
-def run_deck(text, workdir):
-    """Run one deck in ngspice batch mode on one thread and return its stdout.
-
-    A clean run writes nothing to stderr, so any text there fails the run. ngspice writes its
-    errors there, and also its note on a source left without a value, after which it still
-    prints a figure."""
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (workdir / "run.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
-                          capture_output=True, text=True, timeout=120)
-    if proc.returncode != 0 or proc.stderr.strip() or re.search(r"error", proc.stdout, re.I):
-        raise RuntimeError(f"ngspice failed (exit {proc.returncode}):\n{proc.stderr}{proc.stdout[-2000:]}")
-    return proc.stdout
+    return figure(output, "vos_mv")
 
 
 def bench_vos(plant_mv, workdir, cell_spice=CELL_SPICE, deck_text=None):

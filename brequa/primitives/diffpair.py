@@ -67,27 +67,11 @@ def pattern(fingers, dummies, rows=1):
             for row in letters]
 
 
+DRAIN = {"A": "da", "B": "db"}
+
+
 def region_nets(labels):
-    """Net of each diffusion region of one row. Across the core the regions alternate between
-    the source and a drain, and a drain region's fingers must all belong to one device. The
-    phase that starts on the source is taken when both phases hold. Regions outside the core
-    are s."""
-    drain = {"A": "da", "B": "db"}
-    core = [i for i, lab in enumerate(labels) if lab != "d"]
-    first, last = core[0], core[-1]
-    if core != list(range(first, last + 1)):
-        raise ValueError(f"row {''.join(labels)}: a dummy inside the core")
-    for phase in (1, 0):
-        nets = ["s"] * (len(labels) + 1)
-        for k in range(first, last + 2):
-            if (k - first) % 2 == phase:
-                devices = {labels[i] for i in (k - 1, k) if first <= i <= last}
-                if len(devices) != 1:
-                    break
-                nets[k] = drain[devices.pop()]
-        else:
-            return nets
-    raise ValueError(f"row {''.join(labels)}: no drain can be shared by one device's fingers")
+    return mos.region_nets(labels, DRAIN)
 
 
 def drain_regions(nets):
@@ -139,37 +123,6 @@ def gate_bars(cell, row, up, dummies_up):
     return bars, y_dummy
 
 
-def dummy_bars(cell, row, y, inner):
-    """Each end's dummies joined on a poly bar whose li1 runs out onto the ring."""
-    f = row.fingers
-    d = [i for i, lab in enumerate(row.labels) if lab == "d"]
-    left = [i for i in d if i < row.labels.index("A") and i < row.labels.index("B")]
-    right = [i for i in d if i not in left]
-    route.poly_bar(cell, row.diff.x0, f[left[-1]].x1, y, "b", li_to=inner.x0 - T.LICON)
-    route.poly_bar(cell, f[right[0]].x0, row.diff.x1, y, "b", li_to=inner.x1 + T.LICON)
-
-
-# ------------------------------------------------------------------------------
-# Tracks and columns
-# ------------------------------------------------------------------------------
-
-def column(cell, x0, y_lo, y_hi, net):
-    """A vertical met2 column of strap width beside the rows."""
-    return cell.rect("met2", Box(x0, y_lo, x0 + route.M2_STRAP_W, y_hi), net)
-
-
-def via1_pad(cell, col_x0, bar, net):
-    """via1 from a met1 gate bar onto the met2 column at col_x0, with a met1 pad (via.4a,
-    via.5a) and the bar carried out to it. Returns the column's reach in y (met2.5)."""
-    cx0, cx1 = centred(2 * col_x0 + route.M2_STRAP_W, T.VIA1)
-    cy0, cy1 = centred(bar.y0 + bar.y1, T.VIA1)
-    cell.rect("via1", Box(cx0, cy0, cx1, cy1), net)
-    cell.rect("met1", Box(cx0 - T.M1_VIA1_ENC_1D, cy0 - T.M1_VIA1_ENC,
-                          cx1 + T.M1_VIA1_ENC_1D, cy1 + T.M1_VIA1_ENC), net)
-    cell.rect("met1", Box(min(cx0, bar.x0), bar.y0, max(cx1, bar.x1), bar.y1), net)
-    return cy0 - T.M2_VIA1_ENC_1D, cy1 + T.M2_VIA1_ENC_1D
-
-
 # ------------------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------------------
@@ -200,7 +153,7 @@ def diffpair(device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2, dummies=1, r
     # body ring
     inner = guardring.enclose(cell, "nwell" if dev["type"] == "p" else "ptap", "b", hvi=dev["hvi"])
     for row, y in zip(placed, dummy_y):
-        dummy_bars(cell, row, y, inner)
+        route.dummy_bars(cell, row, y, inner)
     cell.normalise()
     return cell
 
@@ -253,7 +206,7 @@ def _two_rows(cell, draw, rows_labels):
     for net, tracks in (("da", ("da1", "da2")), ("db", ("db1", "db2"))):
         lo = route.strap_reach(trk[tracks[0]])[0]
         hi = route.strap_reach(trk[tracks[1]])[1]
-        col = column(cell, col_x[net], lo, hi, net)
+        col = route.column(cell, col_x[net], lo, hi, net)
         for t in tracks:
             ext = Box(min(trk[t].x0, col.x0 - overhang), trk[t].y0,
                       max(trk[t].x1, col.x1 + overhang), trk[t].y1)
@@ -265,9 +218,9 @@ def _two_rows(cell, draw, rows_labels):
     gcol_x = {"ga": col_x["da"] - T.M2_SPACE - route.M2_STRAP_W,
               "gb": col_x["db"] + route.M2_STRAP_W + T.M2_SPACE}
     for letter, net in (("A", "ga"), ("B", "gb")):
-        lo, _ = via1_pad(cell, gcol_x[net], bars1[letter], net)
-        _, hi = via1_pad(cell, gcol_x[net], bars2[letter], net)
-        column(cell, gcol_x[net], lo, hi, net)
+        lo, _ = route.via1_pad(cell, gcol_x[net], bars1[letter], net)
+        _, hi = route.via1_pad(cell, gcol_x[net], bars2[letter], net)
+        route.column(cell, gcol_x[net], lo, hi, net)
 
     for letter, net in (("A", "ga"), ("B", "gb")):
         cell.pin(net, "met1", bars1[letter])

@@ -98,6 +98,25 @@ def core_inner(cell, hvi=False):
     return inner
 
 
+def depth2(lo, hi, edge0, edge1):
+    """Twice the largest distance from a point of [lo, hi] to the nearer of two edges."""
+    p2 = min(max(edge0 + edge1, 2 * lo), 2 * hi)
+    return min(p2 - 2 * edge0, 2 * edge1 - p2)
+
+
+def check_reach(cell, inner, width, contact_rows):
+    """Every diffusion must lie within TAP_REACH of the ring's inner licon row (LU.2, LU.3),
+    which sits `gap` outside the ring's inner edge."""
+    start = across(width, T.LICON, T.LICON_SPACE, contact_rows)[-1] + T.LICON
+    gap = width - start
+    far2 = max(min(depth2(b.x0, b.x1, inner.x0, inner.x1), depth2(b.y0, b.y1, inner.y0, inner.y1))
+               for layer, b, _ in cell.shapes if layer == "diff") + 2 * gap
+    if far2 > 2 * T.TAP_REACH:
+        raise ValueError(f"{cell.name}: diffusion lies {T.to_um(far2) / 2:g} um from the ring's "
+                         f"licons, and LU.2 and LU.3 allow {T.to_um(T.TAP_REACH):g} um; narrower "
+                         f"fingers hold it")
+
+
 def enclose(cell, kind, net="b", well_net=None, width=RING_W, contact_rows=1, hvi=False):
     """Draw a ring of `kind` around the cell's core and pin its met1 sides. `net` is the body
     that the ring ties; `well_net` is the n-well ring of the deep n-well kind. Returns the inner
@@ -108,6 +127,7 @@ def enclose(cell, kind, net="b", well_net=None, width=RING_W, contact_rows=1, hv
         raise ValueError(f"a ring of {contact_rows} contact rows is at least "
                          f"{T.to_um(least_width(contact_rows))} um wide")
     inner = core_inner(cell, hvi)
+    check_reach(cell, inner, width, contact_rows)
 
     if kind == "ptap":
         sides = {net: tap_ring(cell, inner, net, "psdm", width, contact_rows, hvi)}

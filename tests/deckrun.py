@@ -1,0 +1,61 @@
+# ==============================================================================
+# deckrun.py
+# Bench decks run directly in ngspice
+# ==============================================================================
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+
+
+def kit_header(*cell_spices):
+    """tt 27 C at 1.0 V, mismatch switched off, the cells' schematics included."""
+    files = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
+             "models_global", "models_fet"]
+    lines = [".param MC_MM_SWITCH = 0 MC_PR_SWITCH = 0",
+             ".param corner_factor = 1 process_mc_factor = 1 mismatch_factor = 1"]
+    lines += [f".include {KIT / 'continuous' / name}.spice" for name in files]
+    lines += [f".include {path}" for path in cell_spices]
+    lines += [".temp 27", ".param vdd = 1.0"]
+    return "\n".join(lines) + "\n"
+
+
+def with_header(text, *cell_spices):
+    """The deck with the kit and the cells placed under its title line."""
+    title, rest = text.split("\n", 1)
+    return title + "\n" + kit_header(*cell_spices) + rest
+
+
+def run_deck(text, workdir):
+    """Run one deck in ngspice batch mode on one thread and return its stdout.
+
+    A clean run writes nothing to stderr, so any text there fails the run. ngspice writes its
+    errors there, and also its note on a source left without a value, after which it still
+    prints a figure."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (workdir / "run.sp").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
+                          capture_output=True, text=True, timeout=120)
+    if proc.returncode != 0 or proc.stderr.strip() or re.search(r"error", proc.stdout, re.I):
+        raise RuntimeError(f"ngspice failed (exit {proc.returncode}):\n{proc.stderr}{proc.stdout[-2000:]}")
+    return proc.stdout
+
+
+def figure(output, name):
+    """The one `name = value` figure of a run; anything else is an error."""
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{name} = ' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {found[0]!r} is not finite")
+    return value

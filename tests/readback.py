@@ -1,0 +1,32 @@
+# ==============================================================================
+# readback.py
+# Layers, sizes and LEF pins read back in the tests
+# ==============================================================================
+import re
+
+import klayout.db as kdb
+
+
+def region(layout, layer, dt):
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(layout.layer(layer, dt))).merged()
+
+
+def nm(layout, value_um):
+    return round(value_um / layout.dbu)
+
+
+def parse_lef(text):
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    pins = {}
+    for m in re.finditer(r"PIN (\S+)\n(.*?)END \1\n", text, re.S):
+        layers = {}
+        cur = None
+        for line in m.group(2).splitlines():
+            line = line.strip()
+            if line.startswith("LAYER"):
+                cur = line.split()[1]
+            elif line.startswith("RECT"):
+                layers.setdefault(cur, []).append(tuple(float(v) for v in line.split()[1:5]))
+        pins[m.group(1)] = layers
+    return (float(size.group(1)), float(size.group(2))), pins
