@@ -196,7 +196,12 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: a binding row passes a failing part
      - Locked rows ``nmirror_ratio`` and ``pmirror_ratio`` on the signed error of the output with
        the fewest units, one for each mirror kind.
-     - The mirror bench, with a planted 1 % current at one output read back. Open: step 5.
+     - Covered by the mirror bench ``benches/primitives/mirror.sp``, which prints the signed
+       error of the one-unit output of each of the OTA's two mirror cells, and by
+       ``tests/test_mirror_bench.py``, which reads a planted +1 % and -1 % current at that output
+       back as +1.000 % and -1.000 % on both cells and checks that the deck reads the cells'
+       fewest-unit outputs. ``signoff run signoff/primitives.toml`` at commit COMMIT met both rows
+       (0.622 % and 0.825 %, tt, 40 samples, extraction).
    * - IR-9. The matching rows named no cell of the OTA
      - The lvt pair passes at 1.2 mV while the OTA's native input pair (8 x 10/0.5 um a side)
        reads 2.0 mV. "(I_A - I_B)/gm" halves if the summed gm is used. The native device has a
@@ -209,8 +214,9 @@ lock (or the reason for none), and the test or run that covers it with its state
        ``tests/test_cli.py`` (a native size off the nine bins, a pfet at L 0.15 um, the device
        ``nokit_nfet``), and for the measured cell by the pair bench, which instantiates the OTA's
        native input pair ``diffpair_nnvt_w10p0_l0p5_nf20_d2``. The planted 1 mV source is read
-       back within 2 % in both signs by ``tests/test_pair_bench.py``. Open: the mirror and
-       cascode benches' cells at steps 5 and 6.
+       back within 2 % in both signs by ``tests/test_pair_bench.py``. The mirror bench measures
+       the OTA's two mirror cells, chosen in ``doc/primitives/mirror.md`` section 4, and the
+       mirror generator refuses the native device. Open: the cascode bench's cells at step 6.
    * - IR-10. ``gain_err`` charged the OTA's offset as gain error
      - At 55 dB and a 1 mV offset the worse sign reads 0.99 % and fails, so the row demanded
        about 65 dB.

@@ -6,10 +6,13 @@ drawn with gdstk and read back with klayout.db.
 
 ## 1. Primitives
 
-Release 1 so far holds two primitives:
+Release 1 so far holds three primitives:
 
 - the common-centroid differential pair (`doc/primitives/diffpair.md`), in one row or as a
   two-row cross-quad, in all three devices;
+- the ratioed current mirror (`doc/primitives/mirror.md`): a diode-connected reference and
+  outputs in integer ratios of a unit, about one centroid in one row or two, in the two lvt
+  devices;
 - the guard ring (`doc/primitives/guardring.md`): a p-tap ring, an n-well ring, and a p-tap ring
   in a p-well isolated by deep n-well and closed by an n-well ring. Its own cases hold one device
   each, and every other primitive calls it for its ring.
@@ -29,8 +32,8 @@ Each primitive writes the three files listed below.
 
 `make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into
 `build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the centroid
-check on every pair layout and the ring check on every built layout, then the sign-off, then
-prints the pending list. The build and the
+check on every pair and mirror layout and the ring check on every built layout, then the
+sign-off, then prints the pending list. The build and the
 checks run the package from this folder's own source (`python -m brequa.cli`), so that a copy of
 the project, as signoff makes for a `[[fault]]`, builds and checks its own code.
 
@@ -55,12 +58,14 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 `pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
 that are not built yet.
 
-State at commit 2bd5f2b, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
-a clean clone: drc, lvs, pex and lef pass on all twenty-four cases (seventeen pairs and seven ring
-cases), both `[[fault]]` entries are caught (`finger_swap` by the centroid check, `ring_cut` by the
-ring check), and `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the extraction of the
-OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`). The run ends `SIGNOFF OPEN` on
-`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not built yet.
+State at commit COMMIT, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
+a clean clone: drc, lvs, pex and lef pass on all thirty cases (seventeen pairs, seven ring cases
+and six mirrors), both `[[fault]]` entries are caught (`finger_swap` by the centroid check,
+`ring_cut` by the ring check), `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the
+extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`), and `nmirror_ratio` and
+`pmirror_ratio` are met at 0.622 % and 0.825 % sigma (tt, 40 samples, on the extraction of the
+OTA's mirror cells, section 4 of `doc/primitives/mirror.md`). The run ends `SIGNOFF OPEN` on the
+rows of cells not built yet (`cascode_headroom`, the resistor, capacitor and switch rows) only.
 Nothing is signed off yet.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses

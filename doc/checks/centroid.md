@@ -8,9 +8,11 @@ nets and their groups are found from the drawn layers and the pin labels alone, 
 fingers were placed wrongly fails here even when its netlist and LVS agree. The code is
 `brequa/verify/centroid.py`.
 
-`make centroid` runs it on every pair layout in `build/gds/` (`diffpair_*.gds`), and `make test`
-runs it after pytest and before `signoff run`. The ring cases hold a single device, which has no
-partner to match, so they are left out.
+`make centroid` runs it on every pair and mirror layout in `build/gds/` (`diffpair_*.gds` and
+`mirror_*.gds`), and `make test` runs it after pytest and before `signoff run`. The ring cases hold
+a single device, which has no partner to match, so they are left out. A mirror is one group: its
+reference and outputs share the gate `ref` and the source `s`, and each is told apart by its
+drain.
 
 ## 2. Method
 
@@ -83,6 +85,8 @@ It holds the cases below.
 | `test_no_gate`, `test_unlabelled_gate` | poly beside diffusion; a gate bar without its label | fail, cause named |
 | `test_lone_device`, `test_gate_on_diffusion_end` | `dAAd`; a finger at the end of the diffusion | fail, cause named |
 | `test_built_pair_by_hand` | three built cases, one row and two rows | the check's centroids equal a hand count from the pattern and the pitch, exactly |
+| `test_built_mirror_is_one_group_by_hand` | the 1:2:4 mirror and the two-row 1:2 mirror | one group, each device found by its drain, centroids equal to the hand count |
+| `test_mirror_pair_swap_fails` | the 1:2:4 mirror built from a copy of the package patched by `tests/faults/mirror_swap.patch`, which swaps the row's first two pairs | fail on x for group `{ref}` |
 | `test_cli` | a good and a bad file | exit 1 naming the bad cell; exit 0 on the good one alone |
 
 The files that stop the check are tested in `tests/test_gds.py`, which runs each case on both own

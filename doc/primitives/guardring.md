@@ -141,6 +141,17 @@ pair onto `enclose()` left every pair cell exactly as it was: the shapes, pins, 
 netlist comments of all 17 pair cases were compared before and after (work tree on top of
 4f8a266).
 
+### 3.6 Tap reach
+
+Before it draws a ring, `enclose()` checks that every diffusion of the core lies within 14.915 um
+of the ring's innermost licon row, which is how far Magic's latch-up rules LU.2, LU.2.1 and LU.3
+grow a tap's licons. A core that breaks it is refused with the distance. The tests hold a
+diffusion exactly at the limit (pass) and one grid step past it (fail), for one and two contact
+rows, and a deep and a shallow diffusion in both orders. The edge was confirmed with Magic's DRC
+on built cells, as section 3.3 of `doc/primitives/mirror.md` describes. No case of this page
+comes near it: the deepest diffusion of any case before the mirror was 7.31 um from the ring's
+inner edge, in the native input pair.
+
 ## 4. Checks
 
 The ring check (`brequa ring`, `doc/checks/ring.md`) reads every built layout and proves each

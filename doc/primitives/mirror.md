@@ -1,0 +1,240 @@
+# mirror: ratioed current mirror
+
+## 1. Design
+
+The mirror is drawn by `brequa/primitives/mirror.py`: one diode-connected reference and one or
+more outputs, each an integer number of units of one finger size, placed about one common
+centroid in one row or two. Each row has dummies at both ends, and a closed tap ring surrounds
+the array: a p-tap ring for the nfet and an n-tap ring in one n-well for the pfet, drawn by the
+ring generator of `doc/primitives/guardring.md`. A case TOML gives `primitive = "mirror"` and the
+parameters below.
+
+| parameter | meaning | range |
+|---|---|---|
+| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` | these two |
+| `w_um` | W of one finger | at least 0.42 um |
+| `l_um` | L of one finger | nfet 0.15 to 20 um; pfet 0.35 to 20 um |
+| `ratios` | unit counts, the reference's first, then each output's | a list of 2 to 9 integers, each 1 to 16 |
+| `fingers` | fingers per unit | 1 to 16 |
+| `dummies` | dummy fingers per end of each row | 1 to 8 |
+| `rows` | 1 or 2; may be left out, default 1 | 1 or 2 |
+
+A ratio of 1:2:4 with 2 fingers a unit gives the reference 2 fingers and the outputs 4 and 8. A
+row holds at most 128 fingers, dummies left out. The native `nfet_03v3_nvt` is refused, because it
+is the input pair's device and has a model at nine finger sizes only. The cell name carries every
+parameter: `mirror_<tag>_w<W>_l<L>_k<ratios>_nf<fingers>_d<dummies>`, with the ratios joined by
+`x` and `_r2` added for two rows, for example `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1`.
+
+## 2. Ports
+
+The subcircuit's ports are `ref`, then `o1`, `o2` ... in the order of the ratio list, then `s` and
+`b`. The metal that carries each of them is listed below.
+
+| port | layer, one row | layer, two rows | function |
+|---|---|---|---|
+| `ref` | met1 gate bar under the row | a met1 gate bar outside each row, joined by a met2 column on the left | reference drain and every gate |
+| `o1` ... | two met3 tracks, one above the row and one below | two met3 tracks between the rows, joined by a met2 column (odd outputs on the left, even on the right) | output drains |
+| `s` | two met3 tracks, outermost above and below | one met3 track in the middle | common source |
+| `b` | met1 on all four sides of the tap ring | the same | body, and the gates of the dummies |
+
+The netlist lists every finger as one device (`XR1` for the reference, `XA1`, `XB1` ... for the
+outputs, `Xd1` for the dummies). The dummies' gates and outer regions sit on `b` and `s`, so they
+carry no current. For the pfet, `b` is the n-well, and the OTA ties it and `s` to `vdd`.
+
+## 3. Structure
+
+### 3.1 Patterns
+
+A drain region can be shared only by fingers of one device, so the row is built from pairs: two
+fingers of one device around their own drain, with the source on both outer sides. Any order of
+pairs is a valid row. A finger may also stand alone at either end of the row, with its drain
+toward the dummies. The generator lays out each row as follows.
+
+- One row: the pairs form a palindrome, so every device's centroid is the middle of the row.
+  Each device needs whole pairs, and at most one device may have an odd count of pairs, which
+  takes the middle. Failing that, one device gives one pair to the two ends of the row, as in the
+  1:1 `dRAARd`.
+- Two rows: row 2 is row 1 reversed, so every device's centroid is the middle of the array when
+  each row holds half its fingers. Row 1 holds pairs and up to two single fingers at its ends.
+- Within the half of a palindrome, or across row 1, the pairs are spread so that the k-th of a
+  device's c pairs falls near (k + 1/2)/c of the way along. A 1:2:4 with 2 fingers a unit is
+  `BBAABBRRBBAABB`.
+
+A ratio that none of these arrangements holds is refused before anything is drawn, and the
+message names the nearest layout that does, by more fingers a unit or the other row count. For
+example, 2:3 with 1 finger a unit is refused with "2 fingers a unit in one row holds it". With a
+multiple of 4 fingers a unit every ratio fits in one row.
+
+### 3.2 Row and routing
+
+- The fingers sit at a pitch of L + 0.28 um, as in the pair. One row: every core finger joins a
+  single gate bar under the row, and the dummies join short bars above it at each end, whose li1
+  runs out onto the ring.
+- The reference is a diode in the cell: the gate's met1 bar is carried out over every reference
+  drain strap, and each strap runs on down to it.
+- One row: each output has a met3 track above the row and one below, in opposite orders
+  (`o1`, `o2` ... upward, and the reverse downward), and the source tracks are outermost on both
+  sides. Every drain region of an output is strapped to both of its tracks, so each output's
+  straps cross the same number of tracks, and every output sees the same met2 per drain region.
+- Two rows: row 1 has its gate bar below it and row 2 above it. Between the rows run row 1's
+  output tracks, the source track and row 2's output tracks in the same order, so each output's
+  two tracks are the same distance apart and its straps again cross the same number of tracks in
+  total. The met2 columns that join each output's two tracks are all of one length.
+- `tests/test_mirror.py` checks that the met2 of each output's straps per drain region, and the
+  length of the columns, are equal for every output of eight cells.
+
+### 3.3 Tap reach
+
+Magic's latch-up rules LU.2 and LU.3 grow each tap's licons by 14.915 um (17 steps of 0.84 um and
+one of 0.635 um for the p-tap, 11 of 1.27 um and one of 0.945 um for the n-tap) and fail any
+diffusion left outside. Every ring, of the mirror, the pair and the ring cells alike, is therefore
+checked when it is drawn: every diffusion point must lie within 14.915 um of the ring's innermost
+licon row, which sits 0.06 um outside the ring's inner edge for one contact row. A cell that
+breaks it is refused with the distance and the advice of narrower fingers. In one row the
+limit falls where half of W and the routing on the row's nearer side add up to 14.915 um.
+
+The edge was found with Magic. A 1:1 nfet of 16 fingers a unit at L = 1 um was built with the
+check left out (a scratch script on top of commit 8cd2cc2, not committed) and run through
+`signoff run --only drc` with a scratch configuration. W = 25.05, 25.08 and 25.09 um (14.895,
+14.91 and 14.915 um from the licons) passed LU.2, and W = 25.1 to 25.24 um (14.92 to 14.99 um)
+failed it. The first sizing's cells, of 26 um (nfet) and 42 um (pfet) fingers, failed LU.2 and
+LU.3 in the same way, which is why the cells of section 4 use 13 um and 21 um fingers at the same
+gate area a unit.
+
+## 4. The OTA's current sources and their ratio error
+
+### 4.1 Cells
+
+Every branch current of the OTA is a ratio of `ibias`, which the bench sinks from the block, so
+the master reference is a pfet diode. The two cells below are sized by hand for the OTA's current
+sources at 10 uA a unit, until the OTA's instance list replaces them.
+
+| cell | ratios | use | gate area a unit (um2) | cell area (um2) |
+|---|---|---|---:|---:|
+| `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | 1:2:2:1 | `ibias` into the reference; `o1`, `o2` the two folding sources (20 uA); `o3` feeds the nfet cell's reference | 588 | 5612 |
+| `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | 1:2:1 | `o1` the tail (20 uA), `o2` one unit | 338 | 2463 |
+
+The cell areas are signoff's `area_um2` figures. The sizes trade matching against headroom. The
+ratio error of two devices at one gate voltage is about gm/ID times their threshold difference,
+and the kit draws the threshold of each finger with a sigma of 5.456 mV um / sqrt(W L) for the nfet
+and 10.89 mV um / sqrt(W L) for the pfet (`models_global.spice`). W/L at the unit current sets gm/ID
+and so the saturation voltage, which the cascoded form of the next step must fit under 300 mV, and
+the gate area then sets the sigma at that gm/ID. The operating point of each reference's first
+finger is listed below. It was read on the schematics with the bench deck and four more `print`
+lines of `@m` values (a scratch copy run by `signoff sim ... --schematic --samples 0` at commit
+8cd2cc2, not committed).
+
+| corner | nfet gm/ID (1/V) | nfet vdsat (mV) | pfet gm/ID (1/V) | pfet vdsat (mV) |
+|---|---:|---:|---:|---:|
+| tt 27 C | 15.8 | 98 | 13.9 | 100 |
+| ss 125 C | 13.3 | 125 | 12.3 | 118 |
+| ff -40 C | 18.7 | 78 | 16.0 | 88 |
+| sf -40 C | 18.7 | 78 | 17.4 | 74 |
+| fs 125 C | 13.3 | 125 | 11.2 | 135 |
+
+### 4.2 The ratio bench
+
+`benches/primitives/mirror.sp` feeds 10 uA a unit into each reference from an ideal bench source
+and holds every output at its reference's gate voltage through a unit-gain source and a 0 V
+ammeter, so that every device sees one VDS. It prints `n_err_pct` and `p_err_pct`, each the signed
+100 (I_out / (N I_ref) - 1) of the output with the fewest units: `o2` of the nfet cell and `o3` of
+the pfet cell. It also prints the two-unit outputs' errors and each reference's gate voltage, for
+this page. `signoff/primitives.toml` names it `[[bench]] mirror`, and the locked rows
+`nmirror_ratio` and `pmirror_ratio` hold each sigma over 40 samples at 1.0 % or less. The two cells
+are extracted with wire resistance (`parasitics = "rc"`), because the source's IR drop is what
+wiring adds to a ratio.
+
+The measurement is checked by a second simulation in `tests/test_mirror_bench.py`, which runs the
+deck directly in ngspice on the cells' schematics at tt 27 C with no mismatch. A bench current of
++1 % of the named output's current, added in parallel with it, reads +1.000 % on both cells, and
+the reversed source reads -1.000 %. With no plant both read under 1e-9 %. The test also confirms
+that the deck's unit counts and ammeters are those of the cells' fewest-unit outputs.
+
+### 4.3 Results
+
+The figures below were run at commit 8cd2cc2 with `signoff sim signoff/primitives.toml mirror
+--corner C --samples N`, on the extraction unless marked as schematic.
+
+| run | `n_err_pct` sigma (%) | `p_err_pct` sigma (%) | nfet `o1` (2 units) sigma (%) | pfet `o1`, `o2` (2 units) sigma (%) |
+|---|---:|---:|---:|---:|
+| tt, 40 samples (the locked rows) | 0.622 | 0.825 | 0.498 | 0.676, 0.729 |
+| tt, 300 samples | 0.622 | 0.777 | 0.552 | 0.638, 0.662 |
+| tt, 40 samples, schematic | 0.794 | 0.748 | 0.630 | 0.672, 0.642 |
+
+Both rows are met, the nfet with 38 % and the pfet with 17 % to spare on the 40-sample figure.
+The 40-sample sigma of one cell has a spread of about 11 % (one sigma), and the schematic and the
+extraction list the fingers in different orders, so each sample's draws fall on other fingers.
+The two 40-sample runs agree within that spread with each other and with the 300-sample run.
+
+For comparison with the model's threshold term alone: the nfet's one-unit output and its
+reference are each 4 fingers of 13 x 6.5 um, so the threshold difference has a sigma of
+sqrt(2) x 5.456 / sqrt(338) = 0.420 mV, and at gm/ID 15.8 that is 0.66 %, against 0.622 % measured
+over 300 samples. The pfet's are each 8 fingers of 21 x 3.5 um: sqrt(2) x 10.89 / sqrt(588) =
+0.635 mV, and at gm/ID 13.9 that is 0.88 %, against 0.777 %. A factor of 2 or a lost sqrt(2)
+would show.
+
+Without mismatch, the extraction's wire resistance gives the systematic errors and gate voltages
+below (`--samples 0` at each corner, commit 8cd2cc2).
+
+| corner | `n_err_pct` (%) | `p_err_pct` (%) | nfet VGS (mV) | pfet VSG (mV) |
+|---|---:|---:|---:|---:|
+| tt 27 C | 0.066 | 0.031 | 508.8 | 527.0 |
+| ss 125 C | 0.056 | 0.028 | 479.6 | 438.6 |
+| ff -40 C | 0.078 | 0.036 | 527.4 | 567.5 |
+| sf -40 C | 0.078 | 0.039 | 519.8 | 780.4 |
+| fs 125 C | 0.056 | 0.028 | 487.2 | 223.0 |
+
+At sf -40 C the pfet reference's gate sits 780 mV under `vdd`, so the nfet cell's reference, fed
+from the pfet cell's `o3`, leaves that output only about 0.22 V. The OTA's sizing must check that
+branch at that corner.
+
+The locked rows are judged at tt only. The same 40 samples at the other corners
+(`--corner ss,ff,sf,fs --samples 40`, commit 8cd2cc2) read as below. Both cells' gm/ID rises in the
+cold, and the pfet's one-unit output reads 1.046 % at sf -40 C, over the 1.0 % that the row holds
+at tt. The OTA's sizing must carry that spread in its offset and current budgets, or grow the pfet
+cell: at the same gm/ID, 1.0 % at sf -40 C asks about 10 % more gate area a unit.
+
+| corner | `n_err_pct` sigma (%) | `p_err_pct` sigma (%) |
+|---|---:|---:|
+| tt 27 C | 0.622 | 0.825 |
+| ss 125 C | 0.532 | 0.735 |
+| ff -40 C | 0.729 | 0.942 |
+| sf -40 C | 0.727 | 1.046 |
+| fs 125 C | 0.533 | 0.661 |
+
+## 5. Cases
+
+The cases in `tests/cases/` that build a mirror are listed below. Each is clean in DRC, LVS, PEX
+and LEF in `signoff run signoff/primitives.toml`, and in the centroid and ring checks of
+`make test`, which print each cell's centroid table.
+
+| case | cell | what it covers |
+|---|---|---|
+| `mirror_nlvt_w2_l8_k1x1_nf2` | `mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1` | 1:1, the reference at both ends (`dRAARd`) |
+| `mirror_nlvt_w1_l1_k1x2x4_nf2` | `mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2` | 1:2:4, two dummies an end |
+| `mirror_plvt_w2_l2_k1x4_nf2` | `mirror_plvt_w2p0_l2p0_k1x4_nf2_d1` | 1:4 in pfet_01v8_lvt |
+| `mirror_nlvt_w1_l1_k1x2_nf2_r2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2` | two rows, row 2 the reverse of row 1 |
+| `mirror_nlvt_w13_l6p5_k1x2x1_nf4` | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | the OTA's nfet cell |
+| `mirror_plvt_w21_l3p5_k1x2x2x1_nf8` | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | the OTA's pfet cell |
+
+The pictures below show the 1:2:4 case and the two-row case in the kit's KLayout colours. They were
+drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at commit 8cd2cc2.
+
+![mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2](mirror_k1x2x4.png)
+
+![mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2](mirror_r2.png)
+
+## 6. Special cases
+
+- The centroid check groups the reference and the outputs through their shared gate and source,
+  so a mirror is one group. `tests/test_centroid.py` compares its centroids with a hand count for
+  the 1:2:4 and the two-row case, and builds the 1:2:4 case from a copy of the package patched by
+  `tests/faults/mirror_swap.patch`, which swaps the row's first two pairs. The check fails it on
+  x, while the netlist still matches.
+- A bad parameter is refused with a message that names it and writes no file: a zero, negative
+  or non-integer ratio, a ratio list that is not a list, a lone reference, more than 8 outputs,
+  the native device, `nokit_nfet`, W or L outside the device's model range, a finger, dummy or row
+  count outside its range, and a row of more than 128 fingers (`tests/test_mirror.py`,
+  `tests/test_cli.py`).
+- Three or more outputs of one size are allowed. Their wire is equal by the rule of section 3.2,
+  whatever their sizes.
