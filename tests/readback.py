@@ -7,6 +7,14 @@ import re
 import klayout.db as kdb
 
 
+def written(cell, out):
+    """Write the cell's views into `out` and read its GDS back: (paths, layout)."""
+    paths = cell.write(str(out))
+    layout = kdb.Layout()
+    layout.read(paths["gds"])
+    return paths, layout
+
+
 def region(layout, layer, dt):
     top = layout.top_cell()
     return kdb.Region(top.begin_shapes_rec(layout.layer(layer, dt))).merged()

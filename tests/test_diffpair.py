@@ -7,7 +7,7 @@ import pytest
 
 from brequa import spice, tech
 from brequa.primitives import diffpair as dp
-from readback import nm, parse_lef, region
+from readback import nm, parse_lef, region, written
 
 SIZES = [
     ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1, 1),
@@ -31,10 +31,7 @@ def size_id(p):
 def built(request, tmp_path_factory):
     device, w, l, nf, d, rows = request.param
     cell = dp.diffpair(device, w, l, nf, d, rows)
-    out = tmp_path_factory.mktemp("dp")
-    paths = cell.write(str(out))
-    layout = kdb.Layout()
-    layout.read(paths["gds"])
+    paths, layout = written(cell, tmp_path_factory.mktemp("dp"))
     return dict(cell=cell, paths=paths, layout=layout, device=device, w=w, l=l, nf=nf, d=d,
                 rows=rows)
 

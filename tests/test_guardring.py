@@ -11,6 +11,7 @@ from brequa import cli, spice, tech
 from brequa.cell import Cell
 from brequa.draw import Box
 from brequa.primitives import guardring as gr
+from readback import written
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -39,9 +40,7 @@ def size_id(p):
 def built(request, tmp_path_factory):
     kind, device, w, l, nf, rows, ring_w = request.param
     cell = gr.guardring(kind, device, w, l, nf, rows, ring_w)
-    paths = cell.write(str(tmp_path_factory.mktemp("gr")))
-    layout = kdb.Layout()
-    layout.read(paths["gds"])
+    paths, layout = written(cell, tmp_path_factory.mktemp("gr"))
     return dict(cell=cell, paths=paths, layout=layout, kind=kind, device=device, w=w, l=l, nf=nf,
                 rows=rows, ring_w=ring_w)
 

@@ -10,7 +10,7 @@ import pytest
 
 from brequa import mos, spice, tech
 from brequa.primitives import mirror as mr
-from readback import nm, parse_lef, region
+from readback import nm, parse_lef, region, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows
 SIZES = [
@@ -34,9 +34,7 @@ def size_id(p):
 def built(request, tmp_path_factory):
     device, w, l, ratios, nf, d, rows = request.param
     cell = mr.mirror(device, w, l, ratios, nf, d, rows)
-    paths = cell.write(str(tmp_path_factory.mktemp("mirror")))
-    layout = kdb.Layout()
-    layout.read(paths["gds"])
+    paths, layout = written(cell, tmp_path_factory.mktemp("mirror"))
     return dict(cell=cell, paths=paths, layout=layout, device=device, w=w, l=l, ratios=ratios,
                 nf=nf, d=d, rows=rows)
 

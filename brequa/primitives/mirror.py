@@ -62,7 +62,8 @@ def validate(device, w_um, l_um, ratios, fingers, dummies, rows=1):
     if labels is None:
         raise ValueError(f"ratios {ratio_text(ratios)} with {layout(fingers, rows)}: no arrangement "
                          f"of this generator puts every device about one centroid, because each "
-                         f"drain region takes two fingers of one device; {suggest(ratios, fingers, rows)}")
+                         f"drain region takes two fingers of one device; "
+                         f"{suggest(ratios, fingers, rows)}")
     return w, l, labels
 
 
@@ -76,7 +77,7 @@ def suggest(ratios, fingers, rows):
         for r in (rows, 3 - rows):
             if sum(ratios) * fingers * k // r <= ROW_MAX and arrange(ratios, fingers * k, r):
                 return f"{layout(fingers * k, r)} holds it"
-    return "no layout of up to 16 fingers a unit holds it"
+    return f"no layout of up to {FINGERS_MAX} fingers a unit holds it"
 
 
 def cell_name(device, w_um, l_um, ratios, fingers, dummies, rows=1):
@@ -110,7 +111,7 @@ def one_row(count):
     Failing that, one device may give one pair to the two ends."""
     if any(c % 2 for c in count.values()):
         return None
-    for ends in [None] + [x for x in count if count[x] >= 2]:
+    for ends in [None, *count]:
         pairs = {x: c // 2 - (x == ends) for x, c in count.items()}
         odd = [x for x, p in pairs.items() if p % 2]
         if len(odd) > 1:

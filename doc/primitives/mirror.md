@@ -106,8 +106,9 @@ gate area a unit.
 ### 4.1 Cells
 
 Every branch current of the OTA is a ratio of `ibias`, which the bench sinks from the block, so
-the master reference is a pfet diode. The two cells below are sized by hand for the OTA's current
-sources at 10 uA a unit, until the OTA's instance list replaces them.
+the master reference is a pfet diode. The two cells below are sized for the OTA's current sources
+at 10 uA a unit from schematic mismatch runs of candidate sizes, and stand in for the OTA's cells
+until its instance list replaces them.
 
 | cell | ratios | use | gate area a unit (um2) | cell area (um2) |
 |---|---|---|---:|---:|
