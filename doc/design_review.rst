@@ -200,7 +200,7 @@ lock (or the reason for none), and the test or run that covers it with its state
        error of the one-unit output of each of the OTA's two mirror cells, and by
        ``tests/test_mirror_bench.py``, which reads a planted +1 % and -1 % current at that output
        back as +1.000 % and -1.000 % on both cells and checks that the deck reads the cells'
-       fewest-unit outputs. ``signoff run signoff/primitives.toml`` at commit COMMIT met both rows
+       fewest-unit outputs. ``signoff run signoff/primitives.toml`` at commit 1aa2427 met both rows
        (0.622 % and 0.825 %, tt, 40 samples, extraction).
    * - IR-9. The matching rows named no cell of the OTA
      - The lvt pair passes at 1.2 mV while the OTA's native input pair (8 x 10/0.5 um a side)

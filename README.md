@@ -58,7 +58,7 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 `pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
 that are not built yet.
 
-State at commit COMMIT, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
+State at commit 1aa2427, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
 a clean clone: drc, lvs, pex and lef pass on all thirty cases (seventeen pairs, seven ring cases
 and six mirrors), both `[[fault]]` entries are caught (`finger_swap` by the centroid check,
 `ring_cut` by the ring check), `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the
@@ -130,8 +130,9 @@ For comparison, `/usr/bin/time` over five runs each on the same machine gave the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
 wall and 4.8 CPU-s, and the work tree on top of 058607b built all four in one process in 0.42 s wall and 0.40 CPU-s.
 
-`.ci/run` prints each step's wall time on every landing. On a clean clone of commit 81a2029 with an
-empty HOME it printed build 25 s (the venv's install included) and test 46 s on 8 cores, and build
-25 s and test 88 s when held to two cores with `taskset -c 0,1`. The test step holds pytest (with
+`.ci/run` prints each step's wall time on every landing. On a clean clone of commit 1aa2427 with an
+empty HOME it printed build 30 s (the venv's install included) and test 66 s on 8 cores, and build
+26 s and test 136 s when held to two cores with `taskset -c 0,1`. The test step holds pytest (with
 one `signoff extract` of every pair case and one of every ring case), the centroid and ring
-checks, and `signoff run`, whose two fault runs each rebuild a patched copy of the project.
+checks, and `signoff run`, whose two fault runs each rebuild a patched copy of the project, and
+whose mirror bench runs 40 samples on cells extracted with wire resistance.
