@@ -79,7 +79,9 @@ multiple of 4 fingers a unit every ratio fits in one row.
 - Two rows: row 1 has its gate bar below it and row 2 above it. Between the rows run row 1's
   output tracks, the source track and row 2's output tracks in the same order, so each output's
   two tracks are the same distance apart and its straps again cross the same number of tracks in
-  total. The met2 columns that join each output's two tracks are all of one length.
+  total. The met2 columns that join each output's two tracks are all of one length. From the
+  third output on, a column stands one column pitch (0.42 um) further out than the one inside it
+  on its side, so that output's two tracks carry that much more met3 each.
 - `tests/test_mirror.py` checks that the met2 of each output's straps per drain region, and the
   length of the columns, are equal for every output of eight cells.
 
