@@ -84,6 +84,18 @@ BAR_GAP   = max(T.POLY_ENDCAP + T.POLY_SPACE,                                # p
                 T.SDM_DIFF_ENC + T.POLYCON_PSDM_SPACE - T.LICON_POLY_ENC)    # licon.9
 
 
+def bar_levels(row):
+    """Lower edges of the gate-bar rows above and below a row."""
+    return row.diff.y1 + BAR_GAP, row.diff.y0 - BAR_GAP - BAR_H
+
+
+def bar_npc(cell, row):
+    """npc over each bar row's poly contacts, one piece a side (licon.15)."""
+    for y in bar_levels(row):
+        cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,
+                             row.diff.x1, y + BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+
+
 def reach(finger, y_bar, up):
     """Poly from a finger to its bar, overlapping both by one grid step so the poly is one piece."""
     if up:

@@ -292,8 +292,15 @@ def diffusions(*boxes):
     return cell
 
 
-# The innermost licon row of a one-row ring sits this far outside its inner edge.
-GAP = gr.RING_W - gr.across(gr.RING_W, tech.LICON, tech.LICON_SPACE, 1)[-1] - tech.LICON
+# The innermost licon row of a one-row ring sits this far outside its inner edge:
+# (0.29 - 0.17) / 2 um.
+GAP = tech.um(0.06)
+
+
+def test_licon_gap_by_hand():
+    assert gr.licon_gap(gr.RING_W, 1) == GAP
+    # two rows: 0.65 um wide, licons 0.17 + 0.17 + 0.17 centred, 0.07 um to spare a side
+    assert gr.licon_gap(gr.least_width(2), 2) == tech.um(0.07)
 
 
 def test_reach_at_the_limit_passes_and_one_step_past_fails():
@@ -319,8 +326,7 @@ def test_reach_takes_the_deepest_diffusion(order):
 
 def test_reach_with_more_contact_rows_is_measured_from_the_inner_row():
     width = gr.least_width(2)
-    gap = width - gr.across(width, tech.LICON, tech.LICON_SPACE, 2)[-1] - tech.LICON
-    limit = tech.TAP_REACH - gap
+    limit = tech.TAP_REACH - tech.um(0.07)
     body = (tech.um(40.0), limit - 10, tech.um(60.0), limit + 10)
     gr.check_reach(diffusions(body), Box(0, 0, tech.um(100.0), 2 * limit), width, 2)
     with pytest.raises(ValueError):

@@ -93,8 +93,7 @@ def gate_bars(cell, row, up, dummies_up):
     bars and the y of the dummies' bars."""
     f = row.fingers
     labels = row.labels
-    y_up = row.diff.y1 + route.BAR_GAP
-    y_down = row.diff.y0 - route.BAR_GAP - route.BAR_H
+    y_up, y_down = route.bar_levels(row)
     bars = {}
     for letter in "AB":
         idx = [i for i, lab in enumerate(labels) if lab == letter]
@@ -116,10 +115,7 @@ def gate_bars(cell, row, up, dummies_up):
         if lab == "d":
             cell.rect("poly", route.reach(f[i], y_dummy, dummies_up), "b")
 
-    # npc over each bar row's poly contacts, one piece a side
-    for y in (y_up, y_down):
-        cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,        # licon.15
-                             row.diff.x1, y + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+    route.bar_npc(cell, row)
     return bars, y_dummy
 
 

@@ -169,8 +169,7 @@ def gate_bar(cell, row, down):
     the ring is placed. Each reference drain's met1 strap runs on to the bar, which makes
     the diode. Returns the met1 bar and the y of the dummies' bars."""
     f = row.fingers
-    y_up = row.diff.y1 + route.BAR_GAP
-    y_down = row.diff.y0 - route.BAR_GAP - route.BAR_H
+    y_up, y_down = route.bar_levels(row)
     y_bar, y_dummy = (y_down, y_up) if down else (y_up, y_down)
     core = [i for i, lab in enumerate(row.labels) if lab != "d"]
     for i, lab in enumerate(row.labels):
@@ -187,10 +186,7 @@ def gate_bar(cell, row, down):
         cell.rect("met1", strap.union(Box(strap.x0, bar.y0, strap.x1, bar.y1)), "ref")
         route.m2_strap(cell, strap, strap.y0, strap.y1, "ref")
 
-    # npc over each bar row's poly contacts, one piece a side
-    for y in (y_up, y_down):
-        cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,        # licon.15
-                             row.diff.x1, y + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
+    route.bar_npc(cell, row)
     return bar, y_dummy
 
 

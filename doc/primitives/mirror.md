@@ -117,7 +117,8 @@ until its instance list replaces them.
 | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | 1:2:2:1 | `ibias` into the reference; `o1`, `o2` the two folding sources (20 uA); `o3` feeds the nfet cell's reference | 588 | 5612 |
 | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | 1:2:1 | `o1` the tail (20 uA), `o2` one unit | 338 | 2463 |
 
-The cell areas are signoff's `area_um2` figures. The sizes trade matching against headroom. The
+The cell areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit
+1aa2427. The sizes trade matching against headroom. The
 ratio error of two devices at one gate voltage is about gm/ID times their threshold difference,
 and the kit draws the threshold of each finger with a sigma of 5.456 mV um / sqrt(W L) for the nfet
 and 10.89 mV um / sqrt(W L) for the pfet (`models_global.spice`). W/L at the unit current sets gm/ID
@@ -150,7 +151,8 @@ wiring adds to a ratio.
 The measurement is checked by a second simulation in `tests/test_mirror_bench.py`, which runs the
 deck directly in ngspice on the cells' schematics at tt 27 C with no mismatch. A bench current of
 +1 % of the named output's current, added in parallel with it, reads +1.000 % on both cells, and
-the reversed source reads -1.000 %. With no plant both read under 1e-9 %. The test also confirms
+the reversed source reads -1.000 %. With no plant both read under 1e-9 %. These values were
+printed by the test's deck runner on the tree of commit 8cd2cc2. The test also confirms
 that the deck's unit counts and ammeters are those of the cells' fewest-unit outputs.
 
 ### 4.3 Results
