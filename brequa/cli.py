@@ -19,7 +19,8 @@ PRIMITIVES = {
     "guardring": (_guardring.guardring, ("kind", "device", "w_um", "l_um", "fingers"),
                   {"contact_rows": 1, "ring_w_um": None}),
     "mirror": (_mirror.mirror, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
-               {"rows": 1}),
+               {"rows": 1, "cascode_w_um": None, "cascode_l_um": None, "bias": None,
+                "bias_w_um": None, "bias_l_um": None, "bias_fingers": None}),
 }
 
 

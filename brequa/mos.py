@@ -99,9 +99,10 @@ def region_nets(labels, drains):
     raise ValueError(f"row {''.join(labels)}: no drain can be shared by one device's fingers")
 
 
-def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y0=0):
-    """Draw the row with its lower-left diffusion corner at (0, y0); each finger becomes one
-    Device. `source` is the net listed as a finger's source wherever the finger touches it."""
+def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y0=0, x0=0):
+    """Draw the row with its lower-left diffusion corner at (x0, y0); each finger becomes one
+    Device. `source` is the net, or a set of nets, listed as a finger's source wherever the
+    finger touches it."""
     dev = T.DEVICES[device]
     n = len(labels)
     first_shape = len(cell.shapes)
@@ -114,8 +115,8 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y
     x_end = e + (n - 1) * p + l + e
     row.diff = cell.rect("diff", Box(0, 0, x_end, w))
     for i, lab in enumerate(labels):
-        x0 = e + i * p
-        row.fingers.append(cell.rect("poly", Box(x0, -T.POLY_ENDCAP, x0 + l, w + T.POLY_ENDCAP)))
+        gx0 = e + i * p
+        row.fingers.append(cell.rect("poly", Box(gx0, -T.POLY_ENDCAP, gx0 + l, w + T.POLY_ENDCAP)))
     row.labels = list(labels)
     row.region_nets = list(region_nets)
 
@@ -160,22 +161,23 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y
             raise ValueError(f"implant {layer} is not drawn by mos.py")
         cell.rect(layer, row.diff.grow(enclosure[layer]))
 
-    # up to y0
-    if y0:
-        cell.shapes[first_shape:] = [(ly, b.moved(0, y0), net)
+    # over to (x0, y0)
+    if x0 or y0:
+        cell.shapes[first_shape:] = [(ly, b.moved(x0, y0), net)
                                      for (ly, b, net) in cell.shapes[first_shape:]]
-        row.diff = row.diff.moved(0, y0)
-        row.fingers = [f.moved(0, y0) for f in row.fingers]
-        row.straps = [b.moved(0, y0) for b in row.straps]
+        row.diff = row.diff.moved(x0, y0)
+        row.fingers = [f.moved(x0, y0) for f in row.fingers]
+        row.straps = [b.moved(x0, y0) for b in row.straps]
 
     # one device per finger, numbered on from the cell's devices of the same label
     count = {}
     for dv in cell.devices:
         lab = dv.name.rstrip("0123456789")
         count[lab] = count.get(lab, 0) + 1
+    sources = {source} if isinstance(source, str) else set(source)
     for i, lab in enumerate(labels):
         d, s = region_nets[i], region_nets[i + 1]
-        if d == source:
+        if d in sources:
             d, s = s, d
         count[lab] = count.get(lab, 0) + 1
         cell.device(Device(f"{lab}{count[lab]}", dev["model"], d, gate_nets[lab], s, body, w, l))

@@ -163,11 +163,11 @@ def drains(ratios):
 # Gates
 # ------------------------------------------------------------------------------
 
-def gate_bar(cell, row, down):
+def gate_bar(cell, row, down, diode=True):
     """Every core finger joins one gate bar, below the row when `down`, else above; the
     dummies reach to the level of a bar on the other side, and their own bars are drawn once
-    the ring is placed. Each reference drain's met1 strap runs on to the bar, which makes
-    the diode. Returns the met1 bar and the y of the dummies' bars."""
+    the ring is placed. With `diode`, each reference drain's met1 strap runs on to the bar.
+    Returns the met1 bar and the y of the dummies' bars."""
     f = row.fingers
     y_up, y_down = route.bar_levels(row)
     y_bar, y_dummy = (y_down, y_up) if down else (y_up, y_down)
@@ -178,23 +178,35 @@ def gate_bar(cell, row, down):
                   "b" if lab == "d" else "ref")
     _, li, _ = route.poly_bar(cell, f[core[0]].x0, f[core[-1]].x1, y_bar, "ref")
     bar = route.gate_bar_m1(cell, li, "ref")
-
-    # diode: the bar carried out over every reference drain strap, and each strap run on to it
-    ref = [strap for strap, net in zip(row.straps, row.region_nets) if net == "ref"]
-    bar = cell.rect("met1", Box(min(bar.x0, ref[0].x0), bar.y0, max(bar.x1, ref[-1].x1), bar.y1), "ref")
-    for strap in ref:
-        cell.rect("met1", strap.union(Box(strap.x0, bar.y0, strap.x1, bar.y1)), "ref")
-        route.m2_strap(cell, strap, strap.y0, strap.y1, "ref")
-
+    if diode:
+        bar = diode_straps(cell, row, bar, "ref")
     route.bar_npc(cell, row)
     return bar, y_dummy
+
+
+def diode_straps(cell, row, bar, net):
+    """The met1 bar carried out over every strap of `net` in the row, and each strap run on
+    to it. Returns the widened bar."""
+    own = [strap for strap, region in zip(row.straps, row.region_nets) if region == net]
+    bar = cell.rect("met1", Box(min(bar.x0, own[0].x0), bar.y0, max(bar.x1, own[-1].x1), bar.y1), net)
+    for strap in own:
+        cell.rect("met1", strap.union(Box(strap.x0, bar.y0, strap.x1, bar.y1)), net)
+        route.m2_strap(cell, strap, strap.y0, strap.y1, net)
+    return bar
 
 
 # ------------------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------------------
 
-def mirror(device="nfet_01v8_lvt", w_um=2.0, l_um=2.0, ratios=(1, 1), fingers=2, dummies=1, rows=1):
+def mirror(device="nfet_01v8_lvt", w_um=2.0, l_um=2.0, ratios=(1, 1), fingers=2, dummies=1, rows=1,
+           cascode_w_um=None, cascode_l_um=None, bias=None, bias_w_um=None, bias_l_um=None,
+           bias_fingers=None):
+    cascoded = {"cascode_w_um": cascode_w_um, "cascode_l_um": cascode_l_um, "bias": bias,
+                "bias_w_um": bias_w_um, "bias_l_um": bias_l_um, "bias_fingers": bias_fingers}
+    if any(v is not None for v in cascoded.values()):
+        from .cascode import mirror_cascoded
+        return mirror_cascoded(device, w_um, l_um, ratios, fingers, dummies, rows, **cascoded)
     w, l, _ = validate(device, w_um, l_um, ratios, fingers, dummies, rows)
     dev = T.DEVICES[device]
     name = cell_name(device, w_um, l_um, ratios, fingers, dummies, rows)

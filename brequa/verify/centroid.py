@@ -184,6 +184,7 @@ def read_cell(path):
 
     # fingers into devices
     devices = {}
+    touching = {}
     for gate in gates.each():
         cell.gates += 1
         name, key = net_of("poly", gate)
@@ -204,14 +205,15 @@ def read_cell(path):
 
         device = devices.setdefault((key, sd_nets), Device(name, sd_nets))
         device.add(*moments(gate))
+        for p in sides:
+            touching.setdefault(p.bbox().to_s(), []).append(device)
 
     if cell.problems:
         return cell
     if not devices:
         raise CheckError(f"{cell.name}: all {cell.gates} gates are dummies, no device found")
 
-    # groups joined through any net but the body
-    owner = {}
+    # groups: devices that share a gate net, or whose fingers touch one diffusion region
     parent = {device: device for device in devices.values()}
 
     def root(device):
@@ -219,14 +221,16 @@ def read_cell(path):
             device = parent[device]
         return device
 
-    for (gate, sd_nets), device in devices.items():
-        for net in {gate} | sd_nets:
-            if net in body:
-                continue
-            if net in owner:
-                parent[root(device)] = root(owner[net])
-            else:
-                owner[net] = device
+    def merge(sharing):
+        for group in sharing.values():
+            for device in group[1:]:
+                parent[root(device)] = root(group[0])
+
+    by_gate = {}
+    for (gate, _), device in devices.items():
+        by_gate.setdefault(gate, []).append(device)
+    merge(by_gate)
+    merge(touching)
 
     members = {}
     for device in devices.values():
