@@ -294,6 +294,47 @@ def test_mirror_pair_swap_fails(tmp_path):
     assert lines[-1] == "centroid: FAIL (1 of 1 cell)"
 
 
+def test_cascode_bias_shift_fails(tmp_path):
+    """tests/faults/cascode_bias_shift.patch, applied to a copy of the package, moves the
+    right bias half 10 nm out; the bias device joins the cascodes through the gate cb, so its
+    centroid 5 nm off theirs fails that group, and the mirror group still passes."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "cascode_bias_shift.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    case = ROOT / "tests" / "cases" / "mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4.toml"
+    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", "out"],
+                         cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    status, lines = check(next((copy / "out" / "gds").glob("*.gds")))
+    assert status == 1
+    name = "mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2"
+    assert misses(lines) == [f"centroid: FAIL {name} group {{cb}}: spread x 5.0 nm >= 5 nm",
+                             "centroid: FAIL (1 of 1 cell)"]
+    assert any(line.startswith(f"centroid: pass {name} group {{ref}}") for line in lines)
+
+
+def test_separate_strips_are_not_one_group(tmp_path):
+    """Two devices on strips of their own, sharing only the source net, are not matched by
+    position, so each is a device with no partner. Sharing a diffusion region or a gate net
+    is what makes a group; a cascode and the mirror device under it share only a net."""
+    drawing = Drawing("strips")
+    for k, (gate, drain) in enumerate((("ga", "da"), ("gb", "db"))):
+        y = k * 4000
+        drawing.box("diff", 0, y, 2 * END_NM + L_NM, y + W_NM)
+        drawing.box("poly", END_NM, y - 130, END_NM + L_NM, y + W_NM + 600)
+        drawing.box("poly", END_NM, y + W_NM + 300, END_NM + L_NM + 400, y + W_NM + 600)
+        drawing.stack(END_NM + L_NM + 300, y + W_NM + 450, gate)
+        drawing.stack(END_NM // 2, y + W_NM // 2, "s")
+        drawing.stack(END_NM + L_NM + END_NM // 2, y + W_NM // 2, drain)
+    status, lines = check(drawing.write(tmp_path / "strips.gds"))
+    assert status == 1
+    assert misses(lines) == ["centroid: FAIL strips: device ga (da, s) has no partner",
+                             "centroid: FAIL strips: device gb (db, s) has no partner",
+                             "centroid: FAIL (1 of 1 cell)"]
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------

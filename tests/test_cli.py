@@ -38,6 +38,13 @@ ratios = [1, 2]
 fingers = 2
 dummies = 1
 """
+CASCODE   = MIRROR + """cascode_w_um = 1.0
+cascode_l_um = 0.5
+bias = "device"
+bias_w_um = 0.5
+bias_l_um = 4.0
+bias_fingers = 2
+"""
 
 # Three good cases of different cells, and a bad one
 MIXED = {
@@ -88,6 +95,9 @@ def run_many(tmp_path, names, capsys):
     (RING + "contact_rows = 2\nring_w_um = 1.0\n", "guardring_dnw_nlvt_w1p0_l0p5_nf2_c2_rw1p0"),
     (MIRROR, "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1"),
     (MIRROR + "rows = 2\n", "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2"),
+    (CASCODE, "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_c1p0x0p5_b0p5x4p0x2"),
+    (MIRROR + 'cascode_w_um = 1.0\ncascode_l_um = 0.5\nbias = "port"\n',
+     "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_c1p0x0p5_bp"),
 ])
 def test_good_case_builds(tmp_path, capsys, text, name):
     rc, err, out = run(tmp_path, text, capsys)
@@ -133,6 +143,12 @@ def test_good_case_builds(tmp_path, capsys, text, name):
      ["nfet_03v3_nvt", "native"]),
     (MIRROR.replace('"nfet_01v8_lvt"', '"nokit_nfet"'), ["device", "nokit_nfet"]),
     (MIRROR.replace("l_um = 1.0", "l_um = 20.005"), ["l_um", "20.005"]),
+    (CASCODE.replace("cascode_l_um = 0.5", "cascode_l_um = 0.145"), ["cascode_l_um", "0.145"]),
+    (CASCODE.replace("bias_w_um = 0.5", "bias_w_um = 2.0"), ["bias_w_um = 2.0", "no wider"]),
+    (CASCODE.replace("bias_fingers = 2", "bias_fingers = 3"), ["bias_fingers = 3", "even"]),
+    (CASCODE.replace('"nfet_01v8_lvt"', '"nokit_nfet"'), ["device", "nokit_nfet"]),
+    (CASCODE.replace('"device"', '"port"'), ["bias = 'port'", "bias_w_um"]),
+    (CASCODE + "cascode_rows = 2\n", ["unknown", "cascode_rows"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)

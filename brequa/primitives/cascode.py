@@ -88,8 +88,9 @@ def cascode_labels(labels):
 
 def cascode_nets(labels, mids, drains):
     """Net of each region of a cascode row. A run of one device has its intermediate node at
-    both ends, or at its outer end when the run is odd and sits at an end of the row; the
-    tie-off fingers and the end dummies take their neighbours' nets."""
+    both ends, or at its inner end only when the run is odd and sits at an end of the row, so
+    every tie-off lies between two intermediate nodes, which sit at one voltage, and leaks
+    nothing. The end dummies take their neighbours' nets."""
     n = len(labels)
     core = [i for i, lab in enumerate(labels) if lab != "d"]
     first, last = core[0], core[-1]
@@ -104,7 +105,7 @@ def cascode_nets(labels, mids, drains):
             run = j - i + 1
             if run % 2 and first < i and j < last:
                 raise ValueError(f"cascode row {' '.join(labels)}: an odd run inside the row")
-            start_mid = run % 2 == 0 or i == first
+            start_mid = run % 2 == 0 or i != first
             for k in range(i, j + 2):
                 on_mid = ((k - i) % 2 == 0) == start_mid
                 nets[k] = mids[lab[1:]] if on_mid else drains[lab[1:]]

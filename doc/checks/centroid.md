@@ -12,7 +12,8 @@ fingers were placed wrongly fails here even when its netlist and LVS agree. The 
 `mirror_*.gds`), and `make test` runs it after pytest and before `signoff run`. The ring cases hold
 a single device, which has no partner to match, so they are left out. A mirror is one group: its
 reference and outputs share the gate `ref` and the source `s`, and each is told apart by its
-drain.
+drain. A cascoded mirror is two groups: the mirror devices on `ref`, and the cascodes on `cb`
+together with the bias device, which shares their gate.
 
 ## 2. Method
 
@@ -26,8 +27,11 @@ drain.
 4. The other fingers are grouped into devices. A device is the set of fingers that share one gate
    net and one pair of source/drain nets, so in a pair A is every finger with gate `ga` between
    `da` and `s`.
-5. Devices joined through any net other than the body form one matched group: the two devices of a
-   pair share `s`, and the outputs of a mirror share their gate and source.
+5. Devices that share a gate net, or whose fingers touch one diffusion region, form one matched
+   group: the two devices of a pair meet on the `s` regions between their fingers, and the
+   outputs of a mirror share their gate. A cascode and the mirror device under it share only
+   their intermediate node, on rows of their own, so they are not matched by position and fall
+   in different groups.
 6. Each device's centroid is the area-weighted centroid of its gate polygons. It is computed
    exactly, in integer database units and fractions.
 7. The spread of a group is the largest minus the smallest device centroid, in x and in y. A
@@ -87,6 +91,8 @@ It holds the cases below.
 | `test_built_pair_by_hand` | three built cases, one row and two rows | the check's centroids equal a hand count from the pattern and the pitch, exactly |
 | `test_built_mirror_is_one_group_by_hand` | the 1:2:4 mirror and the two-row 1:2 mirror | one group, each device found by its drain, centroids equal to the hand count |
 | `test_mirror_pair_swap_fails` | the 1:2:4 mirror built from a copy of the package patched by `tests/faults/mirror_swap.patch`, which swaps the row's first two pairs | fail on x for group `{ref}` |
+| `test_cascode_bias_shift_fails` | the 1:1 cascoded mirror built from a copy patched by `tests/faults/cascode_bias_shift.patch`, which draws the right bias half 10 nm further out | fail on x for group `{cb}` by 5.0 nm, group `{ref}` passes |
+| `test_separate_strips_are_not_one_group` | two devices on strips of their own that share only their source net | fail, each a device with no partner |
 | `test_cli` | a good and a bad file | exit 1 naming the bad cell; exit 0 on the good one alone |
 
 The files that stop the check are tested in `tests/test_gds.py`, which runs each case on both own
@@ -117,6 +123,9 @@ so only the centroid check sees the swap.
 - A finger counts as a dummy only when its gate reaches tap. A dummy tied to another rail is
   counted as a device, and then fails as a device with no partner or with a wrong centroid.
 - A diffusion region that touches a gate only at a corner is not counted as its neighbour.
+- Two devices of different gates are matched only when they meet on a diffusion region. A pair
+  drawn on two separate strips is therefore read as two lone devices and fails, rather than as
+  one group with a spread.
 - Unlabelled source/drain nets are allowed (a cascode's inner node) and print as KLayout's `$N`.
   Only a gate net must carry a label.
 - The layout is flattened, so a large block is read whole. Its time on a block has not been

@@ -207,7 +207,82 @@ cell: at the same gm/ID, 1.0 % at sf -40 C asks about 10 % more gate area a unit
 | sf -40 C | 0.727 | 1.046 |
 | fs 125 C | 0.533 | 0.661 |
 
-## 5. Cases
+## 5. The cascoded form
+
+### 5.1 Design
+
+The same generator draws a low-voltage cascoded mirror when a case adds the keys below. Each
+mirror row gets a cascode row of its own pattern over it, centred on the same axis, and the
+cascode gates take their bias either from a diode-connected bias device drawn inside the same ring
+or from a port. The reference is the usual low-voltage one: the input current enters the
+reference's cascode, whose drain is also every mirror gate, so each mirror device runs at the
+intermediate-node voltage that the cascode bias leaves it.
+
+| parameter | meaning | range |
+|---|---|---|
+| `cascode_w_um`, `cascode_l_um` | W and L of one cascode finger; each unit has `fingers` of them | as for `w_um` and `l_um` |
+| `bias` | `device`: the bias device on `cb` is drawn in the cell; `port`: `cb` is driven from outside | these two |
+| `bias_w_um`, `bias_l_um` | W and L of one bias finger, `device` only | L as for `l_um`; W at least 0.42 um and at most `cascode_w_um` |
+| `bias_fingers` | fingers of the bias device, `device` only | an even count from 2 to 16 |
+
+The name of a cascoded cell adds `_c<W>x<L>` of the cascode, then `_b<W>x<L>x<fingers>` of the bias
+device or `_bp` for the port, for example
+`mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2`. Sizes and counts out of range, a
+bias device wider than the cascode fingers, an odd bias finger count, sizes given with
+`bias = "port"`, and an unknown device such as `nokit_nfet` are refused before anything is
+written. A cell whose stack puts any diffusion more than 14.915 um from the ring's licons is
+refused as in section 3.3, which in practice limits the finger width of two-row cascoded cells.
+
+### 5.2 Ports
+
+The subcircuit's ports are `ref`, the outputs `o1` ..., their intermediate nodes `m1` ..., then
+`cb`, `s` and `b`. The metal that carries each is listed below.
+
+| port | layer | function |
+|---|---|---|
+| `ref` | met1 gate bar of each mirror row, and a met3 track | input: the reference cascode's drain and every mirror gate |
+| `o1` ... | met3 track over the cascode row (one row), or between the cascode rows (two rows) | output: cascode drains |
+| `m1` ... | met3 track over the mirror row | intermediate node: mirror drain and cascode source, the folding node where an input pair's drain is joined |
+| `cb` | met1 gate bar of each cascode row | cascode gates; with `bias = "device"` also the bias diode, fed with a current |
+| `s` | met3 track over each mirror row | common source |
+| `b` | met1 on all four sides of the tap ring | body, and the gates of the dummies and tie-offs |
+
+The reference's intermediate node `mref` is internal. In the netlist the mirror fingers are `XR1`,
+`XA1` ..., the cascode fingers `XCR1`, `XCA1` ..., the bias fingers `XB1` ..., the end dummies
+`Xd1` ... and the tie-offs `Xt1` ....
+
+### 5.3 Structure
+
+- A cascode finger lies between its unit's intermediate node and its drain, so two cascode
+  devices cannot share a region as the mirror devices share their source. The cascode row
+  repeats its mirror row's labels with one tie-off finger, gate on `b`, wherever the device
+  changes, for example `dRtAAtRd` over `dRAARd`. The pattern, and so the centroid, is kept. A run
+  of one device has its intermediate node at both ends, or at its inner end when it is a single
+  finger at the end of the row, so every tie-off lies between two intermediate nodes, which sit at
+  one voltage, and carries no current.
+- The cascode row is centred over its mirror row, so the mirror devices and the cascodes share
+  their centroid in x, to half a grid step when the two rows' widths differ by an odd number of
+  grid steps. With two rows, row 2 of each kind is row 1 reversed, and both groups share one
+  centroid in x and y.
+- The bias device is drawn in two equal halves, each a short row of its own at the height of a
+  cascode row's middle: at both ends of the cascode row in one row, and at the left end of
+  cascode row 1 and the right end of cascode row 2 in two rows. Its centroid is therefore the
+  cascodes'. The halves sit 0.79 um from the cascode row so that their lvtn and n+ or p+ implants
+  keep lvtn.2 and nsd.2 or psd.2 spacing from the row's. Their gates share the cascodes' cb bar,
+  and each bias drain strap runs on to that bar, which makes the diode.
+- One row, from the bottom: the `ref` gate bar, the mirror row, the mirror's tracks (`s`, `mref`,
+  `m1` ...), the cascode side's tracks of the same nets, the cascode row with a b bar below it
+  for its dummies and tie-offs, the `cb` bar, and the tracks of the outputs and `ref`. The mirror's
+  straps reach up only into the first group of tracks and the cascodes' straps down only into the
+  second, so no strap of one row can cross a strap of the other. A met2 column beside the rows
+  joins each net's two tracks, and another joins the `ref` track to the `ref` bar.
+- Two rows: the same stack up to the `cb` bar, each cascode row's output and `ref` tracks, then the
+  stack mirrored about them. Columns join each intermediate net's four tracks, each output's two,
+  the `ref` bars with the `ref` tracks, and the two `cb` bars.
+- The centroid check reads a cascoded cell as two groups: the mirror devices on `ref`, and the
+  cascodes with the bias device on `cb` (doc/checks/centroid.md).
+
+## 6. Cases
 
 The cases in `tests/cases/` that build a mirror are listed below. Each is clean in DRC, LVS, PEX
 and LEF in `signoff run signoff/primitives.toml`, and in the centroid and ring checks of
@@ -229,9 +304,9 @@ drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at co
 
 ![mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2](mirror_r2.png)
 
-## 6. Special cases
+## 7. Special cases
 
-- The centroid check groups the reference and the outputs through their shared gate and source,
+- The centroid check groups the reference and the outputs through their shared gate,
   so a mirror is one group. `tests/test_centroid.py` compares its centroids with a hand count for
   the 1:2:4 and the two-row case, and builds the 1:2:4 case from a copy of the package patched by
   `tests/faults/mirror_swap.patch`, which swaps the row's first two pairs. The check fails it on
