@@ -38,3 +38,16 @@ def parse_lef(text):
                 layers.setdefault(cur, []).append(tuple(float(v) for v in line.split()[1:5]))
         pins[m.group(1)] = layers
     return (float(size.group(1)), float(size.group(2))), pins
+
+
+def pins_off_metal(layout, pins):
+    """LEF pin rectangles that do not lie wholly on drawn met1 or met3 of the layout."""
+    layer_no = {"met1": (68, 20), "met3": (70, 20)}
+    off = []
+    for port, layers in pins.items():
+        for metal, rects in layers.items():
+            met = region(layout, *layer_no[metal])
+            for r in rects:
+                if not (kdb.Region(kdb.Box(*(round(v / layout.dbu) for v in r))) - met).is_empty():
+                    off.append((port, metal, r))
+    return off

@@ -2,14 +2,13 @@
 # test_cascode.py
 # The cascoded mirror's rows, read-back and parameter limits
 # ==============================================================================
-import klayout.db as kdb
 import pytest
 
 from brequa import spice, tech
 from brequa.primitives import cascode as cs
 from brequa.primitives import mirror as mr
 from brequa.verify import centroid
-from readback import nm, parse_lef, region, written
+from readback import nm, parse_lef, pins_off_metal, region, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows, cascode w and l, bias, bias w, l, fingers
 SIZES = [
@@ -157,12 +156,7 @@ def test_lef_pins_match_layout(built):
     ratios = built["ratios"]
     assert set(pins) == {"ref", *outputs(ratios), *mids(ratios), "cb", "s", "b"}
     assert len(pins["ref"]["met1"]) == len(pins["cb"]["met1"]) == len(pins["s"]["met3"]) == built["rows"]
-    layer_no = {"met1": (68, 20), "met3": (70, 20)}
-    for port, layers in pins.items():
-        for metal, rects in layers.items():
-            met = region(lay, *layer_no[metal])
-            for r in rects:
-                assert (kdb.Region(kdb.Box(*(round(v / lay.dbu) for v in r))) - met).is_empty()
+    assert pins_off_metal(lay, pins) == []
 
 
 def test_rows_share_centre(built):

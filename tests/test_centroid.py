@@ -275,19 +275,25 @@ def test_built_mirror_is_one_group_by_hand(tmp_path, case):
         assert [c * cell.nm_per_dbu for c in device.centroid] == point
 
 
-def test_mirror_pair_swap_fails(tmp_path):
-    """tests/faults/mirror_swap.patch, applied to a copy of the package, moves one output pair
-    off the middle; the netlist follows, so only this check can see it."""
+def patched_build(tmp_path, fault, case):
+    """Build one case from a copy of the package with tests/faults/FAULT.patch applied;
+    returns the GDS written."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "mirror_swap.patch"
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    case = ROOT / "tests" / "cases" / "mirror_nlvt_w1_l1_k1x2x4_nf2.toml"
+    case = ROOT / "tests" / "cases" / f"{case}.toml"
     run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", "out"],
                          cwd=copy, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    status, lines = check(next((copy / "out" / "gds").glob("*.gds")))
+    return next((copy / "out" / "gds").glob("*.gds"))
+
+
+def test_mirror_pair_swap_fails(tmp_path):
+    """tests/faults/mirror_swap.patch, applied to a copy of the package, moves one output pair
+    off the middle; the netlist follows, so only this check can see it."""
+    status, lines = check(patched_build(tmp_path, "mirror_swap", "mirror_nlvt_w1_l1_k1x2x4_nf2"))
     assert status == 1
     assert len(misses(lines)) == 2, lines
     assert "group {ref}: spread x" in misses(lines)[0]
@@ -298,16 +304,8 @@ def test_cascode_bias_shift_fails(tmp_path):
     """tests/faults/cascode_bias_shift.patch, applied to a copy of the package, moves the
     right bias half 10 nm out; the bias device joins the cascodes through the gate cb, so its
     centroid 5 nm off theirs fails that group, and the mirror group still passes."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "cascode_bias_shift.patch"
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    case = ROOT / "tests" / "cases" / "mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4.toml"
-    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", "out"],
-                         cwd=copy, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    status, lines = check(next((copy / "out" / "gds").glob("*.gds")))
+    status, lines = check(patched_build(tmp_path, "cascode_bias_shift",
+                                        "mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4"))
     assert status == 1
     name = "mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2"
     assert misses(lines) == [f"centroid: FAIL {name} group {{cb}}: spread x 5.0 nm >= 5 nm",

@@ -7,7 +7,7 @@ import pytest
 
 from brequa import spice, tech
 from brequa.primitives import diffpair as dp
-from readback import nm, parse_lef, region, written
+from readback import nm, parse_lef, pins_off_metal, region, written
 
 SIZES = [
     ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1, 1),
@@ -179,13 +179,7 @@ def test_lef_pins_match_layout(built):
     assert len(pins["s"]["met3"]) == {1: 2, 2: 1}[rows]
     assert set(pins["ga"]) == {"met1"} and len(pins["ga"]["met1"]) == rows
     assert len(pins["b"]["met1"]) == 4
-    layer_no = {"met1": (68, 20), "met3": (70, 20)}
-    for port, layers in pins.items():
-        for metal, rects in layers.items():
-            met = region(lay, *layer_no[metal])
-            for r in rects:
-                box = kdb.Region(kdb.Box(*(round(v / lay.dbu) for v in r)))
-                assert (box - met).is_empty(), f"LEF pin {port} {r} not all on {metal}"
+    assert pins_off_metal(lay, pins) == []
 
 
 # ------------------------------------------------------------------------------

@@ -5,12 +5,11 @@
 import itertools
 import re
 
-import klayout.db as kdb
 import pytest
 
 from brequa import mos, spice, tech
 from brequa.primitives import mirror as mr
-from readback import nm, parse_lef, region, written
+from readback import nm, parse_lef, pins_off_metal, region, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows
 SIZES = [
@@ -172,12 +171,7 @@ def test_lef_pins_match_layout(built):
     for net in outputs(built["ratios"]):
         assert set(pins[net]) == {"met3"} and len(pins[net]["met3"]) == 2
     assert len(pins["s"]["met3"]) == 3 - built["rows"]
-    layer_no = {"met1": (68, 20), "met3": (70, 20)}
-    for port, layers in pins.items():
-        for metal, rects in layers.items():
-            met = region(lay, *layer_no[metal])
-            for r in rects:
-                assert (kdb.Region(kdb.Box(*(round(v / lay.dbu) for v in r))) - met).is_empty()
+    assert pins_off_metal(lay, pins) == []
 
 
 def test_outputs_see_equal_wire(built):
