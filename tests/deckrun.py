@@ -29,12 +29,17 @@ def with_header(text, *cell_spices):
     return title + "\n" + kit_header(*cell_spices) + rest
 
 
+# ngspice notes on stderr that a clean run may give: its operating point found by gmin
+# stepping, which then completed
+GMIN_NOTES = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed")
+
+
 def run_deck(text, workdir):
     """Run one deck in ngspice batch mode on one thread and return its stdout.
 
-    A clean run writes nothing to stderr, so any text there fails the run. ngspice writes its
-    errors there, and also its note on a source left without a value, after which it still
-    prints a figure."""
+    A clean run writes nothing else to stderr, so any other text there fails the run. ngspice
+    writes its errors there, and also its note on a source left without a value, after which
+    it still prints a figure."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -42,7 +47,8 @@ def run_deck(text, workdir):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
                           capture_output=True, text=True, timeout=120)
-    if proc.returncode != 0 or proc.stderr.strip() or re.search(r"error", proc.stdout, re.I):
+    stderr = [line for line in proc.stderr.splitlines() if line.strip() and line not in GMIN_NOTES]
+    if proc.returncode != 0 or stderr or re.search(r"error", proc.stdout, re.I):
         raise RuntimeError(f"ngspice failed (exit {proc.returncode}):\n{proc.stderr}{proc.stdout[-2000:]}")
     return proc.stdout
 
