@@ -7,52 +7,52 @@ cascode headroom bench: the OTA's nfet and pfet cascoded mirrors
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-.param iunit   = 10u
+.param iunit       = 10u
+.param n_out_units = 1
+.param p_out_units = 2
+
+* the ramp of the voltage across each cell
+.param vlow        = 0
+.param vhigh       = 0.6
+.param tramp       = 1
+.param tstep       = 1m
+
+* series resistance planted in one output's path, kohm, to move its reading
+.param plant_n1    = 0
+.param plant_n2    = 0
+.param plant_p1    = 0
+.param plant_p2    = 0
+
+.csparam iunit       = {iunit}
+.csparam n_out_units = {n_out_units}
+.csparam p_out_units = {p_out_units}
+.csparam vlow        = {vlow}
+.csparam vhigh       = {vhigh}
+.csparam tramp       = {tramp}
+.csparam tstep       = {tstep}
 
 * Every bench current source stops short of its rail, as the mirror output that
 * feeds the cell in the OTA does: half its current at 0.1 V across it, within
 * 2e-9 of all of it from 0.2 V, and as little below 0 V. With an ideal source,
 * Newton settled on a root with the pfet reference node kilovolts below ground
 * (ff -40 C, extraction).
-.param vknee   = 25m
-.param vlow    = 0
-.param vhigh   = 0.6
-.param tramp   = 1
-.param tstep   = 1m
-
-* series resistance planted in one output's path, kohm, to move its reading
-.param plant_n1 = 0
-.param plant_n2 = 0
-.param plant_p1 = 0
-.param plant_p2 = 0
-
-.csparam vlow  = {vlow}
-.csparam vhigh = {vhigh}
-.csparam tramp = {tramp}
-.csparam tstep = {tstep}
-.csparam iunit = {iunit}
-
-* units of output 1 of each cell
-.param n_out_units = 1
-.param p_out_units = 2
-.csparam n_out_units = {n_out_units}
-.csparam p_out_units = {p_out_units}
+.func on(v) {0.5 * (1 + tanh((v - 0.1) / 0.01))}
 
 Vdd    vdd  0    {vdd}
 
 * The voltage across each cell from its own rail is ramped down over a second,
 * so the run is a DC sweep in all but name: 0.6 V/s on the cells' femtofarads
 * draws femtoamperes. A dc sweep of the extracted nfet cell under the kit's hsa
-* setting fails Newton at nearly every point and lands the pfet cells in a
-* wrong state at some of them; the ramp converges at every step.
+* setting needed gmin stepping at nearly every point and left the pfet cells in
+* a wrong state at some of them; the ramp needs it at its first point only.
 Vx     vx   0    pwl(0 {vhigh} {tramp} {vlow})
 
 * ------------------------------------------------------------------------------
 * nfet cell: the output branches' sinks, 1:1:1
 * ------------------------------------------------------------------------------
 * reference and bias currents, bench only; in the OTA each is a pfet mirror output
-Bnref  vdd  nref I = iunit * 0.5 * (1 + tanh((v(vdd) - v(nref) - 4 * vknee) / (vknee / 2.5)))
-Bncb   vdd  ncb  I = iunit * 0.5 * (1 + tanh((v(vdd) - v(ncb) - 4 * vknee) / (vknee / 2.5)))
+Bnref  vdd  nref I = iunit * on(v(vdd) - v(nref))
+Bncb   vdd  ncb  I = iunit * on(v(vdd) - v(ncb))
 
 Xn     nref no1 no2 nm1 nm2 ncb 0 0  mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2
 
@@ -64,8 +64,8 @@ Rn2    nh2  no2  {1m + plant_n2 * 1k}
 * ------------------------------------------------------------------------------
 * pfet cell: the folding sources, 1:2:2, measured from vdd
 * ------------------------------------------------------------------------------
-Bpref  pref 0    I = iunit * 0.5 * (1 + tanh((v(pref) - 4 * vknee) / (vknee / 2.5)))
-Bpcb   pcb  0    I = iunit * 0.5 * (1 + tanh((v(pcb) - 4 * vknee) / (vknee / 2.5)))
+Bpref  pref 0    I = iunit * on(v(pref))
+Bpcb   pcb  0    I = iunit * on(v(pcb))
 
 Xp     pref po1 po2 pm1 pm2 pcb vdd vdd  mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16
 
@@ -80,10 +80,10 @@ Rp2    po2  ph2  {1m + plant_p2 * 1k}
 * pfet cell at the fold, for the datasheet: the input pair takes half of each
 * source's current out of its intermediate node, so the cascodes carry the rest
 * ------------------------------------------------------------------------------
-Bfref  fref 0    I = iunit * 0.5 * (1 + tanh((v(fref) - 4 * vknee) / (vknee / 2.5)))
-Bfcb   fcb  0    I = iunit * 0.5 * (1 + tanh((v(fcb) - 4 * vknee) / (vknee / 2.5)))
-Bfm1   fm1  0    I = p_out_units * iunit / 2 * 0.5 * (1 + tanh((v(fm1) - 4 * vknee) / (vknee / 2.5)))
-Bfm2   fm2  0    I = p_out_units * iunit / 2 * 0.5 * (1 + tanh((v(fm2) - 4 * vknee) / (vknee / 2.5)))
+Bfref  fref 0    I = iunit * on(v(fref))
+Bfcb   fcb  0    I = iunit * on(v(fcb))
+Bfm1   fm1  0    I = p_out_units * iunit / 2 * on(v(fm1))
+Bfm2   fm2  0    I = p_out_units * iunit / 2 * on(v(fm2))
 
 Xf     fref fo1 fo2 fm1 fm2 fcb vdd vdd  mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16
 
