@@ -180,7 +180,14 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: a binding row passes a failing part
      - Locked row ``cascode_headroom``: the lowest voltage at which the output resistance is
        still half its value at 0.5 V, with the cascode gates biased as in the OTA.
-     - The cascode bench, and its figure against a plain DC sweep. Open: step 6.
+     - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` at commit
+       65198d4, bench ``benches/primitives/cascode.sp`` on the extraction of the OTA's two
+       cascoded cells, met at 283.47 mV (pfet cell, fs 125 C; five corners from 223.2 mV). The
+       bench prints each cell's output resistance at 0.5 V beside the figure, 10.6 to 16.6 MOhm
+       for the nfet and 0.30 to 0.36 MOhm for the pfet cell. ``tests/test_cascode_bench.py``
+       reads the deck's figure within 5 mV of a plain DC sweep of the same netlist at tt on
+       both cells (235.29 against 235.38 mV, and 250.30 against 250.33 mV), and a ramp that
+       never reaches the knee fails.
    * - IR-7. The mismatch rows for IR-4 were not locked
      - The project's own ``*_mc`` rows could be left unwritten. The wildcard pending row would
        then cover nothing and have to go, and a release would go out with no mismatch run of
@@ -216,7 +223,8 @@ lock (or the reason for none), and the test or run that covers it with its state
        native input pair ``diffpair_nnvt_w10p0_l0p5_nf20_d2``. The planted 1 mV source is read
        back within 2 % in both signs by ``tests/test_pair_bench.py``. The mirror bench measures
        the OTA's two mirror cells, chosen in ``doc/primitives/mirror.md`` section 4, and the
-       mirror generator refuses the native device. Open: the cascode bench's cells at step 6.
+       mirror generator refuses the native device. The cascode bench measures the OTA's two
+       cascoded cells, chosen in ``doc/primitives/mirror.md`` section 5.4.
    * - IR-10. ``gain_err`` charged the OTA's offset as gain error
      - At 55 dB and a 1 mV offset the worse sign reads 0.99 % and fails, so the row demanded
        about 65 dB.
@@ -296,13 +304,17 @@ that it must catch. The table below names each check, its tests and its state.
      - ``tests/test_centroid.py``: a spread of exactly 5 nm in x and in y (fail), 2.5 nm and
        4.5 nm (pass), equal centroids (pass), A and B drawn in both orders, no gate, an
        unlabelled gate, a lone device, a gate at the end of the diffusion, and three built pairs
-       against a hand count from the pattern and the pitch. ``tests/test_gds.py``: a missing
+       against a hand count from the pattern and the pitch, the mirror swap and the cascoded
+       mirror's bias half moved 10 nm (``tests/faults/cascode_bias_shift.patch``, fail by
+       5.0 nm on group ``{cb}``), and two devices on separate strips sharing only a net (each
+       fails as a device with no partner). ``tests/test_gds.py``: a missing
        file, a garbled file, no or two top cells, for both checks. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
        swaps the first A and B units of the two-gate pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
        log of the b9f59ba run shows the swap caught on the ten two-gate cases. The check runs on
-       the pair layouts only, since a ring case holds one device with no partner.
+       the pair and mirror layouts, cascoded mirrors included, and not on the ring cases, each
+       of which holds one device with no partner.
    * - Ring check, ``brequa ring GDS...`` (``doc/checks/ring.md``)
      - A guard ring that is not one closed loop of tap, li1 and met1 around its devices,
        contacted on every side, with its n-well over the tap and over the deep n-well's edge.

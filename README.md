@@ -12,7 +12,8 @@ Release 1 so far holds three primitives:
   two-row cross-quad, in all three devices;
 - the ratioed current mirror (`doc/primitives/mirror.md`): a diode-connected reference and
   outputs in integer ratios of a unit, about one centroid in one row or two, in the two lvt
-  devices;
+  devices, and its low-voltage cascoded form, with a matched cascode row over each mirror row and
+  the cascode bias from a diode in the cell or from a port;
 - the guard ring (`doc/primitives/guardring.md`): a p-tap ring, an n-well ring, and a p-tap ring
   in a p-well isolated by deep n-well and closed by an n-well ring. Its own cases hold one device
   each, and every other primitive calls it for its ring.
@@ -55,8 +56,9 @@ whose last line is `SIGNOFF PASS` is signed off. What is not met or not built ye
 An earlier version of this page called the spec check's error a fault of signoff (pending row
 `primitives:spec`, with a reason starting `tool:`). That was wrong. signoff behaved as documented,
 and the limits file lacked a binding row. The locked `signoff/primitives.limits.toml` now gives
-`pair_offset` for the pair, and `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for cells
-that are not built yet.
+`pair_offset` for the pair, `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for the
+mirrors, and rows for the resistor array, the capacitor array and the switch, which are not built
+yet.
 
 State at commit 1aa2427, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
 a clean clone: drc, lvs, pex and lef pass on all thirty cases (seventeen pairs, seven ring cases

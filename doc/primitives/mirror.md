@@ -258,8 +258,8 @@ The reference's intermediate node `mref` is internal. In the netlist the mirror 
   repeats its mirror row's labels with one tie-off finger, gate on `b`, wherever the device
   changes, for example `dRtAAtRd` over `dRAARd`. The pattern, and so the centroid, is kept. A run
   of one device has its intermediate node at both ends, or at its inner end when it is a single
-  finger at the end of the row, so every tie-off lies between two intermediate nodes, which sit at
-  one voltage, and carries no current.
+  finger at the end of the row, so every tie-off lies between two intermediate nodes. Those sit
+  within a few millivolts of each other, so a tie-off conducts next to nothing.
 - The cascode row is centred over its mirror row, so the mirror devices and the cascodes share
   their centroid in x, to half a grid step when the two rows' widths differ by an odd number of
   grid steps. With two rows, row 2 of each kind is row 1 reversed, and both groups share one
@@ -282,6 +282,121 @@ The reference's intermediate node `mref` is internal. In the netlist the mirror 
 - The centroid check reads a cascoded cell as two groups: the mirror devices on `ref`, and the
   cascodes with the bias device on `cb` (doc/checks/centroid.md).
 
+### 5.4 The OTA's cascoded cells
+
+The folded-cascode first stage stacks a pfet cascoded source over its output and an nfet
+cascoded sink under it, so at 1.0 V each may take at most 300 mV. The two cells below stand in
+for those sources until the OTA's instance list replaces them. Each unit carries 10 uA, and each
+bias device is fed 10 uA, which in the OTA is one more mirror output.
+
+| cell | use | mirror, a unit | cascode, a unit | bias device | area (um2) |
+|---|---|---|---|---|---:|
+| `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the output branches' sinks, 1:1:1 | 16 x 13/2.5 um | 16 x 11/2.0 um | 2 x 6/1.0 um | 6201.9 |
+| `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the folding sources, 1:2:2 (20 uA each) | 16 x 8/2.0 um | 16 x 11/0.75 um | 16 x 11/2.5 um | 5924.6 |
+
+The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit 65198d4.
+The sizes come from schematic sweeps of candidate sizes in ngspice at the five corners, run
+with scratch scripts outside the project that are not committed. The reasoning behind them is
+summarised here.
+
+- The headroom is the intermediate node's voltage plus the voltage that the cascode needs above
+  it before its output resistance halves. Both devices therefore run in weak or moderate
+  inversion at wide W/L, where both voltages are a few kT/q and grow with temperature.
+- The bias diode sets the intermediate node through the difference of its VGS and the
+  cascode's at their current densities, which also grows with temperature, so the mirror keeps
+  roughly the same number of kT/q across it at -40 and 125 C. An earlier pfet sizing in the
+  sweeps (8 x 21/3.5 um mirror, 8 x 24/0.75 um cascode, 2 x 24/1.0 um bias) put 117 mV on the
+  intermediate node at fs 125 C and read 305.6 mV there. The long 16-finger bias device of the
+  chosen cell holds that node at 93 mV.
+- At equal headroom the output resistance follows the mirror's W/L. The nfet mirror's 16 x
+  13/2.5 um unit (520 um2 of gate) gives 10.6 to 16.6 MOhm. The plain mirror's unit of 4 x
+  13/6.5 um (338 um2, section 4) gave 2.4 to 3.0 MOhm in the sweeps, at about 10 mV less
+  headroom.
+- Tap reach (section 3.3) bounds the stack: one row holds a mirror of up to 13 um fingers under
+  a cascode of up to 11 um, so every unit has 16 fingers.
+- The pfet cell's output resistance is only 0.30 to 0.36 MOhm, because its mirror runs at 65 to
+  93 mV, under the saturation voltage of a pfet at these densities. The sweeps found no pfet
+  sizing under 290 mV at every corner with more voltage across the mirror.
+
+### 5.5 The headroom bench
+
+`benches/primitives/cascode.sp` measures both cells and is `[[bench]] cascode` in
+`signoff/primitives.toml`, where the locked row `cascode_headroom` holds `headroom_mv` at 300 mV
+or less at each of the five corners. The bench works as follows.
+
+- The reference and the bias device of each cell are fed 10 uA from bench current sources that
+  stop short of their rail. Each gives half its current at 0.1 V across it, and all of it but
+  2e-9 from 0.2 V. The pfet cell's cascode gates are therefore biased by its own diode, as in
+  the OTA, and no bench voltage is set for any corner.
+- The voltage across every output, from the cell's own rail (ground for the nfet, `vdd` for the
+  pfet), is ramped from 0.6 V down to 0 over one second of transient time. On the cells'
+  femtofarads this draws femtoamperes, so the run is a DC sweep. A `dc` sweep of the extracted
+  nfet cell under the kit's `hsa` setting needed gmin stepping at nearly every point and left
+  the pfet cells in a wrong state at some points, while the ramp needs it at its first point only.
+- Each output's resistance is the derivative of the voltage over that of its current. The
+  figure of an output is the voltage at which the resistance first falls to half its value at
+  0.5 V. That is the lowest voltage from which it stays at least half all the way to 0.5 V. A
+  ramp in which it never falls to half prints no figure, so the run fails.
+- `n_headroom_mv` and `p_headroom_mv` are the worse output of each cell, and `headroom_mv` is
+  the worse cell. The bench also prints each cell's lower output resistance at 0.5 V, the
+  intermediate node and the cascode gate from the rail, and output 1's current error, all at
+  0.5 V.
+- A third instance of the pfet cell has 10 uA taken out of each intermediate node, as the input
+  pair does at the fold, and its output 1 gives the `p_fold_` figures for this page. The locked
+  row reads the cells at their design current.
+
+The measurement is checked by a second method in `tests/test_cascode_bench.py`. The test runs
+the deck directly in ngspice on the cells' schematics at tt 27 C. It also runs a plain `dc`
+sweep of the same netlist, one cell at a time, and reads the point from central differences of
+the current against the voltage at each output, taken from the cell's own rail. At commit
+65198d4 the deck read 235.29 mV and 13.38 MOhm for the nfet cell against 235.38 mV and
+13.40 MOhm from the sweep, and 250.30 mV and 0.358 MOhm for the pfet cell against 250.33 mV and
+0.358 MOhm. A swapped rail or sense would show as a difference of hundreds of millivolts. The
+test also plants a series resistance in one output's path. It checks that the reading of that
+output rises by 0.7 to 1.0 times its current times the resistance, and that the cell's and the
+bench's figures follow the planted output in either order. A ramp from 0.45 V that never reaches
+the knee fails the run.
+
+### 5.6 Results
+
+The figures below come from the bench runs of `signoff run signoff/primitives.toml` in
+`make test` at commit 65198d4, on the extraction of both cells. Voltages are from each cell's
+own rail, and every figure is at 0.5 V across the cell except the headroom.
+
+| corner | nfet headroom (mV) | pfet headroom (mV) | nfet rout (MOhm) | pfet rout (MOhm) | nfet V(m), V(cb) (mV) | pfet V(m), V(cb) (mV) | nfet, pfet current error (%) |
+|---|---:|---:|---:|---:|---|---|---|
+| tt 27 C | 235.3 | 250.3 | 13.38 | 0.358 | 98.9, 532.1 | 78.9, 502.9 | 0.07, -0.44 |
+| ss 125 C | 274.5 | 268.7 | 16.46 | 0.362 | 116.6, 505.4 | 81.4, 411.0 | 0.05, 0.76 |
+| ff -40 C | 208.3 | 235.7 | 10.64 | 0.348 | 87.1, 549.0 | 75.1, 547.0 | 0.05, -0.99 |
+| sf -40 C | 208.1 | 223.2 | 10.61 | 0.304 | 86.8, 540.4 | 64.6, 764.4 | 0.06, -4.14 |
+| fs 125 C | 274.7 | 283.5 | 16.57 | 0.346 | 116.8, 513.9 | 92.5, 190.9 | 0.04, 6.38 |
+
+`cascode_headroom` is met at 283.47 mV, the pfet cell at fs 125 C, with 16.5 mV to spare. The
+same run read the fold condition as below.
+
+| corner | pfet headroom at the fold (mV) | rout (MOhm) | output current error (%) |
+|---|---:|---:|---:|
+| tt 27 C | 264.4 | 0.534 | 21.2 |
+| ss 125 C | 282.4 | 0.513 | 27.7 |
+| ff -40 C | 248.9 | 0.514 | 17.9 |
+| sf -40 C | 238.3 | 0.468 | 14.1 |
+| fs 125 C | 294.7 | 0.460 | 39.7 |
+
+The following points matter to the OTA that places these cells.
+
+- The row compares each cell's resistance with its own value at 0.5 V, so it cannot tell a
+  mirror that is near triode from one that is well saturated. Such a cell reads a lower figure
+  because its resistance is low everywhere. The resistance and current error columns above are
+  the guard, and the pfet cell's 0.30 to 0.36 MOhm sets the first stage's gain.
+- The pfet cell's output current is 4.1 % low at sf -40 C and 6.4 % high at fs 125 C. Its
+  reference sits at the mirror's VSG, its outputs at 0.5 V, and the output resistance is low.
+- At the fold the cascodes carry half the sources' current. Their VSG falls, the intermediate
+  node moves further from `vdd`, and the mirror, which is not saturated, then carries more
+  current. The excess goes to the output branch, 14 to 40 % over its 10 uA. The OTA's common-mode loop must absorb that current, or
+  the pfet cell needs a cascode bias made for the fold.
+- At sf -40 C the pfet cascode gate sits 764 mV under `vdd`, so the nfet mirror output that
+  feeds the bias device in the OTA keeps only about 236 mV.
+
 ## 6. Cases
 
 The cases in `tests/cases/` that build a mirror are listed below. Each is clean in DRC, LVS, PEX
@@ -296,6 +411,11 @@ and LEF in `signoff run signoff/primitives.toml`, and in the centroid and ring c
 | `mirror_nlvt_w1_l1_k1x2_nf2_r2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2` | two rows, row 2 the reverse of row 1 |
 | `mirror_nlvt_w13_l6p5_k1x2x1_nf4` | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | the OTA's nfet cell |
 | `mirror_plvt_w21_l3p5_k1x2x2x1_nf8` | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | the OTA's pfet cell |
+| `mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4` | `mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2` | cascoded 1:1, bias halves of one finger each |
+| `mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp` | `mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp` | cascoded pfet 1:2, cascode gates on the port |
+| `mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2` | cascoded, two rows |
+| `mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1` | `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the OTA's cascoded nfet sinks (section 5.4) |
+| `mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5` | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the OTA's cascoded pfet folding sources (section 5.4) |
 
 The pictures below show the 1:2:4 case and the two-row case in the kit's KLayout colours. They were
 drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at commit 8cd2cc2.
@@ -303,6 +423,13 @@ drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at co
 ![mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2](mirror_k1x2x4.png)
 
 ![mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2](mirror_r2.png)
+
+The next two pictures show the cascoded 1:1 case and the cascoded two-row case, drawn by the
+same command at commit 65198d4.
+
+![mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2](mirror_cascoded.png)
+
+![mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2](mirror_cascoded_r2.png)
 
 ## 7. Special cases
 
@@ -318,3 +445,15 @@ drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at co
   `tests/test_cli.py`).
 - Three or more outputs of one size are allowed. Their wire is equal by the rule of section 3.2,
   whatever their sizes.
+- A cascoded cell is read by the centroid check as the mirror group `{ref}` and the cascode group
+  `{cb}`, which holds the bias device. `tests/test_cascode.py` checks that both groups have no
+  spread and share their centroid in x within half a grid step on five cells.
+  `tests/test_centroid.py` builds the cascoded 1:1 case from a copy patched by
+  `tests/faults/cascode_bias_shift.patch`, which moves the right bias half 10 nm out, and the
+  check fails group `{cb}` by 5.0 nm on x.
+- A cascoded cell's bad parameters are refused in the same way: a cascode or bias size outside
+  the device's range (for example a cascode L of 0.145 um for the nfet or 0.345 um for the
+  pfet), a bias device wider than the cascode fingers, which cannot be placed beside the cascode
+  row, an odd or out-of-range bias finger count, bias sizes with `bias = "port"` or without them
+  with `bias = "device"`, an unknown `bias`, and `nokit_nfet` (`tests/test_cascode.py`,
+  `tests/test_cli.py`). A stack deeper than tap reach allows is refused, as in section 3.3.
