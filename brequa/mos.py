@@ -77,6 +77,11 @@ def outer_ext():
     return max(T.DIFF_OVER_GATE, T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC)
 
 
+def row_width(count, l):
+    """Diffusion length of a row of `count` fingers of length l."""
+    return 2 * outer_ext() + (count - 1) * pitch(l) + l
+
+
 def region_nets(labels, drains):
     """Net of each diffusion region of one row, `drains` giving each letter's drain net. Across
     the core the regions alternate between the source and a drain, and a drain region's fingers
@@ -112,8 +117,7 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y
     p = pitch(l)
     e = outer_ext()
     row.pitch = p
-    x_end = e + (n - 1) * p + l + e
-    row.diff = cell.rect("diff", Box(0, 0, x_end, w))
+    row.diff = cell.rect("diff", Box(0, 0, row_width(n, l), w))
     for i, lab in enumerate(labels):
         gx0 = e + i * p
         row.fingers.append(cell.rect("poly", Box(gx0, -T.POLY_ENDCAP, gx0 + l, w + T.POLY_ENDCAP)))

@@ -180,8 +180,7 @@ class Plan:
         self.drains = drains
         self.mirror_rows = mirror.pattern(ratios, fingers, dummies, rows)
         self.cascode_rows = [cascode_labels(labels) for labels in self.mirror_rows]
-        self.inner_nets = ["s" if bias == "device" else None, *self.mids.values()]
-        self.inner_nets = [net for net in self.inner_nets if net]
+        self.inner_nets = ["s"] * (bias == "device") + list(self.mids.values())
 
 
 def mirror_cascoded(device, w_um, l_um, ratios, fingers, dummies, rows,
@@ -245,8 +244,7 @@ def cascode_row(cell, plan, labels, over, y0):
     (to half a grid step when their widths differ by an odd count of steps)."""
     gate_nets = {**{lab: "cb" for lab in set(labels) - set(DUMMY)}, "d": "b", "t": "b"}
     nets = cascode_nets(labels, plan.mids, plan.drains)
-    width = 2 * mos.outer_ext() + (len(labels) - 1) * mos.pitch(plan.lc) + plan.lc
-    x0 = over.diff.x0 + (over.diff.w - width) // 2
+    x0 = over.diff.x0 + (over.diff.w - mos.row_width(len(labels), plan.lc)) // 2
     return mos.draw_row(cell, plan.device, labels, nets, gate_nets, plan.wc, plan.lc,
                         body="b", source=set(plan.mids.values()), y0=y0, x0=x0)
 
@@ -254,7 +252,7 @@ def cascode_row(cell, plan, labels, over, y0):
 def island(cell, plan, row, fingers, left):
     """Half the bias device beside a cascode row, centred on the row's height."""
     labels = ["B"] * fingers
-    width = 2 * mos.outer_ext() + (fingers - 1) * mos.pitch(plan.lb) + plan.lb
+    width = mos.row_width(fingers, plan.lb)
     x0 = row.diff.x0 - ISLAND_GAP - width if left else row.diff.x1 + ISLAND_GAP
     y0 = row.diff.y0 + (plan.wc - plan.wb) // 2
     nets = mos.region_nets(labels, {"B": "cb"})
