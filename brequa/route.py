@@ -110,6 +110,17 @@ def reach(finger, y_bar, up):
 TRACK_STEP = M3_TRACK_H + T.M3_SPACE
 
 
+def first_track(row):
+    """Lower edge of the first met3 track past the gate-bar level above a row."""
+    return row.diff.y1 + BAR_GAP + BAR_H + T.M3_SPACE
+
+
+def row_over(track_top):
+    """Lower edge of a row's diffusion whose gate-bar level below it clears a met3 track
+    ending at track_top."""
+    return track_top + T.M3_SPACE + BAR_H + BAR_GAP
+
+
 def track_overhang(strap_w):
     """How far a met3 track must reach past a strap of width strap_w that carries a centred
     via2 (met3.4)."""

@@ -6,6 +6,8 @@ import re
 
 import klayout.db as kdb
 
+from brequa import tech as T
+
 
 def written(cell, out):
     """Write the cell's views into `out` and read its GDS back: (paths, layout)."""
@@ -51,3 +53,13 @@ def pins_off_metal(layout, pins):
                 if not (kdb.Region(kdb.Box(*(round(v / layout.dbu) for v in r))) - met).is_empty():
                     off.append((port, metal, r))
     return off
+
+
+def ring_follows_device(layout, device_type):
+    """One closed tap ring, p-tap for an nfet and n-tap in an n-well for a pfet."""
+    tap = region(layout, *T.LAYERS["tap"])
+    polys = list(tap.each())
+    pfet = device_type == "p"
+    implant = region(layout, *T.LAYERS["nsdm" if pfet else "psdm"])
+    return (len(polys) == 1 and polys[0].holes() == 1 and (tap - implant).is_empty()
+            and region(layout, *T.LAYERS["nwell"]).is_empty() != pfet)

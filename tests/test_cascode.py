@@ -8,7 +8,7 @@ from brequa import spice, tech
 from brequa.primitives import cascode as cs
 from brequa.primitives import mirror as mr
 from brequa.verify import centroid
-from readback import nm, parse_lef, pins_off_metal, region, written
+from readback import nm, parse_lef, pins_off_metal, region, ring_follows_device, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows, cascode w and l, bias, bias w, l, fingers
 SIZES = [
@@ -140,12 +140,7 @@ def test_gates_drawn_equal_devices_listed(built):
 
 
 def test_ring_kind_follows_device(built):
-    tap = layer(built, "tap")
-    polys = list(tap.each())
-    assert len(polys) == 1 and polys[0].holes() == 1
-    pfet = tech.DEVICES[built["device"]]["type"] == "p"
-    assert (tap - layer(built, "nsdm" if pfet else "psdm")).is_empty()
-    assert layer(built, "nwell").is_empty() != pfet
+    assert ring_follows_device(built["layout"], tech.DEVICES[built["device"]]["type"])
 
 
 def test_lef_pins_match_layout(built):

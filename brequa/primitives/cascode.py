@@ -320,16 +320,16 @@ def _one_row(cell, plan):
 
     m_row = mirror_row(cell, plan, plan.mirror_rows[0], 0)
     ref_bar, m_dummy_y = mirror.gate_bar(cell, m_row, down=True, diode=False)
-    t_lower = m_row.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t_lower = route.first_track(m_row)
     t_upper = t_lower + len(lower_nets) * route.TRACK_STEP
-    y_c = (group_top(t_upper, len(upper_nets)) + T.M3_SPACE + route.BAR_H + route.BAR_GAP)
+    y_c = route.row_over(group_top(t_upper, len(upper_nets)))
     c_row = cascode_row(cell, plan, plan.cascode_rows[0], m_row, y_c)
     islands = []
     if plan.bias == "device":
         half = plan.bias_fingers // 2
         islands = [island(cell, plan, c_row, half, True), island(cell, plan, c_row, half, False)]
     cb_bar, c_dummy_y = cascode_bar(cell, c_row, islands, down=False)
-    t_top = c_row.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t_top = route.first_track(c_row)
 
     lower = tracks(cell, *span(m_row), t_lower, lower_nets)
     upper = tracks(cell, *span(c_row, *islands), t_upper, upper_nets)
@@ -368,22 +368,22 @@ def _two_rows(cell, plan):
 
     m1 = mirror_row(cell, plan, plan.mirror_rows[0], 0)
     ref_bar1, m1_dummy_y = mirror.gate_bar(cell, m1, down=True, diode=False)
-    t_lower1 = m1.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t_lower1 = route.first_track(m1)
     t_upper1 = t_lower1 + len(lower_nets) * route.TRACK_STEP
-    y_c1 = group_top(t_upper1, len(upper_nets)) + T.M3_SPACE + route.BAR_H + route.BAR_GAP
+    y_c1 = route.row_over(group_top(t_upper1, len(upper_nets)))
     c1 = cascode_row(cell, plan, plan.cascode_rows[0], m1, y_c1)
     islands1 = [island(cell, plan, c1, half, True)] if half else []
     cb_bar1, c1_dummy_y = cascode_bar(cell, c1, islands1, down=False)
 
-    t_mid1 = c1.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t_mid1 = route.first_track(c1)
     t_mid2 = t_mid1 + len(mid_nets) * route.TRACK_STEP
-    y_c2 = group_top(t_mid2, len(mid_nets)) + T.M3_SPACE + route.BAR_H + route.BAR_GAP
+    y_c2 = route.row_over(group_top(t_mid2, len(mid_nets)))
     c2 = cascode_row(cell, plan, plan.cascode_rows[1], m1, y_c2)
     islands2 = [island(cell, plan, c2, half, False)] if half else []
     cb_bar2, c2_dummy_y = cascode_bar(cell, c2, islands2, down=True)
-    t_upper2 = c2.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t_upper2 = route.first_track(c2)
     t_lower2 = t_upper2 + len(upper_nets) * route.TRACK_STEP
-    y_m2 = group_top(t_lower2, len(lower_nets)) + T.M3_SPACE + route.BAR_H + route.BAR_GAP
+    y_m2 = route.row_over(group_top(t_lower2, len(lower_nets)))
     m2 = mirror_row(cell, plan, plan.mirror_rows[1], y_m2)
     ref_bar2, m2_dummy_y = mirror.gate_bar(cell, m2, down=False, diode=False)
 

@@ -188,7 +188,7 @@ def _two_rows(cell, draw, rows_labels):
     order = (("da1", "da"), ("db1", "db"), ("s", "s"), ("da2", "da"), ("db2", "db"))
     trk = {key: route.track(cell, x0, x1, t0 + k * route.TRACK_STEP, net)
            for k, (key, net) in enumerate(order)}
-    y2 = trk["db2"].y1 + T.M3_SPACE + route.BAR_H + route.BAR_GAP
+    y2 = route.row_over(trk["db2"].y1)
     row2 = draw(rows_labels[1], y2)
     bars2, dummy_y2 = gate_bars(cell, row2, up="A", dummies_up=True)
     route.straps_to(cell, row1, {"da": [trk["da1"]], "db": [trk["db1"]], "s": [trk["s"]]}, up=True)

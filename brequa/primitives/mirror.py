@@ -245,7 +245,7 @@ def _one_row(cell, row, outputs):
     orders, so each output's straps reach past the same count of tracks. The source tracks
     are the outer ones on both sides."""
     bar, dummy_y = gate_bar(cell, row, down=True)
-    t0_top = row.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t0_top = route.first_track(row)
     t0_bot = min(bar.y0, row.diff.y0 - route.BAR_GAP - route.BAR_H) - T.M3_SPACE - route.M3_TRACK_H
     x0, x1 = route.track_span(row)
     order = outputs + ["s"]
@@ -272,7 +272,7 @@ def _two_rows(cell, draw, rows_labels, outputs):
     and the outermost column on the left joins the two gate bars."""
     row1 = draw(rows_labels[0], 0)
     bar1, dummy_y1 = gate_bar(cell, row1, down=True)
-    t0 = row1.diff.y1 + route.BAR_GAP + route.BAR_H + T.M3_SPACE
+    t0 = route.first_track(row1)
     x0, x1 = route.track_span(row1)
     k = len(outputs)
     trk1 = {net: route.track(cell, x0, x1, t0 + j * route.TRACK_STEP, net)
@@ -280,7 +280,7 @@ def _two_rows(cell, draw, rows_labels, outputs):
     s = route.track(cell, x0, x1, t0 + k * route.TRACK_STEP, "s")
     trk2 = {net: route.track(cell, x0, x1, t0 + (k + 1 + j) * route.TRACK_STEP, net)
             for j, net in enumerate(outputs)}
-    y2 = t0 + 2 * k * route.TRACK_STEP + route.M3_TRACK_H + T.M3_SPACE + route.BAR_H + route.BAR_GAP
+    y2 = route.row_over(t0 + 2 * k * route.TRACK_STEP + route.M3_TRACK_H)
     row2 = draw(rows_labels[1], y2)
     bar2, dummy_y2 = gate_bar(cell, row2, down=False)
     route.straps_to(cell, row1, {**{net: [trk1[net]] for net in outputs}, "s": [s]}, up=True)
