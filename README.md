@@ -76,57 +76,60 @@ them, and `$PDK_ROOT` holding `sky130A`.
 ## 4. Build speed
 
 `make` builds every stale case in one `brequa build` process, so the import is paid once per build
-and not once per case. Expected: about two seconds for the whole suite of 30 cases. `make bench`
+and not once per case. Expected: about two seconds for the whole suite of 35 cases. `make bench`
 (`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
 
-Build time: `make bench`, commit 3cef724, Python 3.11.7, 8 cores.
+Build time: `make bench`, commit b1cecbd, Python 3.11.7, 8 cores.
 
-The whole suite, 30 cases in one `brequa build` process, import included, 5 runs:
+The whole suite, 35 cases in one `brequa build` process, import included, 5 runs:
 
 | cases | best wall (s) | median wall (s) | median CPU (s) |
 | ---: | ---: | ---: | ---: |
-| 30 | 1.58 | 1.83 | 1.82 |
+| 35 | 1.61 | 1.76 | 1.76 |
 
 Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.7 | 7.3 |
-| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 9.2 | 9.5 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.3 | 8.9 |
-| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 13.5 | 13.7 |
-| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 18.8 | 18.9 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 12.5 | 14.9 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 35.1 | 35.3 |
-| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 7.7 | 8.1 |
-| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 13.5 | 15.0 |
-| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 94.0 | 95.2 |
-| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 96.6 | 134.0 |
-| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 31.0 | 34.4 |
-| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 36.6 | 40.8 |
-| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 7.8 | 8.3 |
-| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 14.2 | 14.3 |
-| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 14.4 | 18.1 |
-| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 36.3 | 40.8 |
-| guardring_dnw_nlvt_w1_l0p5_nf2 | guardring_dnw_nlvt_w1p0_l0p5_nf2 | 6.7 | 7.2 |
-| guardring_dnw_nlvt_w2_l0p5_nf4_c2_rw1 | guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | 15.9 | 17.5 |
-| guardring_nwell_plvt_w1_l0p35_nf2 | guardring_nwell_plvt_w1p0_l0p35_nf2 | 4.5 | 5.0 |
-| guardring_nwell_plvt_w2_l0p5_nf4_c2 | guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | 8.7 | 10.1 |
-| guardring_ptap_nlvt_w0p42_l0p15_nf1 | guardring_ptap_nlvt_w0p42_l0p15_nf1 | 4.3 | 4.7 |
-| guardring_ptap_nlvt_w1_l0p5_nf2 | guardring_ptap_nlvt_w1p0_l0p5_nf2 | 4.7 | 5.1 |
-| guardring_ptap_nnvt_w1_l0p5_nf2_c2 | guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | 6.1 | 6.6 |
-| mirror_nlvt_w13_l6p5_k1x2x1_nf4 | mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1 | 67.9 | 105.5 |
-| mirror_nlvt_w1_l1_k1x2_nf2_r2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2 | 7.9 | 12.2 |
-| mirror_nlvt_w1_l1_k1x2x4_nf2 | mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2 | 19.5 | 20.1 |
-| mirror_nlvt_w2_l8_k1x1_nf2 | mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1 | 23.6 | 23.9 |
-| mirror_plvt_w21_l3p5_k1x2x2x1_nf8 | mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1 | 279.1 | 298.8 |
-| mirror_plvt_w2_l2_k1x4_nf2 | mirror_plvt_w2p0_l2p0_k1x4_nf2_d1 | 20.4 | 20.9 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.2 | 6.5 |
+| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 7.5 | 8.6 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 4.5 | 4.5 |
+| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 7.0 | 7.1 |
+| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 9.8 | 9.8 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 7.8 | 8.2 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 23.9 | 25.9 |
+| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 5.2 | 5.3 |
+| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 7.6 | 7.7 |
+| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 48.3 | 49.0 |
+| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 59.9 | 60.8 |
+| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 14.4 | 14.7 |
+| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 18.7 | 18.9 |
+| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 3.9 | 4.0 |
+| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 7.3 | 7.5 |
+| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 7.3 | 7.6 |
+| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 20.2 | 20.7 |
+| guardring_dnw_nlvt_w1_l0p5_nf2 | guardring_dnw_nlvt_w1p0_l0p5_nf2 | 4.1 | 4.1 |
+| guardring_dnw_nlvt_w2_l0p5_nf4_c2_rw1 | guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | 8.9 | 9.0 |
+| guardring_nwell_plvt_w1_l0p35_nf2 | guardring_nwell_plvt_w1p0_l0p35_nf2 | 2.5 | 2.6 |
+| guardring_nwell_plvt_w2_l0p5_nf4_c2 | guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | 5.0 | 5.1 |
+| guardring_ptap_nlvt_w0p42_l0p15_nf1 | guardring_ptap_nlvt_w0p42_l0p15_nf1 | 2.0 | 2.0 |
+| guardring_ptap_nlvt_w1_l0p5_nf2 | guardring_ptap_nlvt_w1p0_l0p5_nf2 | 2.5 | 2.6 |
+| guardring_ptap_nnvt_w1_l0p5_nf2_c2 | guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | 3.4 | 3.5 |
+| mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1 | mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2 | 232.0 | 261.4 |
+| mirror_nlvt_w13_l6p5_k1x2x1_nf4 | mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1 | 52.0 | 53.0 |
+| mirror_nlvt_w1_l1_k1x2_nf2_r2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2 | 6.8 | 6.9 |
+| mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2 | 15.6 | 15.8 |
+| mirror_nlvt_w1_l1_k1x2x4_nf2 | mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2 | 10.5 | 10.6 |
+| mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4 | mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2 | 13.2 | 13.3 |
+| mirror_nlvt_w2_l8_k1x1_nf2 | mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1 | 12.4 | 12.5 |
+| mirror_plvt_w21_l3p5_k1x2x2x1_nf8 | mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1 | 153.2 | 164.5 |
+| mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp | mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp | 12.2 | 12.3 |
+| mirror_plvt_w2_l2_k1x4_nf2 | mirror_plvt_w2p0_l2p0_k1x4_nf2_d1 | 11.0 | 11.0 |
+| mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5 | mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16 | 335.3 | 345.8 |
 
-The per-case times are not comparable with the tables in this page's history, which read
-21.9 ms for `diffpair_nlvt_w5_l1_nf8`. Generating that cell and its three views in memory, 20
-times in one process, took 34 to 38 ms a build with the generator of c84e3b6 and 34 to 36 ms with
-the generator of 3cef724, three runs each back to back, so the machine and not the code
-accounts for the difference.
+Per-case times vary from run to run on this machine: `diffpair_nlvt_w5_l1_nf8` read 21.9 ms in
+this page's history, 35.1 ms at commit 3cef724 and 23.9 ms at b1cecbd. Its shapes, pins and
+devices hash the same at 1b9c29e and b1cecbd.
 
 For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
