@@ -172,6 +172,8 @@ SDM_W_MIN           = um(0.38)      # nsdm.2 / psdm.2
 SDM_DIFF_ENC        = um(0.125)     # nsd.5a / psd.5a
 SDM_TAP_ENC         = um(0.125)     # nsd.5b / psd.5b
 LVTN_W_MIN          = um(0.38)      # lvtn.1a
+LVTN_SPACE          = um(0.38)      # lvtn.2
+SDM_SPACE           = um(0.38)      # nsdm.1 / psdm.1 (spacing, as the kit's KLayout deck names it)
 LVTN_GATE_ENC       = um(0.18)      # lvtn.4b
 
 

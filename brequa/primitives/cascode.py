@@ -11,8 +11,8 @@ T = tech
 
 BIAS_KINDS       = ("device", "port")
 BIAS_FINGERS_MAX = 16
-# bias island to the cascode row: lvtn.2 and nsdm.2 / psdm.2 between their implants
-ISLAND_GAP       = max(2 * T.LVTN_GATE_ENC, 2 * T.SDM_DIFF_ENC) + T.SDM_W_MIN + T.um(0.05)
+# bias half to the cascode row: lvtn.2 and nsdm.1 / psdm.1 between their implants
+ISLAND_GAP       = max(2 * T.LVTN_GATE_ENC + T.LVTN_SPACE, 2 * T.SDM_DIFF_ENC + T.SDM_SPACE)
 DUMMY            = ("d", "t")
 
 

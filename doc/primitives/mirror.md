@@ -267,8 +267,8 @@ The reference's intermediate node `mref` is internal. In the netlist the mirror 
 - The bias device is drawn in two equal halves, each a short row of its own at the height of a
   cascode row's middle: at both ends of the cascode row in one row, and at the left end of
   cascode row 1 and the right end of cascode row 2 in two rows. Its centroid is therefore the
-  cascodes'. The halves sit 0.79 um from the cascode row so that their lvtn and n+ or p+ implants
-  keep lvtn.2 and nsd.2 or psd.2 spacing from the row's. Their gates share the cascodes' cb bar,
+  cascodes'. The halves sit 0.74 um from the cascode row, so that their lvtn implant keeps
+  lvtn.2 spacing (0.38 um) from the row's, each being drawn 0.18 um past its diffusion. Their gates share the cascodes' cb bar,
   and each bias drain strap runs on to that bar, which makes the diode.
 - One row, from the bottom: the `ref` gate bar, the mirror row, the mirror's tracks (`s`, `mref`,
   `m1` ...), the cascode side's tracks of the same nets, the cascode row with a b bar below it
