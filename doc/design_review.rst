@@ -181,7 +181,7 @@ lock (or the reason for none), and the test or run that covers it with its state
      - Locked row ``cascode_headroom``: the lowest voltage at which the output resistance is
        still half its value at 0.5 V, with the cascode gates biased as in the OTA.
      - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` at commit
-       65198d4, bench ``benches/primitives/cascode.sp`` on the extraction of the OTA's two
+       070f9ad, bench ``benches/primitives/cascode.sp`` on the extraction of the OTA's two
        cascoded cells, met at 283.47 mV (pfet cell, fs 125 C; five corners from 223.2 mV). The
        bench prints each cell's output resistance at 0.5 V beside the figure, 10.6 to 16.6 MOhm
        for the nfet and 0.30 to 0.36 MOhm for the pfet cell. ``tests/test_cascode_bench.py``

@@ -60,14 +60,16 @@ and the limits file lacked a binding row. The locked `signoff/primitives.limits.
 mirrors, and rows for the resistor array, the capacitor array and the switch, which are not built
 yet.
 
-State at commit 1aa2427, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on
-a clean clone: drc, lvs, pex and lef pass on all thirty cases (seventeen pairs, seven ring cases
-and six mirrors), both `[[fault]]` entries are caught (`finger_swap` by the centroid check,
-`ring_cut` by the ring check), `pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the
-extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`), and `nmirror_ratio` and
-`pmirror_ratio` are met at 0.622 % and 0.825 % sigma (tt, 40 samples, on the extraction of the
-OTA's mirror cells, section 4 of `doc/primitives/mirror.md`). The run ends `SIGNOFF OPEN` on the
-rows of cells not built yet (`cascode_headroom`, the resistor, capacitor and switch rows) only.
+State at commit 070f9ad, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `make test`:
+drc, lvs, pex and lef pass on all thirty-five cases (seventeen pairs, seven ring cases, six
+mirrors and five cascoded mirrors), both `[[fault]]` entries are caught (`finger_swap` by the
+centroid check, `ring_cut` by the ring check), `pair_offset` is met at 1.226 mV sigma (tt, 40
+samples, on the extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`),
+`nmirror_ratio` and `pmirror_ratio` are met at 0.622 % and 0.825 % sigma (tt, 40 samples, on the
+extraction of the OTA's mirror cells, section 4 of `doc/primitives/mirror.md`), and
+`cascode_headroom` is met at 283.47 mV (the pfet cell at fs 125 C, on the extraction of the OTA's
+cascoded cells, section 5 of that page). The run ends `SIGNOFF OPEN` on the rows of cells not
+built yet (the resistor, capacitor and switch rows) only.
 Nothing is signed off yet.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses

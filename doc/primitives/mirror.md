@@ -291,10 +291,10 @@ bias device is fed 10 uA, which in the OTA is one more mirror output.
 
 | cell | use | mirror, a unit | cascode, a unit | bias device | area (um2) |
 |---|---|---|---|---|---:|
-| `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the output branches' sinks, 1:1:1 | 16 x 13/2.5 um | 16 x 11/2.0 um | 2 x 6/1.0 um | 6201.9 |
+| `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the output branches' sinks, 1:1:1 | 16 x 13/2.5 um | 16 x 11/2.0 um | 2 x 6/1.0 um | 6198.4 |
 | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the folding sources, 1:2:2 (20 uA each) | 16 x 8/2.0 um | 16 x 11/0.75 um | 16 x 11/2.5 um | 5924.6 |
 
-The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit 65198d4.
+The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit 070f9ad.
 The sizes come from schematic sweeps of candidate sizes in ngspice at the five corners, run
 with scratch scripts outside the project that are not committed. The reasoning behind them is
 summarised here.
@@ -360,14 +360,14 @@ the knee fails the run.
 ### 5.6 Results
 
 The figures below come from the bench runs of `signoff run signoff/primitives.toml` in
-`make test` at commit 65198d4, on the extraction of both cells. Voltages are from each cell's
+`make test` at commit 070f9ad, on the extraction of both cells. Voltages are from each cell's
 own rail, and every figure is at 0.5 V across the cell except the headroom.
 
 | corner | nfet headroom (mV) | pfet headroom (mV) | nfet rout (MOhm) | pfet rout (MOhm) | nfet V(m), V(cb) (mV) | pfet V(m), V(cb) (mV) | nfet, pfet current error (%) |
 |---|---:|---:|---:|---:|---|---|---|
 | tt 27 C | 235.3 | 250.3 | 13.38 | 0.358 | 98.9, 532.1 | 78.9, 502.9 | 0.07, -0.44 |
 | ss 125 C | 274.5 | 268.7 | 16.46 | 0.362 | 116.6, 505.4 | 81.4, 411.0 | 0.05, 0.76 |
-| ff -40 C | 208.3 | 235.7 | 10.64 | 0.348 | 87.1, 549.0 | 75.1, 547.0 | 0.05, -0.99 |
+| ff -40 C | 208.3 | 235.7 | 10.63 | 0.348 | 87.1, 549.0 | 75.1, 547.0 | 0.05, -0.99 |
 | sf -40 C | 208.1 | 223.2 | 10.61 | 0.304 | 86.8, 540.4 | 64.6, 764.4 | 0.06, -4.14 |
 | fs 125 C | 274.7 | 283.5 | 16.57 | 0.346 | 116.8, 513.9 | 92.5, 190.9 | 0.04, 6.38 |
 
@@ -425,7 +425,7 @@ drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at co
 ![mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2](mirror_r2.png)
 
 The next two pictures show the cascoded 1:1 case and the cascoded two-row case, drawn by the
-same command at commit 65198d4.
+same command at commit 070f9ad.
 
 ![mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2](mirror_cascoded.png)
 
