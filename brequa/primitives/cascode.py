@@ -337,8 +337,8 @@ def _one_row(cell, plan):
     route.straps_to(cell, m_row, {net: [trk] for net, trk in lower.items()}, up=True)
     route.straps_to(cell, c_row, {net: [trk] for net, trk in upper.items()}, up=False)
     route.straps_to(cell, c_row, {net: [trk] for net, trk in top.items()}, up=True)
-    for half in islands:
-        route.straps_to(cell, half, {"s": [upper["s"]]}, up=False)
+    for part in islands:
+        route.straps_to(cell, part, {"s": [upper["s"]]}, up=False)
 
     joins = [(net, [lower[net], upper[net]], ()) for net in upper_nets]
     joins.append(("ref", [top["ref"]], [ref_bar]))
