@@ -137,9 +137,10 @@ For comparison, `/usr/bin/time` over five runs each on the same machine gave the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
 wall and 4.8 CPU-s, and the work tree on top of 058607b built all four in one process in 0.42 s wall and 0.40 CPU-s.
 
-`.ci/run` prints each step's wall time on every landing. On a clean clone of commit 1aa2427 with an
-empty HOME it printed build 30 s (the venv's install included) and test 66 s on 8 cores, and build
-26 s and test 136 s when held to two cores with `taskset -c 0,1`. The test step holds pytest (with
-one `signoff extract` of every pair case and one of every ring case), the centroid and ring
-checks, and `signoff run`, whose two fault runs each rebuild a patched copy of the project, and
-whose mirror bench runs 40 samples on cells extracted with wire resistance.
+`.ci/run` prints each step's wall time on every landing. On a clean clone with an empty HOME it
+printed build 27 s (the venv's install included) and test 179 s on 8 cores at commit 7f8ad0c, and
+build 29 s and test 255 s at commit 490e54e when held to two cores with `taskset -c 0,1`. The test
+step holds pytest (with one `signoff extract` of every pair case and one of every ring case, and
+the cascode bench's direct ngspice runs), the centroid and ring checks, and `signoff run`, whose
+two fault runs each rebuild a patched copy of the project, whose mirror bench runs 40 samples on
+cells extracted with wire resistance, and whose cascode bench runs the five corners.
