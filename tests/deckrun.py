@@ -29,6 +29,26 @@ def with_header(text, *cell_spices):
     return title + "\n" + kit_header(*cell_spices) + rest
 
 
+def set_param(text, name, value, default="0"):
+    """The deck with its one line `.param NAME = DEFAULT` set to value; a deck without exactly
+    one such line, or whose default is another, is an error, so a planted value can never be
+    left in the deck that signoff runs."""
+    text, count = re.subn(rf"^\.param {re.escape(name)}\s*=\s*{re.escape(default)}\s*$",
+                          f".param {name} = {value!r}", text, flags=re.M)
+    if count != 1:
+        raise ValueError(f"expected one '.param {name} = {default}' line, found {count}")
+    return text
+
+
+def built_spices(root, cells):
+    """The built schematic of each cell, refused when one is missing."""
+    spices = [pathlib.Path(root) / "build" / "spice" / f"{cell}.spice" for cell in cells]
+    for path in spices:
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: not built; run make first")
+    return spices
+
+
 # ngspice notes on stderr that a clean run may give: its operating point found by gmin
 # stepping, which then completed
 GMIN_NOTES = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed")

@@ -26,6 +26,17 @@ def nm(layout, value_um):
     return round(value_um / layout.dbu)
 
 
+def lef_read(path, layout):
+    """The LEF's pins, once its SIZE is checked against the layout's box from (0, 0)."""
+    (sx, sy), pins = parse_lef(open(path).read())
+    bb = layout.top_cell().dbbox()
+    if (round(bb.left, 3), round(bb.bottom, 3)) != (0, 0):
+        raise ValueError(f"the layout starts at ({bb.left}, {bb.bottom}), not at (0, 0)")
+    if (round(bb.right, 3), round(bb.top, 3)) != (sx, sy):
+        raise ValueError(f"LEF SIZE {sx} BY {sy} against the layout's {bb.right} by {bb.top}")
+    return pins
+
+
 def parse_lef(text):
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
     pins = {}

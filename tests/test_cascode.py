@@ -8,7 +8,7 @@ from brequa import spice, tech
 from brequa.primitives import cascode as cs
 from brequa.primitives import mirror as mr
 from brequa.verify import centroid
-from readback import nm, parse_lef, pins_off_metal, region, ring_follows_device, written
+from readback import lef_read, nm, pins_off_metal, region, ring_follows_device, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows, cascode w and l, bias, bias w, l, fingers
 SIZES = [
@@ -144,10 +144,8 @@ def test_ring_kind_follows_device(built):
 
 
 def test_lef_pins_match_layout(built):
-    (sx, sy), pins = parse_lef(open(built["paths"]["lef"]).read())
     lay = built["layout"]
-    bb = lay.top_cell().dbbox()
-    assert (round(bb.right, 3), round(bb.top, 3)) == (sx, sy)
+    pins = lef_read(built["paths"]["lef"], lay)
     ratios = built["ratios"]
     assert set(pins) == {"ref", *outputs(ratios), *mids(ratios), "cb", "s", "b"}
     assert len(pins["ref"]["met1"]) == len(pins["cb"]["met1"]) == len(pins["s"]["met3"]) == built["rows"]

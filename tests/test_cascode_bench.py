@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from deckrun import figure, run_deck, with_header
+from deckrun import built_spices, figure, run_deck, set_param, with_header
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "cascode.sp"
@@ -26,19 +26,12 @@ wrdata sweep.txt v({kind}o1) v({kind}o2) i(v{kind}1) i(v{kind}2) v(vdd)
 def deck(params=(), text=None):
     text = DECK.read_text() if text is None else text
     for name, value in params:
-        text, count = re.subn(rf"^\.param {name}\s*=\s*\S+$", f".param {name} = {value!r}", text,
-                              flags=re.M)
-        if count != 1:
-            raise ValueError(f"{DECK.name}: expected one '.param {name}' line, found {count}")
+        text = set_param(text, name, value)
     return text
 
 
 def run(workdir, text, cells=None):
-    spices = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in (cells or CELLS).values()]
-    for path in spices:
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: not built; run make first")
-    return run_deck(with_header(text, *spices), workdir)
+    return run_deck(with_header(text, *built_spices(ROOT, (cells or CELLS).values())), workdir)
 
 
 def bench(workdir, params=(), text=None, cells=None):
@@ -160,6 +153,12 @@ def test_garbled_deck_raises(good, bad, tmp_path):
     assert text.count(good) == 1
     with pytest.raises(RuntimeError):
         bench(tmp_path, text=text.replace(good, bad))
+
+
+def test_plants_are_off_in_the_deck():
+    """signoff runs the deck as it stands, so every planted resistance must default to 0."""
+    for name in ("plant_n1", "plant_n2", "plant_p1", "plant_p2"):
+        set_param(DECK.read_text(), name, 0)
 
 
 def test_missing_parameter_line_raises(tmp_path):

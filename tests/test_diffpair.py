@@ -7,7 +7,7 @@ import pytest
 
 from brequa import spice, tech
 from brequa.primitives import diffpair as dp
-from readback import nm, parse_lef, pins_off_metal, region, written
+from readback import lef_read, nm, pins_off_metal, region, written
 
 SIZES = [
     ("nfet_01v8_lvt", 0.42, 0.15, 2, 1, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2, 1, 1),
@@ -168,11 +168,8 @@ def test_ports_labelled_on_metal(built):
 
 
 def test_lef_pins_match_layout(built):
-    (sx, sy), pins = parse_lef(open(built["paths"]["lef"]).read())
     lay = built["layout"]
-    bb = lay.top_cell().dbbox()
-    assert (round(bb.left, 3), round(bb.bottom, 3)) == (0, 0)
-    assert (round(bb.right, 3), round(bb.top, 3)) == (sx, sy)
+    pins = lef_read(built["paths"]["lef"], lay)
     assert set(pins) == set(dp.PORTS)
     rows = built["rows"]
     assert set(pins["da"]) == {"met3"} and len(pins["da"]["met3"]) == rows

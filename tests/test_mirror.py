@@ -9,7 +9,7 @@ import pytest
 
 from brequa import mos, spice, tech
 from brequa.primitives import mirror as mr
-from readback import nm, parse_lef, pins_off_metal, region, ring_follows_device, written
+from readback import lef_read, nm, pins_off_metal, region, ring_follows_device, written
 
 # device, w_um, l_um, ratios, fingers, dummies, rows
 SIZES = [
@@ -156,10 +156,8 @@ def test_ring_kind_follows_device(built):
 
 
 def test_lef_pins_match_layout(built):
-    (sx, sy), pins = parse_lef(open(built["paths"]["lef"]).read())
     lay = built["layout"]
-    bb = lay.top_cell().dbbox()
-    assert (round(bb.right, 3), round(bb.top, 3)) == (sx, sy)
+    pins = lef_read(built["paths"]["lef"], lay)
     assert set(pins) == {"ref", *outputs(built["ratios"]), "s", "b"}
     assert set(pins["ref"]) == {"met1"} and len(pins["ref"]["met1"]) == built["rows"]
     for net in outputs(built["ratios"]):

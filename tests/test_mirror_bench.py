@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from deckrun import figure, run_deck, with_header
+from deckrun import built_spices, figure, run_deck, set_param, with_header
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "mirror.sp"
@@ -21,13 +21,8 @@ def deck_param(name):
 
 def bench(plant_pct, workdir, deck_text=None, cells=None):
     text = DECK.read_text() if deck_text is None else deck_text
-    text, count = PLANT_LINE.subn(f".param plant_pct = {plant_pct!r}", text)
-    if count != 1:
-        raise ValueError(f"{DECK.name}: expected one '.param plant_pct = 0' line, found {count}")
-    spices = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in (cells or CELLS).values()]
-    for path in spices:
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: not built; run make first")
+    text = set_param(text, "plant_pct", plant_pct)
+    spices = built_spices(ROOT, (cells or CELLS).values())
     output = run_deck(with_header(text, *spices), workdir)
     return figure(output, "n_err_pct"), figure(output, "p_err_pct")
 

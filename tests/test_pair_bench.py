@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from deckrun import figure, run_deck, with_header
+from deckrun import figure, run_deck, set_param, with_header
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "pair.sp"
@@ -23,10 +23,7 @@ SWEEP_LINE = re.compile(r"^dc Vdiff (\S+) (\S+) (\S+)\s*$", re.M)
 # ------------------------------------------------------------------------------
 def bench_deck(plant_mv, cell_spice, deck_text=None):
     text = DECK.read_text() if deck_text is None else deck_text
-    text, count = PLANT_LINE.subn(f".param vos_plant_mv = {plant_mv!r}", text)
-    if count != 1:
-        raise ValueError(f"{DECK.name}: expected one '.param vos_plant_mv = 0' line, found {count}")
-    return with_header(text, cell_spice)
+    return with_header(set_param(text, "vos_plant_mv", plant_mv), cell_spice)
 
 
 def parse_vos(output):

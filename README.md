@@ -131,7 +131,8 @@ Each case in one process after the import, 5 builds per case:
 
 Per-case times vary from run to run on this machine: `diffpair_nlvt_w5_l1_nf8` read 21.9 ms in
 this page's history, 35.1 ms at commit 3cef724 and 23.9 ms at b1cecbd. Its shapes, pins and
-devices hash the same at 1b9c29e and b1cecbd.
+devices hash the same at 1b9c29e and b1cecbd (a scratch hash script over every case, not
+committed).
 
 For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s

@@ -330,9 +330,13 @@ or less at each of the five corners. The bench works as follows.
   the OTA, and no bench voltage is set for any corner.
 - The voltage across every output, from the cell's own rail (ground for the nfet, `vdd` for the
   pfet), is ramped from 0.6 V down to 0 over one second of transient time. On the cells'
-  femtofarads this draws femtoamperes, so the run is a DC sweep. A `dc` sweep of the extracted
-  nfet cell under the kit's `hsa` setting needed gmin stepping at nearly every point and left
-  the pfet cells in a wrong state at some points, while the ramp needs it at its first point only.
+  femtofarads this draws femtoamperes, so the run is a DC sweep. An earlier version of the deck
+  with a `dc` sweep, run by `signoff sim signoff/primitives.toml cascode` on the extraction on
+  top of commit fb7bb71 and not committed, needed gmin stepping at 456 of 601 points at ff
+  -40 C, and the pfet cells fell into a wrong state near 0.49 V, which read 497.5 mV at ff and
+  495.5 mV at sf. The same stepping appears on the nfet schematic once half its mirror fingers
+  are written with drain and source swapped, as Magic writes them. The ramp needs it at its
+  first point only.
 - Each output's resistance is the derivative of the voltage over that of its current. The
   figure of an output is the voltage at which the resistance first falls to half its value at
   0.5 V. That is the lowest voltage from which it stays at least half all the way to 0.5 V. A
