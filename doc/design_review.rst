@@ -186,7 +186,8 @@ lock (or the reason for none), and the test or run that covers it with its state
        bench prints each cell's output resistance at 0.5 V beside the figure, 10.6 to 16.6 MOhm
        for the nfet and 0.30 to 0.36 MOhm for the pfet cell. ``tests/test_cascode_bench.py``
        reads the deck's figure within 5 mV of a plain DC sweep of the same netlist at tt on
-       both cells (235.29 against 235.38 mV, and 250.30 against 250.33 mV), and a ramp that
+       both cells (235.29 against 235.38 mV, and 250.30 against 250.33 mV, at commit
+       65198d4), and a ramp that
        never reaches the knee fails.
    * - IR-7. The mismatch rows for IR-4 were not locked
      - The project's own ``*_mc`` rows could be left unwritten. The wildcard pending row would
