@@ -19,6 +19,25 @@ class Device:
     def nets(self):
         return (self.d, self.g, self.s, self.b)
 
+    def spice_params(self):
+        return {"w": self.w, "l": self.l}
+
+
+class Resistor:
+    """A two-terminal kit resistor with its body terminal; l is the body's length on the grid."""
+    __slots__ = ("name", "model", "r0", "r1", "b", "l")
+
+    def __init__(self, name, model, r0, r1, b, l):
+        self.name, self.model = name, model
+        self.r0, self.r1, self.b = r0, r1, b
+        self.l = l
+
+    def nets(self):
+        return (self.r0, self.r1, self.b)
+
+    def spice_params(self):
+        return {"l": self.l}
+
 
 class Cell:
     def __init__(self, name, ports):

@@ -9,6 +9,7 @@ import tomllib
 from .primitives import diffpair as _diffpair
 from .primitives import guardring as _guardring
 from .primitives import mirror as _mirror
+from .primitives import resarray as _resarray
 from .verify import centroid as _centroid
 from .verify import ring as _ring
 
@@ -21,6 +22,8 @@ PRIMITIVES = {
     "mirror": (_mirror.mirror, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
                {"rows": 1, "cascode_w_um": None, "cascode_l_um": None, "bias": None,
                 "bias_w_um": None, "bias_l_um": None, "bias_fingers": None}),
+    "resarray": (_resarray.resarray, ("device", "w_um", "l_um", "units", "dummies"),
+                 {"rows": 1, "dummy_net": "b"}),
 }
 
 

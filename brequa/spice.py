@@ -14,19 +14,44 @@ def subckt(cell):
     lines += [f"* {c}" for c in cell.comment]
     lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
     for d in cell.devices:
-        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={_num(d.w)} l={_num(d.l)}")
+        params = " ".join(f"{k}={_num(v)}" for k, v in d.spice_params().items())
+        lines.append(f"X{d.name} {' '.join(d.nets())} {d.model} {params}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 
 
-_N = r"\s+([^\s=]+)"
-_X = re.compile(r"^X([^\s=]+)" + _N * 5 + r"((?:\s+\w+=\S+)*)\s*$", re.I)
+# terminals of a kit subcircuit: its resistors have two ends and a body, its fets four
+TERMINALS = {"resistor": ("r0", "r1", "b"), "fet": ("d", "g", "s", "b")}
+
+
+def terminals(model):
+    return TERMINALS["resistor" if model.lower().startswith("sky130_fd_pr__res_") else "fet"]
+
+
+def _device(line, ln):
+    words = line.split()
+    cut = next((k for k, w in enumerate(words) if "=" in w), len(words))
+    head, tail = words[:cut], words[cut:]
+    if len(head) < 3 or len(head[0]) < 2:
+        raise ValueError(f"line {ln}: cannot parse {line!r}")
+    name, nets, model = head[0][1:], head[1:-1], head[-1]
+    names = terminals(model)
+    if len(nets) != len(names):
+        raise ValueError(f"line {ln}: {len(nets)} terminals for {model}, not {len(names)}")
+    device = dict(name=name, model=model, **dict(zip(names, nets)))
+    for kv in tail:
+        k, v = kv.split("=", 1)
+        if not re.fullmatch(r"\w+", k):
+            raise ValueError(f"line {ln}: cannot parse {line!r}")
+        device[k.lower()] = float(v)
+    return device
 
 
 def read(text, parasitics=False):
     """Parse one subcircuit: returns (name, ports, devices), each device a dict with name,
-    model, d, g, s, b and its parameters as floats. Anything it cannot parse is an error. With
-    `parasitics`, the R and C elements of an extracted netlist are passed over."""
+    model, its terminals (d, g, s, b or r0, r1, b) and its parameters as floats. Anything it
+    cannot parse is an error. With `parasitics`, the R and C elements of an extracted netlist
+    are passed over."""
     name, ports, devices, ended = None, None, [], False
     for ln, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -49,15 +74,7 @@ def read(text, parasitics=False):
         elif line[0] in "Xx":
             if name is None or ended:
                 raise ValueError(f"line {ln}: device outside the subcircuit")
-            m = _X.match(line)
-            if not m:
-                raise ValueError(f"line {ln}: cannot parse {line!r}")
-            params = {}
-            for kv in m.group(7).split():
-                k, v = kv.split("=", 1)
-                params[k.lower()] = float(v)
-            devices.append(dict(name=m.group(1), d=m.group(2), g=m.group(3), s=m.group(4),
-                                b=m.group(5), model=m.group(6), **params))
+            devices.append(_device(line, ln))
         else:
             raise ValueError(f"line {ln}: cannot parse {line!r}")
     if name is None or not ended:

@@ -75,6 +75,8 @@ LAYERS = {
     "lvtn":   (125, 44),
     "hvi":    (75, 20),
     "lvid":   (81, 60),
+    "polyres": (66, 13),
+    "urpm":    (79, 20),
 }
 
 # text label (5) and pin (16) purposes of the routing layers
@@ -175,6 +177,19 @@ LVTN_W_MIN          = um(0.38)      # lvtn.1a
 LVTN_SPACE          = um(0.38)      # lvtn.2
 SDM_SPACE           = um(0.38)      # nsdm.1 / psdm.1 (spacing, as the kit's KLayout deck names it)
 LVTN_GATE_ENC       = um(0.18)      # lvtn.4b
+
+# precision poly resistor (res_xhigh_po); the enclosures are those Magic's sky130A tech writes
+# around a resistor and its contact heads
+RES_CONTACT_W       = um(0.19)      # licon.1b
+RES_CONTACT_L       = um(2.0)       # licon.1c
+RES_CONTACT_SPACE   = um(0.52)      # licon.2b is 0.35; Magic cuts its slots at 0.52
+RES_CONTACT_ENC     = um(0.08)      # poly around a resistor contact
+RES_SPACE           = um(0.21)      # poly.2 between resistors
+RES_TAP_SPACE       = um(0.48)      # poly.9: resistor poly to diffusion or tap
+URPM_RES_ENC        = um(0.2)       # rpm.3
+URPM_W_MIN          = um(1.27)      # urpm.1a
+PSDM_RES_ENC        = um(0.11)
+NPC_RES_ENC         = um(0.095)
 
 
 # ------------------------------------------------------------------------------

@@ -111,8 +111,11 @@ def licon_gap(width, contact_rows):
 
 def check_reach(cell, inner, width, contact_rows):
     """Every diffusion must lie within TAP_REACH of the ring's inner licon row (LU.2, LU.3)."""
-    far2 = max(min(depth2(b.x0, b.x1, inner.x0, inner.x1), depth2(b.y0, b.y1, inner.y0, inner.y1))
-               for layer, b, _ in cell.shapes if layer == "diff") + 2 * licon_gap(width, contact_rows)
+    depths = [min(depth2(b.x0, b.x1, inner.x0, inner.x1), depth2(b.y0, b.y1, inner.y0, inner.y1))
+              for layer, b, _ in cell.shapes if layer == "diff"]
+    if not depths:
+        return
+    far2 = max(depths) + 2 * licon_gap(width, contact_rows)
     if far2 > 2 * T.TAP_REACH:
         raise ValueError(f"{cell.name}: diffusion lies {T.to_um(far2) / 2:g} um from the ring's "
                          f"licons, and LU.2 and LU.3 allow {T.to_um(T.TAP_REACH):g} um; narrower "
