@@ -54,8 +54,8 @@ def parse_lef(text):
 
 
 def pins_off_metal(layout, pins):
-    """LEF pin rectangles that do not lie wholly on drawn met1 or met3 of the layout."""
-    layer_no = {"met1": (68, 20), "met3": (70, 20)}
+    """LEF pin rectangles that do not lie wholly on drawn met1, met2 or met3 of the layout."""
+    layer_no = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
     off = []
     for port, layers in pins.items():
         for metal, rects in layers.items():

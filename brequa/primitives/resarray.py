@@ -15,7 +15,8 @@ T = tech
 DEVICE    = "res_xhigh_po"
 MODEL     = "sky130_fd_pr__res_xhigh_po"
 WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-L_MIN_UM  = 0.5          # lmin of the kit's own device generator for this resistor
+# Magic reads a body 0.08 um short at each end, and that piece is at least 0.35 um (poly.1a)
+L_MIN_UM  = 0.51
 
 # the generator's ranges, not rules
 L_MAX_UM     = 200.0
@@ -313,11 +314,12 @@ def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1,
         if dummy_net != "b":
             via1_at(cell, 2 * x0 + w, track_box[(0, dummy_net)], dummy_net)
 
-    # crossing columns, each joining its net's tracks in channels 1 and 2
+    # crossing columns, each joining its net's tracks in channels 1 and 2 and, like a stub,
+    # running the whole height of both channels
     for i, net in enumerate(crossing):
         lo, hi = track_box[(1, net)], track_box[(2, net)]
         for x in (left[i], right[i]):
-            cell.rect("met1", Box(x, lo.y0, x + STUB_W, hi.y1), net)
+            cell.rect("met1", Box(x, channel_y[1][0], x + STUB_W, channel_y[2][1]), net)
             via1_at(cell, 2 * x + STUB_W, lo, net)
             via1_at(cell, 2 * x + STUB_W, hi, net)
 
@@ -335,13 +337,11 @@ def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1,
     inner = guardring.enclose(cell, "ptap", "b")
     # p+ implant from the array to the ring, as one piece (psdm.1)
     cell.rect("psdm", inner)
+    # dummies to the ring: met1 over the bodies, between the head pads so that no notch forms
     if dummy_net == "b":
         for r in range(rows):
-            yc2 = 2 * row_y[r] + height
-            by0, by1 = centred(yc2, STUB_W)
-            sx_left = centred(2 * (dummies - 1) * pitch + w, STUB_W)[1]
-            sx_right = centred(2 * (columns - dummies) * pitch + w, STUB_W)[0]
-            cell.rect("met1", Box(inner.x0, by0, sx_left, by1), "b")
-            cell.rect("met1", Box(sx_right, by0, inner.x1, by1), "b")
+            by0, by1 = row_y[r] + HEAD, row_y[r] + HEAD + l
+            cell.rect("met1", Box(inner.x0, by0, (dummies - 1) * pitch + w, by1), "b")
+            cell.rect("met1", Box((columns - dummies) * pitch, by0, inner.x1, by1), "b")
     cell.normalise()
     return cell
