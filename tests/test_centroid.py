@@ -12,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from brequa import cli, tech
-from brequa.primitives import diffpair, mirror
+from brequa.primitives import diffpair, mirror, resarray
 from brequa.verify import centroid
 
 T = tech
@@ -33,6 +33,12 @@ NETS = {
     "dABBA":  "s da s db s da",
 }
 GATES = {"A": "ga", "B": "gb"}
+
+# synthetic resistor array, in nm
+RES_W_NM     = 1000
+RES_L_NM     = 4000
+RES_HEAD_NM  = 600
+RES_PITCH_NM = 1500
 
 
 # ------------------------------------------------------------------------------
@@ -110,9 +116,46 @@ def pair(path, row="dABBAd", shift=None, transpose=False, unlabelled=(), open_en
     return drawing.write(path)
 
 
-def check(path):
+def resistors(path, row="dABBAd", ends=None, shift=None, joints=(), widths=None, pitch=RES_PITCH_NM,
+              transpose=False, heads=True, name=None):
+    """A row of vertical poly strips, each body under polyres between a head below and a head
+    above. A letter's unit has its ends labelled x1 below and x2 above, a dummy ('d') has both
+    heads strapped on met1 and labelled b, and a '.' leaves its place empty. `ends` sets a
+    unit's two labels (None for none), `joints` = (index, 'bot' or 'top') joins that head of a
+    unit to the next unit's on met1, and `heads=False` leaves out every top head."""
+    ends = ends or {}
+    shift = shift or {}
+    widths = widths or {}
+    drawing = Drawing(name or f"res_{row}", transpose)
+    centres = []
+    for i, letter in enumerate(row):
+        x = i * pitch + shift.get(i, 0)
+        w = widths.get(i, RES_W_NM)
+        cx = x + w // 2
+        centres.append(cx)
+        if letter == ".":
+            continue
+        drawing.box("poly", x, -RES_HEAD_NM, x + w, RES_L_NM + (RES_HEAD_NM if heads else 0))
+        drawing.box("polyres", x, 0, x + w, RES_L_NM)
+        if letter == "d":
+            bottom, top = "b", None
+            drawing.box("met1", cx - CUT_NM // 2, -RES_HEAD_NM // 2 - CUT_NM // 2,
+                        cx + CUT_NM // 2, RES_L_NM + RES_HEAD_NM // 2 + CUT_NM // 2)
+        else:
+            bottom, top = ends.get(i, (f"{letter.lower()}1", f"{letter.lower()}2"))
+        drawing.stack(cx, -RES_HEAD_NM // 2, bottom)
+        if heads:
+            drawing.stack(cx, RES_L_NM + RES_HEAD_NM // 2, top)
+    for i, side in joints:
+        y = -RES_HEAD_NM // 2 if side == "bot" else RES_L_NM + RES_HEAD_NM // 2
+        drawing.box("met1", centres[i] - CUT_NM // 2, y - CUT_NM // 2, centres[i + 1] + CUT_NM // 2,
+                    y + CUT_NM // 2)
+    return drawing.write(path)
+
+
+def check(*paths):
     lines = []
-    status = centroid.run([str(path)], out=lines.append)
+    status = centroid.run([str(path) for path in paths], out=lines.append)
     return status, lines
 
 
@@ -275,19 +318,23 @@ def test_built_mirror_is_one_group_by_hand(tmp_path, case):
         assert [c * cell.nm_per_dbu for c in device.centroid] == point
 
 
-def patched_build(tmp_path, fault, case):
-    """Build one case from a copy of the package with tests/faults/FAULT.patch applied;
-    returns the GDS written."""
+def patched_builds(tmp_path, fault, cases):
+    """Build cases from a copy of the package with tests/faults/FAULT.patch applied; returns
+    the GDS written, by name."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    case = ROOT / "tests" / "cases" / f"{case}.toml"
-    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", str(case), "--out", "out"],
+    paths = [str(ROOT / "tests" / "cases" / f"{case}.toml") for case in cases]
+    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", *paths, "--out", "out"],
                          cwd=copy, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    return next((copy / "out" / "gds").glob("*.gds"))
+    return sorted((copy / "out" / "gds").glob("*.gds"))
+
+
+def patched_build(tmp_path, fault, case):
+    return patched_builds(tmp_path, fault, [case])[0]
 
 
 def test_mirror_pair_swap_fails(tmp_path):
@@ -331,6 +378,236 @@ def test_separate_strips_are_not_one_group(tmp_path):
     assert misses(lines) == ["centroid: FAIL strips: device ga (da, s) has no partner",
                              "centroid: FAIL strips: device gb (db, s) has no partner",
                              "centroid: FAIL (1 of 1 cell)"]
+
+
+# ------------------------------------------------------------------------------
+# Resistor arrays
+# ------------------------------------------------------------------------------
+
+def test_resistor_array_passes(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds"))
+    assert status == 0
+    assert lines == [
+        "res_dABBAd: resistor units 6, dummies 2",
+        "  output                     units        x um        y um    dx nm    dy nm",
+        "  a (a1, a2)                     2      4.2500      2.0000      0.0      0.0",
+        "  b (b1, b2)                     2      4.2500      2.0000      0.0      0.0",
+        "  group {a,b} spread                                            0.0      0.0",
+        "centroid: pass res_dABBAd group {a,b}: spread x 0.0 nm, y 0.0 nm < 5 nm",
+        "centroid: PASS (1 cell)"]
+
+
+@pytest.mark.parametrize("transpose", [False, True], ids=["x", "y"])
+def test_resistor_unit_moved_one_grid_step(tmp_path, transpose):
+    """Output a's one unit at the centre of b's two, moved by 5 nm."""
+    axis = "y" if transpose else "x"
+    status, lines = check(resistors(tmp_path / "r.gds", "dBABd", shift={2: 5}, transpose=transpose))
+    assert status == 1
+    assert misses(lines) == [f"centroid: FAIL res_dBABd group {{a,b}}: spread {axis} 5.0 nm >= 5 nm",
+                             "centroid: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("shift_nm, spread", [(5, "2.5"), (9, "4.5"), (10, None)])
+def test_resistor_unit_of_two_moved(tmp_path, shift_nm, spread):
+    """One of a's two units moved: half the step shows in a's centroid."""
+    status, lines = check(resistors(tmp_path / "r.gds", shift={4: shift_nm}))
+    if spread is None:
+        assert status == 1
+        assert misses(lines)[0] == "centroid: FAIL res_dABBAd group {a,b}: spread x 5.0 nm >= 5 nm"
+        return
+    assert status == 0
+    assert f"centroid: pass res_dABBAd group {{a,b}}: spread x {spread} nm, y 0.0 nm < 5 nm" in lines
+
+
+def test_resistor_units_swapped(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", "dBABAd"))
+    assert status == 1
+    assert misses(lines) == ["centroid: FAIL res_dBABAd group {a,b}: spread x 1500.0 nm >= 5 nm",
+                             "centroid: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("rows, moved, step_nm, spread_nm", [
+    (("dABBAd", "dBAABd"), 4, 0, 0), (("dABBAd", "dBAABd"), 4, 10, 5),
+    (("dBABd", "dABAd"), 2, 0, 0), (("dBABd", "dABAd"), 2, 10, 10),
+], ids=["equal", "equal-moved", "unequal", "unequal-moved"])
+def test_resistor_order_of_a_and_b(tmp_path, rows, moved, step_nm, spread_nm):
+    """The same drawing with a and b exchanged, the moved unit one output's in the first and
+    the other's in the second: the same spread and verdict, each centroid where the other's was."""
+    cells = [centroid.read_cell(resistors(tmp_path / f"{row}.gds", row, shift={moved: step_nm}))
+             for row in rows]
+    assert cells[0].groups[0].spread == cells[1].groups[0].spread
+    assert cells[0].groups[0].spread[0] * cells[0].nm_per_dbu == spread_nm
+    assert [centroid.verdicts(cell)[1] for cell in cells] == [step_nm == 0] * 2
+    found = [{device.gate: (device.fingers, device.centroid) for device in cell.groups[0].devices}
+             for cell in cells]
+    assert found[0]["a"] == found[1]["b"] and found[0]["b"] == found[1]["a"]
+
+
+def test_resistor_centroid_weighted_by_area(tmp_path):
+    """a's units are 1 and 2 um wide, centred at 3.5 and 13.0 um: (3.5 + 2 x 13.0) / 3 um."""
+    path = resistors(tmp_path / "r.gds", widths={4: 2000}, pitch=3000)
+    devices = {device.gate: device for device in centroid.read_cell(path).groups[0].devices}
+    assert devices["a"].centroid == (Fraction(29500, 3), Fraction(RES_L_NM, 2))
+    assert devices["b"].centroid == (Fraction(8000), Fraction(RES_L_NM, 2))
+
+
+def test_resistor_series_joints(tmp_path):
+    """Pairs of units joined at their top heads by unlabelled met1: each pair is one chain
+    from x1 to x2, and a's two chains are one output."""
+    joints = [(1, "top"), (3, "top"), (5, "top"), (7, "top")]
+    ends = {i: (f"{letter}{1 + i % 2}", None) for i, letter in enumerate("daabbbbaad") if letter != "d"}
+    path = resistors(tmp_path / "r.gds", "dAABBBBAAd", ends=ends, joints=joints)
+    status, lines = check(path)
+    assert status == 0
+    assert "  a (a1, a2)                     4      7.2500      2.0000      0.0      0.0" in lines
+
+
+def test_resistor_end_unlabelled_and_dangling(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", ends={1: ("a1", None)}))
+    assert status == 1
+    found = misses(lines)
+    assert len(found) == 2 and found[-1] == "centroid: FAIL (1 of 1 cell)"
+    assert found[0].startswith("centroid: FAIL res_dABBAd: resistor at (2.000, 2.000) um: "
+                               "its end net $")
+    assert found[0].endswith(" carries no label and reaches no other unit")
+
+
+def test_resistors_joined_to_three_labels(tmp_path):
+    ends = {1: ("a1", None), 2: ("a2", None), 3: ("b1", None)}
+    path = resistors(tmp_path / "r.gds", "dABBd", ends=ends, joints=[(1, "top"), (2, "top")])
+    status, lines = check(path)
+    assert status == 1
+    assert misses(lines)[0] == ("centroid: FAIL res_dABBd: 3 resistors from (2.000, 2.000) um, "
+                                "joined at unlabelled nets, reach 3 labelled nets (a1, a2, b1), not 2")
+
+
+def test_resistor_with_one_end(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", heads=False))
+    assert status == 1
+    assert misses(lines)[0] == ("centroid: FAIL res_dABBAd: resistor at (0.500, 2.000) um: "
+                                "poly ends 1, not 2")
+
+
+def test_resistor_lone_output(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", "dAAd"))
+    assert status == 1
+    assert misses(lines) == ["centroid: FAIL res_dAAd: device a (a1, a2) has no partner",
+                             "centroid: FAIL (1 of 1 cell)"]
+
+
+def test_resistor_units_all_dummies(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", "dddd"))
+    assert status == 1
+    assert lines[0] == "centroid: FAIL res_dddd: all 4 resistor units are dummies, no output found"
+
+
+def test_polyres_without_poly(tmp_path):
+    drawing = Drawing("marker")
+    drawing.box("polyres", 0, 0, 1000, 4000)
+    drawing.box("polyres", 1500, 0, 2500, 4000)
+    status, lines = check(drawing.write(tmp_path / "marker.gds"))
+    assert status == 1
+    assert lines == ["centroid: FAIL marker: polyres drawn, but no resistor found (poly over polyres)",
+                     "centroid: FAIL (1 of 1 cell)"]
+
+
+def test_resistor_file_cut_short(tmp_path):
+    whole = pathlib.Path(resistors(tmp_path / "r.gds"))
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole.read_bytes()[:len(whole.read_bytes()) // 2])
+    status, lines = check(cut)
+    assert status == 1
+    assert lines[0].startswith(f"centroid: FAIL {cut}: not a readable GDS")
+    assert lines[-1] == "centroid: FAIL (1 of 1 cell)"
+
+
+def test_pair_and_resistors_in_one_cell(tmp_path):
+    """A pair and a resistor array 20 um above it, in one cell: two groups, each judged alone."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    mixed = layout.create_cell("mixed")
+    for source, dy in ((pair(tmp_path / "p.gds"), 0), (resistors(tmp_path / "r.gds"), 20000)):
+        drawn = kdb.Layout()
+        drawn.read(source)
+        for index in drawn.layer_indexes():
+            info = drawn.get_info(index)
+            target = mixed.shapes(layout.layer(info.layer, info.datatype))
+            for shape in drawn.top_cell().shapes(index).each():
+                target.insert(shape, kdb.ICplxTrans(0, dy))
+    path = tmp_path / "mixed.gds"
+    layout.write(str(path))
+    status, lines = check(path)
+    assert status == 0, lines
+    assert lines[0] == "mixed: gates 6, dummies 2; resistor units 6, dummies 2"
+    assert [line.split()[0] for line in lines if line.startswith("  ") and "x um" in line] == \
+        ["device", "output"]
+    assert [line.split(" group ")[1].split(":")[0] for line in lines if " group " in line and
+            line.startswith("centroid: pass")] == ["{ga,gb}", "{a,b}"]
+
+
+@pytest.mark.xfail(strict=True, reason="every resistor output of a cell is taken as one array, so two "
+                   "arrays side by side, each about its own centroid, are read as one group and fail")
+def test_two_resistor_arrays_in_one_cell(tmp_path):
+    status, lines = check(resistors(tmp_path / "r.gds", "dABBAd..dCDDCd"))
+    assert status == 0, lines
+
+
+RESARRAY_CASES = sorted(path.stem for path in (ROOT / "tests" / "cases").glob("resarray_*.toml"))
+
+
+@pytest.mark.parametrize("case", RESARRAY_CASES)
+def test_built_resarray_by_hand(tmp_path, case):
+    """Each output's units and centroid against a count from the pattern: unit c of a row sits
+    at the array's left edge plus c (w + 0.5 um) plus w / 2, at the middle of its row's body."""
+    path, params = built(tmp_path, case)
+    status, lines = check(path)
+    assert status == 0, "\n".join(lines)
+
+    outs = resarray.outputs(params["units"])
+    rows = resarray.pattern(outs, params.get("rows", 1))
+    dummies = params.get("dummies", 1)
+    w_nm = T.to_grid(params["w_um"]) * T.GRID_NM
+    pitch_nm = w_nm + 500
+
+    layout = kdb.Layout()
+    layout.read(str(path))
+    marker = layout.layer(*T.LAYERS["polyres"])
+    bodies = kdb.Region(layout.top_cell().begin_shapes_rec(marker)).merged()
+    boxes = [polygon.bbox() for polygon in bodies.each()]
+    left = min(box.left for box in boxes)
+    middles = sorted({Fraction(box.bottom + box.top, 2) for box in boxes})
+    assert len(middles) == len(rows)
+
+    where = {}
+    for middle, row in zip(middles, rows):
+        for c, k in enumerate(row):
+            x = left + (dummies + c) * pitch_nm + Fraction(w_nm, 2)
+            where.setdefault(outs[k][0], []).append((x, middle))
+
+    cell = centroid.read_cell(str(path))
+    assert len(cell.groups) == 1
+    devices = {device.gate: device for device in cell.groups[0].devices}
+    assert sorted(devices) == [letter for letter, _, _ in outs]
+    for letter, _, count in outs:
+        points = where[letter]
+        assert devices[letter].sd == frozenset((f"{letter}1", f"{letter}2"))
+        assert devices[letter].fingers == len(points) == count
+        assert [c * cell.nm_per_dbu for c in devices[letter].centroid] == \
+            [sum(p[axis] for p in points) / len(points) for axis in (0, 1)]
+    assert cell.units == sum(len(row) + 2 * dummies for row in rows)
+    assert cell.unit_dummies == 2 * dummies * len(rows)
+
+
+def test_res_unit_swap_fails(tmp_path):
+    """tests/faults/res_unit_swap.patch, applied to a copy of the package, exchanges the first
+    units of a and b in row 0; the netlist follows, so only this check can see it."""
+    paths = patched_builds(tmp_path, "res_unit_swap", RESARRAY_CASES)
+    assert len(paths) == len(RESARRAY_CASES)
+    status, lines = check(*paths)
+    assert status == 1
+    assert lines[-1] == f"centroid: FAIL ({len(paths)} of {len(paths)} cells)"
+    for path in paths:
+        assert any(line.startswith(f"centroid: FAIL {path.stem} group {{") for line in lines), path.stem
 
 
 # ------------------------------------------------------------------------------

@@ -318,8 +318,52 @@ def test_diffusion_outside_the_ring(tmp_path):
 def test_no_diffusion(tmp_path):
     status, lines = check(cell(tmp_path / "c.gds", diff=()))
     assert status == 1
-    assert misses(lines) == ["ring: FAIL c: no device diffusion (no diff drawn)",
-                             "ring: FAIL (1 of 1 cell)"]
+    assert misses(lines) == ["ring: FAIL c: no device (no diff, and no resistor body of poly under "
+                             "polyres)", "ring: FAIL (1 of 1 cell)"]
+
+
+# a resistor's poly with its body under polyres, inside the standard ring's hole
+RES_POLY = (1000, 600, 1500, 2600)
+RES_BODY = (1000, 1000, 1500, 2200)
+
+
+def resistor_cell(path, poly=(RES_POLY,), polyres=(RES_BODY,)):
+    drawing = Drawing()
+    draw_ring(drawing)
+    for box in poly:
+        drawing.box("poly", *box)
+    for box in polyres:
+        drawing.box("polyres", *box)
+    return drawing.write(path)
+
+
+def test_resistor_body_inside_the_ring(tmp_path):
+    status, lines = check(resistor_cell(tmp_path / "c.gds"))
+    assert status == 0, lines
+    assert lines[-1] == "ring: PASS (1 cell)"
+
+
+@pytest.mark.parametrize("moved, outside", [
+    ((6000, 0, 6500, 1200), "(6.000, 0.000) to (6.500, 1.200) um"),
+    ((4300, 1000, 4800, 2200), "(4.500, 1.000) to (4.800, 2.200) um"),
+], ids=["outside", "across-the-edge"])
+def test_resistor_body_outside_the_ring(tmp_path, moved, outside):
+    x0, y0, x1, y1 = moved
+    path = resistor_cell(tmp_path / "c.gds", poly=(RES_POLY, (x0, y0 - 400, x1, y1 + 400)),
+                         polyres=(RES_BODY, moved))
+    status, lines = check(path)
+    assert status == 1
+    assert misses(lines) == [f"ring: FAIL c ring 1 {RING_AT}: resistor body {outside} lies outside "
+                             f"the ring's hole", "ring: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("poly, polyres", [((), (RES_BODY,)), ((RES_POLY,), ())],
+                         ids=["polyres-alone", "poly-alone"])
+def test_no_resistor_body(tmp_path, poly, polyres):
+    status, lines = check(resistor_cell(tmp_path / "c.gds", poly=poly, polyres=polyres))
+    assert status == 1
+    assert misses(lines) == ["ring: FAIL c: no device (no diff, and no resistor body of poly under "
+                             "polyres)", "ring: FAIL (1 of 1 cell)"]
 
 
 def test_no_tap(tmp_path):
@@ -447,6 +491,7 @@ def test_built_cases(tmp_path):
     status, lines = check(*paths)
     assert status == 0, "\n".join(lines)
     assert lines[-1] == f"ring: PASS ({len(cases)} cells)"
+    assert len([path for path in paths if path.stem.startswith("resarray_")]) >= 6
 
     # the rings of each cell, outermost first: the pairs' own ring, or the ring case's kind
     want = [f"{path.stem} ring {n} {kind} " for case, path in zip(cases, paths)

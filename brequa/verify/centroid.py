@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from .. import tech
 from . import gds
-from .gds import CheckError, read
+from .gds import CheckError, count_text, read
 
 T = tech
 
@@ -25,8 +25,9 @@ JOINS = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"),
 # ------------------------------------------------------------------------------
 
 class Device:
-    """Fingers that share a gate net and one set of s/d nets. Gate areas and moments are
-    kept as integers in database units: twice the area, six times the first moments."""
+    """Fingers that share a gate net and one set of s/d nets, or the units of one resistor
+    output, named by its output and its two labelled ends. Areas and moments are kept as
+    integers in database units: twice the area, six times the first moments."""
 
     def __init__(self, gate, sd):
         self.gate = gate
@@ -52,8 +53,9 @@ class Device:
 
 
 class Group:
-    def __init__(self, devices):
+    def __init__(self, devices, resistors=False):
         self.devices = sorted(devices, key=lambda d: (d.gate, sorted(d.sd)))
+        self.resistors = resistors
 
     @property
     def name(self):
@@ -78,6 +80,8 @@ class CellReport:
         self.nm_per_dbu = nm_per_dbu
         self.gates = 0
         self.dummies = 0
+        self.units = 0
+        self.unit_dummies = 0
         self.groups = []
         self.problems = []
 
@@ -127,10 +131,14 @@ def extract(layout, top):
     """Connect the drawn layers and return the extractor and its layers by name."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {}
-    for name in ("diff",) + CONDUCTORS:
+    for name in ("diff", "polyres") + CONDUCTORS:
         layers[name] = l2n.make_layer(layout.layer(*T.LAYERS[name]), name)
     layers["sd"] = layers["diff"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
+
+    # a resistor body does not conduct, so the two heads of a unit are two nets
+    layers["poly"] = layers["poly"] - layers["polyres"]
+    l2n.register(layers["poly"], "poly_wire")
 
     for name in CONDUCTORS + ("sd",):
         l2n.connect(layers[name])
@@ -172,17 +180,48 @@ def read_cell(path):
             raise CheckError(f"{cell.name}: no {layer} net found at {place(polygon, dbu)}")
         return net.name or None, net.expanded_name()
 
+    diff = flat(layout, top, "diff")
+    poly = flat(layout, top, "poly")
+    polyres = flat(layout, top, "polyres")
+    gates = poly & diff
+    bodies = poly & polyres
+    if gates.is_empty() and bodies.is_empty():
+        if not polyres.is_empty():
+            raise CheckError(f"{cell.name}: polyres drawn, but no resistor found "
+                             f"(poly over polyres)")
+        raise CheckError(f"{cell.name}: no gate found (poly over diff)")
+
+    devices = outputs = []
+    if not gates.is_empty():
+        devices = transistors(cell, layout, top, gates, diff - poly, net_of)
+    if not bodies.is_empty():
+        outputs = resistors(cell, dbu, bodies, poly - polyres, net_of)
+    if cell.problems:
+        cell.groups = []
+        return cell
+    if not devices and not outputs:
+        if not gates.is_empty():
+            raise CheckError(f"{cell.name}: all {cell.gates} gates are dummies, no device found")
+        raise CheckError(f"{cell.name}: all {cell.units} resistor units are dummies, "
+                         f"no output found")
+
+    # every resistor output of the cell is one array
+    if outputs:
+        cell.groups.append(Group(outputs, resistors=True))
+    for group in cell.groups:
+        if len(group.devices) == 1:
+            cell.problems.append(f"device {group.devices[0].label} has no partner")
+    return cell
+
+
+def transistors(cell, layout, top, gates, sd, net_of):
+    """Fingers into devices and devices into groups; the groups go to the cell's report.
+    Returns the devices."""
+    dbu = layout.dbu
+
     # body nets, through tap and nwell
     body = {net_of("tap", polygon)[1] for polygon in flat(layout, top, "tap").each()}
 
-    diff = flat(layout, top, "diff")
-    poly = flat(layout, top, "poly")
-    gates = poly & diff
-    sd = diff - poly
-    if gates.is_empty():
-        raise CheckError(f"{cell.name}: no gate found (poly over diff)")
-
-    # fingers into devices
     devices = {}
     touching = {}
     for gate in gates.each():
@@ -208,10 +247,8 @@ def read_cell(path):
         for p in sides:
             touching.setdefault(p.bbox().to_s(), []).append(device)
 
-    if cell.problems:
-        return cell
-    if not devices:
-        raise CheckError(f"{cell.name}: all {cell.gates} gates are dummies, no device found")
+    if cell.problems or not devices:
+        return list(devices.values())
 
     # groups: devices that share a gate net, or whose fingers touch one diffusion region
     parent = {device: device for device in devices.values()}
@@ -236,10 +273,85 @@ def read_cell(path):
     for device in devices.values():
         members.setdefault(root(device), []).append(device)
     cell.groups = sorted((Group(group) for group in members.values()), key=lambda g: g.name)
-    for group in cell.groups:
-        if len(group.devices) == 1:
-            cell.problems.append(f"device {group.devices[0].label} has no partner")
-    return cell
+    return list(devices.values())
+
+
+def resistors(cell, dbu, bodies, wire, net_of):
+    """Resistor units into outputs. A unit is one piece of poly under polyres, and its ends
+    are the two pieces of poly that meet it. Units joined at an unlabelled net are in series;
+    an output is every unit whose chain reaches the same labelled nets. Returns the outputs."""
+    units = []
+    for body in sorted(bodies.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        cell.units += 1
+        edges = kdb.Region(body).edges()
+        ends = [p for p in wire.interacting(kdb.Region(body)).each()
+                if not (kdb.Region(p).edges() & edges).is_empty()]
+        if len(ends) != 2:
+            cell.problems.append(f"resistor at {place(body, dbu)}: poly ends {len(ends)}, not 2")
+            continue
+        nets = [net_of("poly", p) for p in ends]
+        if nets[0][1] == nets[1][1]:
+            cell.unit_dummies += 1
+            continue
+        units.append((body, nets))
+    if cell.problems:
+        return []
+
+    # unlabelled nets and the unit ends on them
+    labels = {key: name for _, nets in units for name, key in nets if name is not None}
+    on_net = {}
+    for n, (_, nets) in enumerate(units):
+        for _, key in nets:
+            if key not in labels:
+                on_net.setdefault(key, []).append(n)
+    for key, members in sorted(on_net.items()):
+        if len(members) == 1:
+            cell.problems.append(f"resistor at {place(units[members[0]][0], dbu)}: its end net "
+                                 f"{key} carries no label and reaches no other unit")
+    if cell.problems:
+        return []
+
+    # chains: units joined at unlabelled nets
+    parent = list(range(len(units)))
+
+    def root(n):
+        while parent[n] != n:
+            n = parent[n]
+        return n
+
+    for members in on_net.values():
+        for n in members[1:]:
+            parent[root(n)] = root(members[0])
+    chains = {}
+    for n in range(len(units)):
+        chains.setdefault(root(n), []).append(n)
+
+    outputs = {}
+    for members in chains.values():
+        reached = frozenset(labels[key] for n in members for _, key in units[n][1] if key in labels)
+        if len(reached) != 2:
+            names = ", ".join(sorted(reached)) or "none"
+            cell.problems.append(f"{count_text(len(members), 'resistor')} from "
+                                 f"{place(units[members[0]][0], dbu)}, joined at unlabelled nets, "
+                                 f"reach {len(reached)} labelled nets ({names}), not 2")
+            continue
+        output = outputs.setdefault(reached, Device(None, reached))
+        for n in members:
+            output.add(*moments(units[n][0]))
+    for reached, output in outputs.items():
+        output.gate = output_name(reached, outputs)
+    return list(outputs.values())
+
+
+def output_name(ends, outputs):
+    """X for the ends X1 and X2; the ends joined by '-' when they do not share a stem, or when
+    another output has the same stem."""
+    stems = {end.rstrip("0123456789") for end in ends}
+    stem = stems.pop() if len(stems) == 1 else ""
+    if stem and all(other == ends or {end.rstrip("0123456789") for end in other} != {stem}
+                    for other in outputs):
+        return stem
+    return "-".join(sorted(ends))
 
 
 # ------------------------------------------------------------------------------
@@ -255,11 +367,18 @@ def nm_text(value):
 
 def table(cell):
     um = cell.nm_per_dbu / 1000
-    lines = [f"{cell.name}: gates {cell.gates}, dummies {cell.dummies}"]
-    if not cell.groups:
-        return lines
-    lines += [f"  {'device':<24}{'fingers':>8}{'x um':>12}{'y um':>12}{'dx nm':>9}{'dy nm':>9}"]
+    counts = []
+    if cell.gates or not cell.units:
+        counts.append(f"gates {cell.gates}, dummies {cell.dummies}")
+    if cell.units:
+        counts.append(f"resistor units {cell.units}, dummies {cell.unit_dummies}")
+    lines = [f"{cell.name}: {'; '.join(counts)}"]
+    heading = None
     for group in cell.groups:
+        if heading != group.resistors:
+            heading = group.resistors
+            lines.append(f"  {'output' if heading else 'device':<24}{'units' if heading else 'fingers':>8}"
+                         f"{'x um':>12}{'y um':>12}{'dx nm':>9}{'dy nm':>9}")
         centre_x, centre_y = group.centroid
         for device in group.devices:
             x, y = device.centroid

@@ -31,6 +31,10 @@ def read(path):
     return layout, top
 
 
+def count_text(n, noun):
+    return f"{n} {noun}" if n == 1 else f"{n} {noun}s"
+
+
 def run(label, paths, read_cell, table, verdicts, out=print):
     """Read every file into a cell report with `read_cell`, print its `table` and its
     `verdicts` (the miss lines and whether it passed). Returns the exit status (1 on any miss)."""

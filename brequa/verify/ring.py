@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from .. import tech
 from . import gds
-from .gds import CheckError, read
+from .gds import CheckError, count_text, read
 
 T = tech
 
@@ -89,10 +89,6 @@ def is_loop(region):
     return len(polygons) == 1 and polygons[0].holes() == 1
 
 
-def count_text(n, noun):
-    return f"{n} {noun}" if n == 1 else f"{n} {noun}s"
-
-
 def loop_text(region):
     polygons = list(region.each())
     holes = sum(polygon.holes() for polygon in polygons)
@@ -129,8 +125,8 @@ def read_cell(path):
     def flat(name):
         return kdb.Region(top.begin_shapes_rec(layout.layer(*T.LAYERS[name]))).merged()
 
-    layers = {name: flat(name) for name in ("tap", "diff", "li1", "licon", "mcon", "met1",
-                                            "nwell", "dnwell", "nsdm", "psdm")}
+    layers = {name: flat(name) for name in ("tap", "diff", "poly", "polyres", "li1", "licon",
+                                            "mcon", "met1", "nwell", "dnwell", "nsdm", "psdm")}
     if layers["tap"].is_empty():
         raise CheckError(f"{cell.name}: no ring (no tap)")
 
@@ -161,13 +157,17 @@ def read_cell(path):
             cell.problems.append(f"deep n-well {extent(cell, deep.bbox())} has no n-well ring over "
                                  f"its edge")
 
-    # device diffusion inside every ring
+    # device diffusion and resistor bodies inside every ring
     diff = layers["diff"]
-    if diff.is_empty():
-        cell.problems.append("no device diffusion (no diff drawn)")
+    bodies = layers["poly"] & layers["polyres"]
+    if diff.is_empty() and bodies.is_empty():
+        cell.problems.append("no device (no diff, and no resistor body of poly under polyres)")
     for ring in cell.rings:
         for piece in sorted((diff - kdb.Region(ring.hole)).each(), key=order):
             ring.problems.append(f"diff {extent(cell, piece.bbox())} lies outside the ring's hole")
+        for piece in sorted((bodies - kdb.Region(ring.hole)).each(), key=order):
+            ring.problems.append(f"resistor body {extent(cell, piece.bbox())} lies outside the "
+                                 f"ring's hole")
     return cell
 
 

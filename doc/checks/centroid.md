@@ -3,23 +3,28 @@
 ## 1. Function
 
 `brequa centroid GDS...` reads each layout with klayout.db and confirms that the devices of every
-matched group share one gate-area centroid. It takes nothing from the generator: the devices, their
-nets and their groups are found from the drawn layers and the pin labels alone, so a pair whose
-fingers were placed wrongly fails here even when its netlist and LVS agree. The code is
+matched group share one centroid: the gate-area centroid of transistors, and the body-area
+centroid of the outputs of a resistor array. It takes nothing from the generator: the devices,
+their nets and their groups are found from the drawn layers and the pin labels alone, so a pair
+whose fingers were placed wrongly fails here even when its netlist and LVS agree. The code is
 `brequa/verify/centroid.py`.
 
-`make centroid` runs it on every pair and mirror layout in `build/gds/` (`diffpair_*.gds` and
-`mirror_*.gds`), and `make test` runs it after pytest and before `signoff run`. The ring cases hold
-a single device, which has no partner to match, so they are left out. A mirror is one group: its
-reference and outputs share the gate `ref` and the source `s`, and each is told apart by its
-drain. A cascoded mirror is two groups: the mirror devices on `ref`, and the cascodes on `cb`
-together with the bias device, which shares their gate.
+`make centroid` runs it on every pair, mirror and resistor array layout in `build/gds/`
+(`diffpair_*.gds`, `mirror_*.gds` and `resarray_*.gds`), and `make test` runs it after pytest and
+before `signoff run`. The ring cases hold a single device, which has no partner to match, so they
+are left out. A mirror is one group: its reference and outputs share the gate `ref` and the
+source `s`, and each is told apart by its drain. A cascoded mirror is two groups: the mirror
+devices on `ref`, and the cascodes on `cb` together with the bias device, which shares their
+gate. A resistor array is one group of all its outputs.
 
 ## 2. Method
 
+### 2.1 Transistors
+
 1. The single top cell is flattened. Connectivity is extracted with klayout.db's
    `LayoutToNetlist` through poly, diffusion, tap, n-well, licon, li1, mcon, met1, via1, met2, via2
-   and met3. The labels on li1 to met3 name the nets.
+   and met3. The labels on li1 to met3 name the nets. Poly under polyres is left out of the
+   connectivity, because a resistor's body joins its two ends only through its resistance.
 2. Every polygon of poly over diffusion is one finger. Its gate net is the poly's net, and its two
    source/drain nets are those of the diffusion (diffusion not under poly) on its two sides.
 3. A net that touches tap is a body net. A finger whose gate is on a body net is a dummy and takes
@@ -38,6 +43,34 @@ together with the bias device, which shares their gate.
    group passes when both spreads are under one grid step, 5 nm. Two devices 5 nm apart fail, and
    2.5 nm (half a grid step, which an odd finger width can give) passes.
 
+### 2.2 Resistor arrays
+
+A cell that holds poly under polyres is read as a resistor array, with the same connectivity as
+in section 2.1, in the steps below. A cell may hold transistors and resistors together. Its
+transistor groups are then found as in section 2.1, and the resistor outputs form one group of
+their own.
+
+1. Every polygon of poly AND polyres is one unit, and its area is the unit's weight. Its two ends
+   are the two pieces of conducting poly (poly NOT polyres) that share an edge with it, and each
+   end's net is the net of that piece.
+2. A unit whose two ends are on one net is a dummy and takes no part. The generator's dummies
+   have both heads on the body `b` or on a named dummy net.
+3. Units that share an unlabelled net are joined into one chain. The generator's series joints
+   carry no label, so each series output is one chain.
+4. A chain is known by the set of labelled nets that its units reach, and every chain with the
+   same set is one output. The units of a parallel output each reach both labelled ends, so they
+   fall in one output, and so do two series chains between the same two ends.
+5. An output is named after its two ends, `a` for the ends `a1` and `a2`. When the ends do not
+   share a name before their last digits, or another output has the same stem, the output is
+   named by its ends joined by `-`, as `in-out`.
+6. Every output of the cell is one group. Each output's centroid is the area-weighted centroid of
+   its units' bodies, computed exactly as in section 2.1, and the group passes or fails on its
+   spread as in step 7 of section 2.1.
+
+A unit that the check cannot place in an output fails the cell, with its cause named (section
+4): a body with other than two poly ends, an unlabelled end that no other unit reaches, and a
+chain that reaches other than two labelled nets.
+
 ## 3. Output
 
 Each cell gets a table, then one verdict line per group. The table below was printed by
@@ -53,8 +86,23 @@ diffpair_nnvt_w4p0_l0p5_nf8_d2_r2: gates 24, dummies 8
 centroid: pass diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 group {ga,gb}: spread x 0.0 nm, y 0.0 nm < 5 nm
 ```
 
-`dx` and `dy` are each device's distance from the group's centroid. Figures in nm are cut toward
-zero at 0.1 nm, so a spread under the limit never prints as the limit. A missed group prints
+A resistor array prints its units and dummies, and one row per output with the output's ends
+and its count of units. The table below was printed by `make centroid` for
+`tests/cases/resarray_w0p69_l3_up3xp2x2_dndn.toml`, with a third of a unit (three units in
+parallel), half a unit and two units in series (work tree on top of commit 5bf123c).
+
+```
+resarray_w0p69_l3p0_up3xp2x2_d1_dndn: resistor units 9, dummies 2
+  output                     units        x um        y um    dx nm    dy nm
+  a (a1, a2)                     3      6.0200      6.5950      0.0      0.0
+  b (b1, b2)                     2      6.0200      6.5950      0.0      0.0
+  c (c1, c2)                     2      6.0200      6.5950      0.0      0.0
+  group {a,b,c} spread                                          0.0      0.0
+centroid: pass resarray_w0p69_l3p0_up3xp2x2_d1_dndn group {a,b,c}: spread x 0.0 nm, y 0.0 nm < 5 nm
+```
+
+In both tables, `dx` and `dy` are each device's distance from the group's centroid. Figures in
+nm are cut toward zero at 0.1 nm, so a spread under the limit never prints as the limit. A missed group prints
 `centroid: FAIL CELL group {ga,gb}: spread x 5.0 nm >= 5 nm` for each axis that misses. The last
 line is `centroid: PASS (N cells)`, or `centroid: FAIL (K of N cells)` with exit status 1.
 
@@ -68,17 +116,25 @@ causes are listed below.
 | the file is missing | `no such file` |
 | KLayout cannot read it | `not a readable GDS (...)` |
 | no top cell, or more than one | `no top cell`, `2 top cells (one, two)` |
-| no poly over diffusion | `no gate found (poly over diff)` |
+| no poly over diffusion, and no polyres | `no gate found (poly over diff)` |
+| polyres, but no poly under it, and no gate | `polyres drawn, but no resistor found (poly over polyres)` |
 | every gate is on the body | `all N gates are dummies, no device found` |
+| every resistor unit is a dummy | `all N resistor units are dummies, no output found` |
 | a gate net without a label | `gate at (x, y) um: its poly net $N carries no label` |
 | a gate with one diffusion side | `gate ga at (x, y) um: s/d neighbours 1, not 2` |
-| a device alone in its group | `device ga (da, s) has no partner` |
+| a device alone in its group | `device ga (da, s) has no partner`, `device a (a1, a2) has no partner` |
+| a resistor body without two poly ends | `resistor at (x, y) um: poly ends 1, not 2` |
+| an unlabelled resistor end that no other unit reaches | `resistor at (x, y) um: its end net $N carries no label and reaches no other unit` |
+| units joined at unlabelled nets that reach other than two labelled nets | `3 resistors from (x, y) um, joined at unlabelled nets, reach 3 labelled nets (a1, a2, b1), not 2` |
 
 ## 5. Tests
 
 `tests/test_centroid.py` draws small pairs with klayout.db on the kit's layer numbers: a diffusion
 strip, poly fingers, contacts and met1 on every region and gate, labels, and a dummy wired to a tap.
-It holds the cases below.
+It draws small resistor arrays in the same way: a row of poly strips 1 um wide at a 1.5 um pitch,
+each with a body 4 um long under polyres, a contact and met1 on each head, and the labels `x1`
+below and `x2` above, a dummy at each end with its heads strapped on met1 and labelled `b`. A row
+is written as in `dABBAd`. It holds the cases below.
 
 | test | case | expected |
 |---|---|---|
@@ -93,6 +149,20 @@ It holds the cases below.
 | `test_mirror_pair_swap_fails` | the 1:2:4 mirror built from a copy of the package patched by `tests/faults/mirror_swap.patch`, which swaps the row's first two pairs | fail on x for group `{ref}` |
 | `test_cascode_bias_shift_fails` | the 1:1 cascoded mirror built from a copy patched by `tests/faults/cascode_bias_shift.patch`, which draws the right bias half 10 nm further out | fail on x for group `{cb}` by 5.0 nm, group `{ref}` passes |
 | `test_separate_strips_are_not_one_group` | two devices on strips of their own that share only their source net | fail, each a device with no partner |
+| `test_resistor_array_passes` | the resistor row `dABBAd` | pass, the whole table compared |
+| `test_resistor_unit_moved_one_grid_step` | `dBABd`, a's one unit moved 5 nm, in x and (transposed) in y | fail, spread 5.0 nm |
+| `test_resistor_unit_of_two_moved` | `dABBAd`, one of a's two units moved 5, 9 and 10 nm | pass at 2.5 and 4.5 nm, fail at 5.0 nm |
+| `test_resistor_units_swapped` | `dBABAd`, the first a and b units exchanged | fail, spread 1500.0 nm |
+| `test_resistor_order_of_a_and_b` | `dABBAd` and `dBAABd`, `dBABd` (1:2) and `dABAd` (2:1), as drawn and with one unit moved 10 nm | the same spread and verdict in both orders, each output's centroid where the other's was |
+| `test_resistor_centroid_weighted_by_area` | a's units 1 and 2 um wide at a 3 um pitch | a's centroid at (3.5 + 2 x 13.0) / 3 um, not at the mean of the two units |
+| `test_resistor_series_joints` | `dAABBBBAAd`, each pair of units joined at its top heads by unlabelled met1 | pass, output a of four units |
+| `test_resistor_end_unlabelled_and_dangling`, `test_resistors_joined_to_three_labels` | one unit's top head without a label; three units joined at their top heads | fail, cause named |
+| `test_resistor_with_one_end`, `test_resistor_lone_output`, `test_resistor_units_all_dummies` | no top heads; `dAAd`; `dddd` | fail, cause named |
+| `test_polyres_without_poly`, `test_resistor_file_cut_short` | polyres alone; the first half of a resistor array's file | fail, cause named |
+| `test_pair_and_resistors_in_one_cell` | the pair `dABBAd` and the resistor row `dABBAd` 20 um above it, in one cell | pass, two groups `{ga,gb}` and `{a,b}`, each under its own heading |
+| `test_two_resistor_arrays_in_one_cell` | two arrays `dABBAd` and `dCDDCd` side by side in one cell | listed miss (xfail): read as one group, they fail by 12 um in x (section 6) |
+| `test_built_resarray_by_hand` | every `resarray_*` case | pass; each output's units and centroid equal a hand count from the pattern, exactly |
+| `test_res_unit_swap_fails` | every `resarray_*` case built from a copy patched by `tests/faults/res_unit_swap.patch` | fail on every cell |
 | `test_cli` | a good and a bad file | exit 1 naming the bad cell; exit 0 on the good one alone |
 
 The files that stop the check are tested in `tests/test_gds.py`, which runs each case on both own
@@ -103,7 +173,9 @@ is a usage error.
 The hand count is the second method for the check's figures. Each finger sits at the diffusion's
 edge plus poly.7's end region plus its index times the pitch, L + 2 x 0.055 + 0.17 um (licon.11,
 licon.1), plus L / 2. The centroid of each device is the mean over its fingers. A factor of 2 or
-a swapped A and B would show.
+a swapped A and B would show. For a resistor array, unit c of a row (dummies counted) sits at the
+left edge of the leftmost body plus c times the pitch, W + 0.5 um, plus W / 2, at the middle of
+its row's bodies. Each output's centroid is the mean over its units, which are all of one size.
 
 The `[[fault]]` entry `finger_swap` in `signoff/primitives.toml` applies
 `tests/faults/finger_swap.patch` to a copy of the project, rebuilds the cases and runs
@@ -115,6 +187,33 @@ two-gate cases (`centroid: FAIL (10 of 17 cells)`), for example by 312 nm in x o
 are not touched by the patch. On a clone of b9f59ba with the patch applied and every case
 rebuilt, `signoff run signoff/primitives.toml --only drc,lvs` passed drc and lvs on all 17 cells,
 so only the centroid check sees the swap.
+
+`tests/faults/res_unit_swap.patch` is the resistor arrays' counterpart, written for a
+`[[fault]]` entry `res_unit_swap` of `signoff/primitives.toml` that runs `make centroid` and
+looks for `centroid: FAIL`. It exchanges the first unit of output a and the first unit of
+output b in row 0 of the generator's pattern, so the row `b a b` of the 1:2 case becomes
+`a b b`. The head nets and the netlist are written from the same pattern. Section 5.1 gives what
+DRC and LVS make of it.
+
+### 5.1 DRC and LVS of the resistor swap
+
+A copy of the work tree on top of commit 5bf123c was made, with `tests/faults/res_unit_swap.patch`
+applied, and its nine `resarray_*` cases were built with
+`.venv/bin/python -m brequa.cli build --out build tests/cases/resarray_*.toml`. A scratch
+configuration `build/scratch/swap.toml` in the copy included
+`/work/main/signoff/primitives.limits.toml` and listed the nine cells, with absolute paths to the
+copy's GDS, netlists and LEF. The command below was run once, from the copy's root.
+
+```
+signoff run build/scratch/swap.toml --only drc,lvs -j 2
+```
+
+signoff 1.6c passed lvs on 9 of 9 cells and drc on 9 of 9 cells (`SIGNOFF PARTIAL`, as a run with
+`--only` is no sign-off). The brequa centroid check on the same nine GDS printed
+`centroid: FAIL (9 of 9 cells)`, every cell failing in x, from 477.5 nm on
+`resarray_w1p41_l42p4_u8x8_d1` to 5025.0 nm on `resarray_w2p85_l10p0_u1x2_d1`. Of DRC, LVS and
+the centroid check, only the centroid check sees the swap. The `[[fault]]` run itself, through
+`signoff run signoff/primitives.toml`, has not been run with this entry.
 
 ## 6. Limits of the method
 
@@ -128,6 +227,19 @@ so only the centroid check sees the swap.
   one group with a spread.
 - Unlabelled source/drain nets are allowed (a cascode's inner node) and print as KLayout's `$N`.
   Only a gate net must carry a label.
+- Every resistor output of a cell is one group. A cell holding two arrays side by side, each
+  about its own centroid, is read as one group and fails (`test_two_resistor_arrays_in_one_cell`,
+  a listed miss).
+- A resistor unit whose two ends are shorted to one net counts as a dummy, and its output loses
+  the unit. The short itself is left to LVS.
+- A resistor end that carries no label must reach another unit. An unlabelled end that reaches
+  only a transistor, inside one cell, fails as a dangling end.
+- Units whose bodies touch merge into one unit, and a body that meets more than two pieces of
+  poly, or one, fails. A polyres shape over no poly is ignored when the cell holds other
+  resistor bodies or gates.
+- Units are weighted by body area. A unit twice as long weighs twice, as its resistance does,
+  but a unit twice as wide also weighs twice while its resistance halves. The generator draws
+  every unit of an array alike, so this does not arise in its cells.
 - The layout is flattened, so a large block is read whole. Its time on a block has not been
   measured.
 - KLayout detects the file format, so an OASIS file is read as well as a GDS.

@@ -65,8 +65,11 @@ one distant contact. A stretch of exactly 1.0 um passes and 1.005 um fails.
 ### 2.5 Enclosure
 
 Every diff polygon of the cell must lie inside the hole of every ring, so that each ring encloses
-every device diffusion of its cell. A ring is always drawn around a device, so a cell with no diff
-fails.
+every device diffusion of its cell. A resistor body, poly AND polyres, counts as a device in the
+same way: every body must lie inside the hole of every ring. A body or a diff polygon that lies
+partly outside the hole fails by its part outside. A ring is always drawn around a device, so a
+cell with neither diff nor a resistor body fails. Polyres over no poly, or poly outside polyres
+and diff, is no device.
 
 All lengths and areas are kept as integers in database units and printed as exact decimals.
 
@@ -109,6 +112,12 @@ tree on top of 4f8a266, before the ring cases were built), with the check's `lon
 from a separate Python session, the longest stretch without a cut on any side of any ring was
 0.365 um.
 
+The resistor arrays hold no diff, and before their bodies counted as devices each of them failed
+with `no device diffusion (no diff drawn)`. In `make ring` on the work tree on top of commit
+5bf123c, all 44 built cells passed (`ring: PASS (44 cells)`), and each of the nine resistor arrays
+drew one `p-tap` ring 0.29 um wide around its bodies. The lines of the pairs, mirrors and ring
+cases were the same as the check printed before the change on the same layouts.
+
 The enclosed area of the inner ring of `guardring_dnw_nlvt_w1p0_l0p5_nf2` can be read from the
 drawing. The p-tap ring's inner edge is its outer edge less the ring's width on each side, so the
 hole measures (3.350 - 2 x 0.290) x (4.370 - 2 x 0.290) = 2.770 x 3.790 um = 10.4983 um2, as
@@ -139,7 +148,8 @@ of a miss and of a stopped check are listed below.
 | a side with no cut | `top side: no licon inside tap and li1`, `top side: no mcon inside li1 and met1` |
 | a long stretch without a cut | `bottom side: 1.005 um without licon (x = 0.000 to 1.005 um) > 1.0 um` |
 | diff outside a ring | `diff (x0, y0) to (x1, y1) um lies outside the ring's hole` |
-| no diff in the cell | `no device diffusion (no diff drawn)` |
+| a resistor body outside a ring | `resistor body (x0, y0) to (x1, y1) um lies outside the ring's hole` |
+| no diff and no resistor body in the cell | `no device (no diff, and no resistor body of poly under polyres)` |
 
 ## 5. Tests
 
@@ -161,6 +171,9 @@ the cases below. The file runs in about 4 s.
 | `test_side_with_no_cut` | no licon, then no mcon, on the top side | fail, side and cut named |
 | `test_longest_stretch_without_a_cut` | a stretch of 1.0 and 1.005 um between cuts and at a side's end, at both ends of the side, for licon and mcon | 1.0 um passes, 1.005 um fails with its place |
 | `test_diffusion_outside_the_ring`, `test_no_diffusion` | a second diff outside; no diff | fail, cause named |
+| `test_resistor_body_inside_the_ring` | a resistor's poly with its body under polyres in the hole, no diff | pass |
+| `test_resistor_body_outside_the_ring` | a second body wholly outside the ring; one across the hole's right edge | fail, the body's part outside named |
+| `test_no_resistor_body` | polyres alone, then poly alone, no diff | fail, no device |
 | `test_no_tap` | diff and li1 only | fail, no ring |
 | `test_ntap_ring_passes`, `test_ntap_ring_outside_nwell` | n-tap ring in nwell; nwell over half the ring | pass; fail |
 | `test_ring_implant` | psdm and nsdm both over the ring; neither | fail, cause named |
@@ -168,7 +181,7 @@ the cases below. The file runs in about 4 s.
 | `test_deep_nwell_edge_uncovered` | the dnwell's right edge moved into the n-well frame's hole | fail, the open edge named |
 | `test_deep_nwell_with_no_ring`, `test_ptap_ring_partly_over_deep_nwell` | dnwell with no n-tap ring; dnwell over part of a p-tap ring | fail, cause named |
 | `test_enclosed_area_by_hand` | holes of 4.5 x 3.2 um and 4.505 x 3.195 um | 14.40 and 14.393475 um2, exact |
-| `test_built_cases` | every case in `tests/cases` built into a temporary folder | pass, with each cell's rings of the kinds its case names, outermost first |
+| `test_built_cases` | every case in `tests/cases` built into a temporary folder, the resistor arrays among them | pass, with each cell's rings of the kinds its case names, outermost first |
 | `test_cli` | a good and a cut file | exit 1 naming the cut ring; exit 0 on the good one alone |
 
 The files that stop the check (no file, 4096 random bytes, an empty layout, two top cells, and
@@ -196,6 +209,8 @@ is written in `doc/primitives/guardring.md`, section 4.
 - Every diff of the cell must lie inside every ring, so a cell holding two rings side by side, each
   around its own device, fails.
 - Nets and labels are not read. Whether the ring reaches the body pin is left to LVS.
+- A resistor is known only as poly under polyres. A resistor drawn in another layer, such as
+  diffusion or metal, is not seen as a device.
 - A p-tap ring over nwell is not flagged as long as it is outside dnwell.
 - The layout is flattened, so a large block is read whole. Its time on a block has not been
   measured.
