@@ -154,11 +154,11 @@ def pattern(outs, rows):
 # ------------------------------------------------------------------------------
 
 def head_nets(outs, rows_pattern, dummies):
-    """Net of each unit's bottom and top head, keyed by (row, column), and the order of the
-    nets. A series output enters its first unit at the bottom and alternates; in two rows its
+    """Net of each unit's bottom and top head, keyed by (row, column), and each net's rank: its
+    place along its output's chain, then the output. A series output enters its first unit at the bottom and alternates; in two rows its
     first-row part ends at a top head, and the joint crosses to a bottom head of the second."""
     heads = {}
-    order = []
+    rank = {}
     for k, (letter, kind, count) in enumerate(outs):
         places = [(r, dummies + c) for r, row in enumerate(rows_pattern)
                   for c, out in enumerate(row) if out == k]
@@ -169,22 +169,22 @@ def head_nets(outs, rows_pattern, dummies):
         if kind == "parallel":
             for place in places:
                 heads[place] = (first, last)
-            order += [first, last]
+            rank.update({first: (0, k), last: (1, k)})
             continue
 
         in_first_row = sum(1 for p in places if p[0] == 0)
         enter = "bot" if in_first_row % 2 or len(rows_pattern) == 1 else "top"
         net = first
-        order.append(first)
+        rank[first] = (0, k)
         for i, place in enumerate(places):
             exit_side = "top" if enter == "bot" else "bot"
             nxt = last if i == len(places) - 1 else f"{letter}_j{i + 1}"
-            order.append(nxt)
+            rank[nxt] = (i + 1, k)
             heads[place] = (net, nxt) if enter == "bot" else (nxt, net)
             net = nxt
             if i + 1 < len(places):
                 enter = exit_side if places[i + 1][0] == place[0] else "bot"
-    return heads, order
+    return heads, rank
 
 
 # ------------------------------------------------------------------------------
@@ -217,7 +217,7 @@ def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1,
     units = [1, 1] if units is None else units
     w, l, outs = validate(device, w_um, l_um, units, rows, dummies, dummy_net)
     rows_pattern = pattern(outs, rows)
-    heads, order = head_nets(outs, rows_pattern, dummies)
+    heads, rank = head_nets(outs, rows_pattern, dummies)
 
     port_list = ports(outs) + ["b"] + ([] if dummy_net == "b" else [dummy_net])
     cell = Cell(cell_name(w_um, l_um, units, rows, dummies, dummy_net), port_list)
@@ -237,11 +237,12 @@ def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1,
         for ch, net in ((2 * r, bot), (2 * r + 1, top)):
             if net not in tracks_of[ch]:
                 tracks_of[ch].append(net)
+    # the outputs' tracks alternate, so that no output's heads lie nearer their tracks
     if dummy_net != "b":
         tracks_of[0].append(dummy_net)
-        order.append(dummy_net)
+        rank[dummy_net] = (UNITS_MAX + 1, 0)
     for nets in tracks_of.values():
-        nets.sort(key=order.index)
+        nets.sort(key=rank.get)
 
     def channel_h(ch):
         m = len(tracks_of[ch])
