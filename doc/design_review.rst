@@ -6,7 +6,8 @@ Design review table
 
 This page holds the project's answer to the design review of the plan, one row for each finding.
 DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
-review, and IR-6 to IR-10 come from the review of the rows added in the second turn. The design
+review, IR-6 to IR-10 come from the review of the rows added in the second turn, and RR-1 to RR-5
+come from the review of the passive and switch rows. The design
 rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
 Section 5 names the tests of the project's own checks, which the specification asks for beside the
 findings.
@@ -233,6 +234,49 @@ lock (or the reason for none), and the test or run that covers it with its state
      - Locked row ``gain_err`` takes the settled output step between two samples of one run
        (0 V to +0.2 V, and -0.2 V to 0 V), each over 0.4 V, which cancels the offset.
      - The MDAC bench with a series offset gives the same gain error as without. Open: step 16.
+   * - RR-1. The stage's output-side switches sit in the transmission gate's dead band
+     - At ss -40 C a gate of 8/0.15 and 24/0.35 um reads 350 kohm at 0.5 V, so the switch that puts
+       C_F at the output adds about 100 ns to the feedback path against 45 ns of settling, and the
+       summing-node switch reads the same if VCMI is left free up to 0.5 V.
+     - serious: the stage cannot settle
+     - VCMI is bound to VDD/4 or less. Every stage switch in the band needs its own proven switch
+       with on-resistance and off-leakage rows.
+     - The OTA's sizing report showing VCMI (step 12) and the switch rows of step 26. Open.
+   * - RR-2. "References at the rails" does not fit the swing
+     - Rail references give a 1.0 V differential residue with C_S = C_F, 2.9 times the 0.7 Vpp
+       swing row, and references inside the swing read 12.9 to 17.3 kohm at -40 C.
+     - serious: the stage's residue cannot fit the OTA's swing
+     - The references sit at VDD/2 +/- Vref/2 inside the band, with their switch and its rows at
+       step 26.
+     - The switch rows of step 26. Open.
+   * - RR-3. The switch rows ran at three of five corners, and the two limits could not both hold
+     - At sf -40 C the pfet alone carries 0.75 V and a 24 um pfet reads 3.68 kohm. A 36 um pfet
+       meets 2.5 kohm, and its hold step at 9 VDD/10 reads -2.5 mV against +/-2 mV.
+     - serious: a binding row passes a switch that fails at a skewed corner
+     - The primitives' rows hold at five corners (sf -40 C and fs 125 C added), with
+       ``tgate_ron`` at 3 kohm and ``tgate_pedestal`` at +/-3 mV from the stage's budgets.
+     - The five corners are in the locked ``signoff/primitives.limits.toml`` and every primitive's
+       row runs at them in ``signoff run signoff/primitives.toml``. The switch bench at five
+       corners is open: step 9.
+   * - RR-4. The passive sigma rows cannot see placement
+     - The resistor and MIM models draw one random value per unit with no gradient term, so an
+       array with all of one output on the left reads the same sigma as a common centroid, and a
+       resistor array with N + 1 units on one output passes ``res_ratio``.
+     - serious: a binding row passes a misplaced or miscounted array
+     - The centroid check covers resistor units (by output) and MIM units (by bottom-plate net),
+       each with a unit-swap fault; ``res_ratio_sys`` and ``mim_ratio_sys`` hold the ratio without
+       mismatch within +/-0.1 %.
+     - Resistor part covered: the centroid check groups resistor units by output
+       (``tests/test_centroid.py``), the ``[[fault]]`` entry ``res_unit_swap``
+       (``tests/faults/res_unit_swap.patch``) must print ``centroid: FAIL``, and ``res_ratio_sys``
+       is met on the extracted sensing pair (``doc/primitives/resarray.md`` section 4). MIM part
+       open: step 8.
+   * - RR-5. ``mim_ratio`` is set by the model, and 40 samples cannot resolve its margin
+     - 200 samples of one 0.5 pF pair read 0.233 % sigma, but 40-sample blocks spread from 0.163
+       to 0.288 %, so a true 0.26 % fails about one redraw in twelve.
+     - moderate: the row fails a part that meets the specification
+     - The row takes 400 samples; the limit stays at 0.3 %.
+     - The capacitor bench at 400 samples. Open: step 8.
 
 4. Reasoning kept from the second review
 -----------------------------------------
@@ -310,19 +354,24 @@ that it must catch. The table below names each check, its tests and its state.
        5.0 nm on group ``{cb}``), and two devices on separate strips sharing only a net (each
        fails as a device with no partner). ``tests/test_gds.py``: a missing
        file, a garbled file, no or two top cells, for both checks. The ``[[fault]]`` entry ``finger_swap`` (``tests/faults/finger_swap.patch``)
-       swaps the first A and B units of the two-gate pattern.
+       swaps the first A and B units of the two-gate pattern. Resistor arrays: every built
+       ``resarray_*`` case passes, and synthetic arrays with a unit moved one grid step, two units
+       of a and b swapped, a dangling unlabelled end, and polyres with no poly fail. The
+       ``[[fault]]`` entry ``res_unit_swap`` (``tests/faults/res_unit_swap.patch``) swaps the
+       first units of outputs a and b in the resistor array's pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
        log of the b9f59ba run shows the swap caught on the ten two-gate cases. The check runs on
-       the pair and mirror layouts, cascoded mirrors included, and not on the ring cases, each
-       of which holds one device with no partner.
+       the pair, mirror and resistor array layouts, cascoded mirrors included, and not on the
+       ring cases, each of which holds one device with no partner. ``res_unit_swap`` state: see
+       RR-4.
    * - Ring check, ``brequa ring GDS...`` (``doc/checks/ring.md``)
      - A guard ring that is not one closed loop of tap, li1 and met1 around its devices,
        contacted on every side, with its n-well over the tap and over the deep n-well's edge.
      - ``tests/test_ring.py``: a tap cut by one grid step on each side, met1 or li1 cut over a
        whole tap, no li1 or met1, two rings written in both orders with none, the inner or the
        outer one cut, a side with no licon or no mcon, a stretch of 1.0 um without a cut (pass)
-       and 1.005 um (fail), diffusion outside the ring, no diffusion, no tap, an n-tap ring
+       and 1.005 um (fail), diffusion or a resistor body outside the ring, no device, no tap, an n-tap ring
        outside its n-well, a deep n-well edge left open, a deep n-well with no ring, and the
        enclosed area against a hand count of the drawn hole. ``tests/test_gds.py`` as above. The ``[[fault]]`` entry ``ring_cut`` (``tests/faults/ring_cut.patch``)
        leaves out the right side of every tap ring.

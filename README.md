@@ -6,7 +6,7 @@ drawn with gdstk and read back with klayout.db.
 
 ## 1. Primitives
 
-Release 1 so far holds three primitives:
+Release 1 so far holds four primitives:
 
 - the common-centroid differential pair (`doc/primitives/diffpair.md`), in one row or as a
   two-row cross-quad, in all three devices;
@@ -14,6 +14,9 @@ Release 1 so far holds three primitives:
   outputs in integer ratios of a unit, about one centroid in one row or two, in the two lvt
   devices, and its low-voltage cascoded form, with a matched cascode row over each mirror row and
   the cascode bias from a diode in the cell or from a port;
+- the resistor array (`doc/primitives/resarray.md`): unit resistors of `res_xhigh_po` at the
+  kit's widths, joined in series or in parallel into outputs in integer ratios, about one
+  centroid in one row or two, with dummy units at both row ends;
 - the guard ring (`doc/primitives/guardring.md`): a p-tap ring, an n-well ring, and a p-tap ring
   in a p-well isolated by deep n-well and closed by an n-well ring. Its own cases hold one device
   each, and every other primitive calls it for its ring.
@@ -33,8 +36,8 @@ Each primitive writes the three files listed below.
 
 `make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into
 `build/` (`build/gds/`, `build/spice/`, `build/lef/`). `make test` runs pytest, then the centroid
-check on every pair and mirror layout and the ring check on every built layout, then the
-sign-off, then prints the pending list. The build and the
+check on every pair, mirror and resistor array layout and the ring check on every built layout,
+then the sign-off, then prints the pending list. The build and the
 checks run the package from this folder's own source (`python -m brequa.cli`), so that a copy of
 the project, as signoff makes for a `[[fault]]`, builds and checks its own code.
 
@@ -53,23 +56,23 @@ The project needs the machine's command `signoff` on the PATH (`signoff help` te
 whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in
 `signoff/pending`, one row each, and `make test` prints those rows.
 
-An earlier version of this page called the spec check's error a fault of signoff (pending row
-`primitives:spec`, with a reason starting `tool:`). That was wrong. signoff behaved as documented,
-and the limits file lacked a binding row. The locked `signoff/primitives.limits.toml` now gives
-`pair_offset` for the pair, `nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` for the
-mirrors, and rows for the resistor array, the capacitor array and the switch, which are not built
-yet.
+The locked `signoff/primitives.limits.toml` gives `pair_offset` for the pair, `nmirror_ratio`,
+`pmirror_ratio` and `cascode_headroom` for the mirrors, `res_ratio` and `res_ratio_sys` for the
+resistor array, and rows for the capacitor array and the switch, which are not built yet.
 
-State at commit 070f9ad, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `make test`:
-drc, lvs, pex and lef pass on all thirty-five cases (seventeen pairs, seven ring cases, six
-mirrors and five cascoded mirrors), both `[[fault]]` entries are caught (`finger_swap` by the
-centroid check, `ring_cut` by the ring check), `pair_offset` is met at 1.226 mV sigma (tt, 40
-samples, on the extraction of the OTA's input pair `diffpair_nnvt_w10p0_l0p5_nf20_d2`),
-`nmirror_ratio` and `pmirror_ratio` are met at 0.622 % and 0.825 % sigma (tt, 40 samples, on the
-extraction of the OTA's mirror cells, section 4 of `doc/primitives/mirror.md`), and
-`cascode_headroom` is met at 283.47 mV (the pfet cell at fs 125 C, on the extraction of the OTA's
-cascoded cells, section 5 of that page). The run ends `SIGNOFF OPEN` on the rows of cells not
-built yet (the resistor, capacitor and switch rows) only.
+State at commit 5219d59, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `make test`:
+drc, lvs, pex and lef pass on all forty-four cases (seventeen pairs, seven ring cases, six
+mirrors, five cascoded mirrors and nine resistor arrays), all three `[[fault]]` entries are caught
+(`finger_swap` and `res_unit_swap` by the centroid check, `ring_cut` by the ring check),
+`pair_offset` is met at 1.226 mV sigma (tt, 40 samples, on the extraction of the OTA's input pair
+`diffpair_nnvt_w10p0_l0p5_nf20_d2`), `nmirror_ratio` and `pmirror_ratio` are met at 0.622 % and
+0.825 % sigma (tt, 40 samples, on the extraction of the OTA's mirror cells, section 4 of
+`doc/primitives/mirror.md`), `cascode_headroom` is met at 283.47 mV (the pfet cell at fs 125 C,
+on the extraction of the OTA's cascoded cells, section 5 of that page), and `res_ratio` and
+`res_ratio_sys` are met at 0.263 % sigma (tt, 40 samples) and +0.000026 % (fs 125 C) on the
+extraction of the OTA's sensing pair `resarray_w1p41_l42p4_u8x8_d1` (section 4 of
+`doc/primitives/resarray.md`). The run ends `SIGNOFF OPEN` on the rows of cells not built yet
+(the capacitor and switch rows) only.
 Nothing is signed off yet.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses
@@ -78,61 +81,72 @@ them, and `$PDK_ROOT` holding `sky130A`.
 ## 4. Build speed
 
 `make` builds every stale case in one `brequa build` process, so the import is paid once per build
-and not once per case. Expected: about two seconds for the whole suite of 35 cases. `make bench`
+and not once per case. Expected: about two seconds for the whole suite of 44 cases. `make bench`
 (`scripts/bench_build.py`) printed the following on this project's 8-core development machine.
 
-Build time: `make bench`, commit b1cecbd, Python 3.11.7, 8 cores.
+Build time: `make bench`, package of commit 5219d59, Python 3.11.7, 8 cores.
 
-The whole suite, 35 cases in one `brequa build` process, import included, 5 runs:
+The whole suite, 44 cases in one `brequa build` process, import included, 5 runs:
 
 | cases | best wall (s) | median wall (s) | median CPU (s) |
 | ---: | ---: | ---: | ---: |
-| 35 | 1.61 | 1.76 | 1.76 |
+| 44 | 1.88 | 2.00 | 2.00 |
 
 Each case in one process after the import, 5 builds per case:
 
 | case | cell | best (ms) | median (ms) |
 | --- | --- | ---: | ---: |
-| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.2 | 6.5 |
-| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 7.5 | 8.6 |
-| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 4.5 | 4.5 |
-| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 7.0 | 7.1 |
-| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 9.8 | 9.8 |
-| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 7.8 | 8.2 |
-| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 23.9 | 25.9 |
-| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 5.2 | 5.3 |
-| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 7.6 | 7.7 |
-| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 48.3 | 49.0 |
-| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 59.9 | 60.8 |
-| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 14.4 | 14.7 |
-| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 18.7 | 18.9 |
-| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 3.9 | 4.0 |
-| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 7.3 | 7.5 |
-| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 7.3 | 7.6 |
-| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 20.2 | 20.7 |
-| guardring_dnw_nlvt_w1_l0p5_nf2 | guardring_dnw_nlvt_w1p0_l0p5_nf2 | 4.1 | 4.1 |
-| guardring_dnw_nlvt_w2_l0p5_nf4_c2_rw1 | guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | 8.9 | 9.0 |
-| guardring_nwell_plvt_w1_l0p35_nf2 | guardring_nwell_plvt_w1p0_l0p35_nf2 | 2.5 | 2.6 |
-| guardring_nwell_plvt_w2_l0p5_nf4_c2 | guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | 5.0 | 5.1 |
-| guardring_ptap_nlvt_w0p42_l0p15_nf1 | guardring_ptap_nlvt_w0p42_l0p15_nf1 | 2.0 | 2.0 |
-| guardring_ptap_nlvt_w1_l0p5_nf2 | guardring_ptap_nlvt_w1p0_l0p5_nf2 | 2.5 | 2.6 |
-| guardring_ptap_nnvt_w1_l0p5_nf2_c2 | guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | 3.4 | 3.5 |
-| mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1 | mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2 | 232.0 | 261.4 |
-| mirror_nlvt_w13_l6p5_k1x2x1_nf4 | mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1 | 52.0 | 53.0 |
-| mirror_nlvt_w1_l1_k1x2_nf2_r2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2 | 6.8 | 6.9 |
-| mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2 | 15.6 | 15.8 |
-| mirror_nlvt_w1_l1_k1x2x4_nf2 | mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2 | 10.5 | 10.6 |
-| mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4 | mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2 | 13.2 | 13.3 |
-| mirror_nlvt_w2_l8_k1x1_nf2 | mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1 | 12.4 | 12.5 |
-| mirror_plvt_w21_l3p5_k1x2x2x1_nf8 | mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1 | 153.2 | 164.5 |
-| mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp | mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp | 12.2 | 12.3 |
-| mirror_plvt_w2_l2_k1x4_nf2 | mirror_plvt_w2p0_l2p0_k1x4_nf2_d1 | 11.0 | 11.0 |
-| mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5 | mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16 | 335.3 | 345.8 |
+| diffpair_nlvt_w0p42_l0p15_nf2 | diffpair_nlvt_w0p42_l0p15_nf2_d1 | 6.7 | 7.2 |
+| diffpair_nlvt_w0p42_l0p15_nf2_r2 | diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | 9.1 | 9.2 |
+| diffpair_nlvt_w1_l0p5_nf2 | diffpair_nlvt_w1p0_l0p5_nf2_d1 | 8.2 | 8.4 |
+| diffpair_nlvt_w1_l0p5_nf4_r2 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | 13.2 | 13.3 |
+| diffpair_nlvt_w1_l1_nf6_r2 | diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | 19.3 | 19.6 |
+| diffpair_nlvt_w2_l0p35_nf4 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | 14.7 | 15.1 |
+| diffpair_nlvt_w5_l1_nf8 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | 33.8 | 34.6 |
+| diffpair_nnvt_w0p42_l0p5_nf2 | diffpair_nnvt_w0p42_l0p5_nf2_d1 | 7.5 | 7.7 |
+| diffpair_nnvt_w0p42_l0p8_nf4 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | 10.9 | 11.1 |
+| diffpair_nnvt_w10_l0p5_nf16 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | 93.7 | 94.1 |
+| diffpair_nnvt_w10_l0p5_nf20 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | 113.1 | 113.7 |
+| diffpair_nnvt_w4_l0p5_nf8 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | 27.8 | 28.1 |
+| diffpair_nnvt_w4_l0p5_nf8_r2 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | 36.3 | 36.7 |
+| diffpair_plvt_w0p42_l0p35_nf2 | diffpair_plvt_w0p42_l0p35_nf2_d1 | 7.3 | 7.4 |
+| diffpair_plvt_w2_l0p5_nf2_r2 | diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | 13.8 | 13.9 |
+| diffpair_plvt_w2_l0p5_nf4 | diffpair_plvt_w2p0_l0p5_nf4_d1 | 13.3 | 13.8 |
+| diffpair_plvt_w5_l1_nf8 | diffpair_plvt_w5p0_l1p0_nf8_d2 | 37.6 | 38.1 |
+| guardring_dnw_nlvt_w1_l0p5_nf2 | guardring_dnw_nlvt_w1p0_l0p5_nf2 | 7.4 | 7.6 |
+| guardring_dnw_nlvt_w2_l0p5_nf4_c2_rw1 | guardring_dnw_nlvt_w2p0_l0p5_nf4_c2_rw1p0 | 17.0 | 17.1 |
+| guardring_nwell_plvt_w1_l0p35_nf2 | guardring_nwell_plvt_w1p0_l0p35_nf2 | 4.4 | 4.6 |
+| guardring_nwell_plvt_w2_l0p5_nf4_c2 | guardring_nwell_plvt_w2p0_l0p5_nf4_c2 | 9.4 | 9.4 |
+| guardring_ptap_nlvt_w0p42_l0p15_nf1 | guardring_ptap_nlvt_w0p42_l0p15_nf1 | 3.6 | 3.6 |
+| guardring_ptap_nlvt_w1_l0p5_nf2 | guardring_ptap_nlvt_w1p0_l0p5_nf2 | 4.6 | 4.6 |
+| guardring_ptap_nnvt_w1_l0p5_nf2_c2 | guardring_ptap_nnvt_w1p0_l0p5_nf2_c2 | 5.5 | 6.4 |
+| mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1 | mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2 | 422.2 | 432.6 |
+| mirror_nlvt_w13_l6p5_k1x2x1_nf4 | mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1 | 92.7 | 94.5 |
+| mirror_nlvt_w1_l1_k1x2_nf2_r2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2 | 12.0 | 12.2 |
+| mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2 | mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2 | 28.6 | 29.2 |
+| mirror_nlvt_w1_l1_k1x2x4_nf2 | mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2 | 19.8 | 19.8 |
+| mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4 | mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2 | 24.7 | 25.2 |
+| mirror_nlvt_w2_l8_k1x1_nf2 | mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1 | 23.5 | 24.2 |
+| mirror_plvt_w21_l3p5_k1x2x2x1_nf8 | mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1 | 280.7 | 293.6 |
+| mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp | mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp | 22.8 | 23.0 |
+| mirror_plvt_w2_l2_k1x4_nf2 | mirror_plvt_w2p0_l2p0_k1x4_nf2_d1 | 20.9 | 21.0 |
+| mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5 | mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16 | 370.2 | 599.5 |
+| resarray_w0p35_l0p51_u3x2x2_d3 | resarray_w0p35_l0p51_u3x2x2_d3 | 7.7 | 7.8 |
+| resarray_w0p35_l20_up2x2_d2 | resarray_w0p35_l20p0_up2x2_d2 | 7.6 | 7.9 |
+| resarray_w0p69_l3_up3xp2x2_dndn | resarray_w0p69_l3p0_up3xp2x2_d1_dndn | 8.0 | 8.6 |
+| resarray_w0p69_l8_u2x2x4x8 | resarray_w0p69_l8p0_u2x2x4x8_d1 | 14.3 | 14.7 |
+| resarray_w1p41_l42p4_u8x8 | resarray_w1p41_l42p4_u8x8_d1 | 24.0 | 25.5 |
+| resarray_w1p41_l5_u2x2_r2_dndum | resarray_w1p41_l5p0_u2x2_d1_r2_dndum | 10.6 | 10.8 |
+| resarray_w2p85_l10_u1x2 | resarray_w2p85_l10p0_u1x2_d1 | 10.9 | 11.1 |
+| resarray_w2p85_l1_u2x6x4_d4_r2_dnsub_dummy | resarray_w2p85_l1p0_u2x6x4_d4_r2_dnsub_dummy | 42.2 | 45.1 |
+| resarray_w5p73_l5_u4x4_r2 | resarray_w5p73_l5p0_u4x4_d1_r2 | 37.3 | 45.8 |
 
 Per-case times vary from run to run on this machine: `diffpair_nlvt_w5_l1_nf8` read 21.9 ms in
-this page's history, 35.1 ms at commit 3cef724 and 23.9 ms at b1cecbd. Its shapes, pins and
-devices hash the same at 1b9c29e and b1cecbd (a scratch hash script over every case, not
-committed).
+this page's history, 35.1 ms at commit 3cef724, 23.9 ms at b1cecbd and 33.8 ms in the table
+above, and 43.7 ms in a second `make bench` a minute later, when the package of e0d7c88 (35 cases)
+read 40.7 ms for it in the same minute. The shapes, pins and devices of the 35 cases of e0d7c88,
+their netlists and their LEF are the same as those that the package of 5219d59 builds (compared
+file by file and shape by shape with a scratch script, not committed).
 
 For comparison, `/usr/bin/time` over five runs each on the same machine gave these medians: the
 package of 058607b built the four cases in one process each, as its Makefile ran them, in 1.43 s
