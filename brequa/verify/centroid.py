@@ -123,6 +123,31 @@ def place(polygon, dbu):
     return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
 
 
+def sharing_edge(polygon, pieces):
+    """The polygons of a region that share an edge with `polygon`."""
+    edges = kdb.Region(polygon).edges()
+    return [p for p in pieces.interacting(kdb.Region(polygon)).each()
+            if not (kdb.Region(p).edges() & edges).is_empty()]
+
+
+def joined(items, sharings):
+    """The items as lists, each item with every other that shares one of the `sharings` with it."""
+    parent = {item: item for item in items}
+
+    def root(item):
+        while parent[item] != item:
+            item = parent[item]
+        return item
+
+    for sharing in sharings:
+        for item in sharing[1:]:
+            parent[root(item)] = root(sharing[0])
+    members = {}
+    for item in parent:
+        members.setdefault(root(item), []).append(item)
+    return list(members.values())
+
+
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
@@ -234,9 +259,7 @@ def transistors(cell, layout, top, gates, sd, net_of):
             cell.problems.append(f"gate at {place(gate, dbu)}: its poly net {key} carries no label")
             continue
 
-        edges = kdb.Region(gate).edges()
-        sides = [p for p in sd.interacting(kdb.Region(gate)).each()
-                 if not (kdb.Region(p).edges() & edges).is_empty()]
+        sides = sharing_edge(gate, sd)
         if len(sides) != 2:
             cell.problems.append(f"gate {name} at {place(gate, dbu)}: s/d neighbours {len(sides)}, not 2")
             continue
@@ -251,28 +274,11 @@ def transistors(cell, layout, top, gates, sd, net_of):
         return list(devices.values())
 
     # groups: devices that share a gate net, or whose fingers touch one diffusion region
-    parent = {device: device for device in devices.values()}
-
-    def root(device):
-        while parent[device] is not device:
-            device = parent[device]
-        return device
-
-    def merge(sharing):
-        for group in sharing.values():
-            for device in group[1:]:
-                parent[root(device)] = root(group[0])
-
     by_gate = {}
     for (gate, _), device in devices.items():
         by_gate.setdefault(gate, []).append(device)
-    merge(by_gate)
-    merge(touching)
-
-    members = {}
-    for device in devices.values():
-        members.setdefault(root(device), []).append(device)
-    cell.groups = sorted((Group(group) for group in members.values()), key=lambda g: g.name)
+    members = joined(devices.values(), [*by_gate.values(), *touching.values()])
+    cell.groups = sorted((Group(group) for group in members), key=lambda g: g.name)
     return list(devices.values())
 
 
@@ -283,9 +289,7 @@ def resistors(cell, dbu, bodies, wire, net_of):
     units = []
     for body in sorted(bodies.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         cell.units += 1
-        edges = kdb.Region(body).edges()
-        ends = [p for p in wire.interacting(kdb.Region(body)).each()
-                if not (kdb.Region(p).edges() & edges).is_empty()]
+        ends = sharing_edge(body, wire)
         if len(ends) != 2:
             cell.problems.append(f"resistor at {place(body, dbu)}: poly ends {len(ends)}, not 2")
             continue
@@ -312,22 +316,10 @@ def resistors(cell, dbu, bodies, wire, net_of):
         return []
 
     # chains: units joined at unlabelled nets
-    parent = list(range(len(units)))
-
-    def root(n):
-        while parent[n] != n:
-            n = parent[n]
-        return n
-
-    for members in on_net.values():
-        for n in members[1:]:
-            parent[root(n)] = root(members[0])
-    chains = {}
-    for n in range(len(units)):
-        chains.setdefault(root(n), []).append(n)
+    chains = joined(range(len(units)), on_net.values())
 
     outputs = {}
-    for members in chains.values():
+    for members in chains:
         reached = frozenset(labels[key] for n in members for _, key in units[n][1] if key in labels)
         if len(reached) != 2:
             names = ", ".join(sorted(reached)) or "none"

@@ -200,9 +200,9 @@ DRC and LVS make of it.
 A copy of the work tree on top of commit 5bf123c was made, with `tests/faults/res_unit_swap.patch`
 applied, and its nine `resarray_*` cases were built with
 `.venv/bin/python -m brequa.cli build --out build tests/cases/resarray_*.toml`. A scratch
-configuration `build/scratch/swap.toml` in the copy included
-`/work/main/signoff/primitives.limits.toml` and listed the nine cells, with absolute paths to the
-copy's GDS, netlists and LEF. The command below was run once, from the copy's root.
+configuration `build/scratch/swap.toml` in the copy included the project's
+`signoff/primitives.limits.toml` by its absolute path and listed the nine cells, with absolute
+paths to the copy's GDS, netlists and LEF. The command below was run once, from the copy's root.
 
 ```
 signoff run build/scratch/swap.toml --only drc,lvs -j 2
