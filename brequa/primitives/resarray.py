@@ -27,14 +27,16 @@ DUMMIES_MAX  = 4
 LETTERS      = "abcdefgh"
 
 # poly past the body at each end: the contact slot and its enclosure
-HEAD      = T.RES_CONTACT_L + T.RES_CONTACT_ENC
-UNIT_GAP  = T.um(0.5)
+HEAD        = T.RES_CONTACT_L + T.RES_CONTACT_ENC
+# between units: a generator choice, well above poly.2 (0.21 um)
+UNIT_GAP    = T.um(0.5)
 # met1 stubs and met2 tracks hold a via1 with 0.085 um on both sides (via.5a, met2.5)
-STUB_W    = T.VIA1 + 2 * T.M1_VIA1_ENC_1D
-TRACK_H   = T.VIA1 + 2 * T.M2_VIA1_ENC_1D
-TRACK_STEP = TRACK_H + T.M2_SPACE
-CHANNEL_GAP = T.M2_SPACE
-COLUMN_STEP = STUB_W + T.M1_SPACE
+STUB_W      = T.VIA1 + 2 * T.M1_VIA1_ENC_1D
+TRACK_H     = T.VIA1 + 2 * T.M2_VIA1_ENC_1D
+TRACK_STEP  = TRACK_H + T.M2_SPACE                 # met2.2
+# row to channel, and between two channels' tracks and stubs (met2.2, met1.2)
+CHANNEL_GAP = max(T.M2_SPACE, T.M1_SPACE)
+COLUMN_STEP = STUB_W + T.M1_SPACE                  # met1.2
 
 
 # ------------------------------------------------------------------------------
@@ -155,8 +157,9 @@ def pattern(outs, rows):
 
 def head_nets(outs, rows_pattern, dummies):
     """Net of each unit's bottom and top head, keyed by (row, column), and each net's rank: its
-    place along its output's chain, then the output. A series output enters its first unit at the bottom and alternates; in two rows its
-    first-row part ends at a top head, and the joint crosses to a bottom head of the second."""
+    place along its output's chain, then the output. A series output enters its first unit at
+    the bottom and alternates; in two rows its first-row part ends at a top head, and the joint
+    crosses to a bottom head of the second."""
     heads = {}
     rank = {}
     for k, (letter, kind, count) in enumerate(outs):
@@ -193,18 +196,17 @@ def head_nets(outs, rows_pattern, dummies):
 
 def unit(cell, x0, y0, w, l, bot_net, top_net):
     """One unit: poly with its body marked, a contact slot row in each head, and li1, mcons and
-    a met1 pad over each head. Returns the two met1 pads."""
+    a met1 pad over each head."""
     cell.rect("poly", Box(x0, y0, x0 + w, y0 + l + 2 * HEAD))
     cell.rect("polyres", Box(x0, y0 + HEAD, x0 + w, y0 + HEAD + l))
-    pads = []
-    for net, h0, c0 in ((bot_net, y0, y0 + T.RES_CONTACT_ENC), (top_net, y0 + HEAD + l, y0 + HEAD + l)):
+    for net, h0, c0 in ((bot_net, y0, y0 + T.RES_CONTACT_ENC),
+                        (top_net, y0 + HEAD + l, y0 + HEAD + l)):
         head = Box(x0, h0, x0 + w, h0 + HEAD)
         for x in cut_positions(x0, x0 + w, T.RES_CONTACT_W, T.RES_CONTACT_SPACE, T.RES_CONTACT_ENC):
             cell.rect("licon", Box(x, c0, x + T.RES_CONTACT_W, c0 + T.RES_CONTACT_L), net)
         cell.rect("li1", head, net)
         cut_array(cell, "mcon", head, T.MCON, T.MCON_SPACE, T.M1_MCON_ENC_1D, T.M1_MCON_ENC_1D, net)
-        pads.append(cell.rect("met1", head, net))
-    return pads
+        cell.rect("met1", head, net)
 
 
 def via1_at(cell, x_c2, track, net):
@@ -214,7 +216,7 @@ def via1_at(cell, x_c2, track, net):
 
 
 def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1, dummy_net="b"):
-    units = [1, 1] if units is None else units
+    units = [2, 2] if units is None else units
     w, l, outs = validate(device, w_um, l_um, units, rows, dummies, dummy_net)
     rows_pattern = pattern(outs, rows)
     heads, rank = head_nets(outs, rows_pattern, dummies)
