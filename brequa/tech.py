@@ -188,8 +188,8 @@ RES_SPACE           = um(0.21)      # poly.2 between resistors
 RES_TAP_SPACE       = um(0.48)      # poly.9: resistor poly to diffusion or tap
 URPM_RES_ENC        = um(0.2)       # rpm.3
 URPM_W_MIN          = um(1.27)      # urpm.1a
-PSDM_RES_ENC        = um(0.11)
-NPC_RES_ENC         = um(0.095)
+PSDM_RES_ENC        = um(0.11)      # psdm over a resistor, as Magic writes it
+NPC_RES_ENC         = um(0.095)     # npc over a resistor, as Magic writes it
 
 
 # ------------------------------------------------------------------------------

@@ -199,6 +199,19 @@ def test_implants_cover_the_units(built):
     assert layer(built, "nsdm").is_empty() and layer(built, "diff").is_empty()
 
 
+def test_rule_clearances(built):
+    """Units apart by poly.2, poly off the tap by poly.9, urpm at least urpm.1a wide."""
+    dbu = built["layout"].dbu
+
+    def nm(n):
+        return round(tech.to_um(n) / dbu)
+
+    poly, tap = layer(built, "poly"), layer(built, "tap")
+    assert poly.space_check(nm(tech.RES_SPACE)).is_empty()
+    assert poly.separation_check(tap, nm(tech.RES_TAP_SPACE)).is_empty()
+    assert layer(built, "urpm").width_check(nm(tech.URPM_W_MIN)).is_empty()
+
+
 def test_ring_and_pins(built):
     assert ring_follows_device(built["layout"], "n")
     pins = lef_read(built["paths"]["lef"], built["layout"])
