@@ -51,7 +51,7 @@ $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
 
 # Own checks: the centroid check on the cells of matched devices, the ring check on every cell
 CENTROID := $(BREQUA) centroid $(BUILD)/gds/diffpair_*.gds $(BUILD)/gds/mirror_*.gds \
-            $(BUILD)/gds/resarray_*.gds
+            $(BUILD)/gds/resarray_*.gds $(BUILD)/gds/mimarray_*.gds
 RING     := $(BREQUA) ring $(BUILD)/gds/*.gds
 
 centroid: all

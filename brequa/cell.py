@@ -39,6 +39,22 @@ class Resistor:
         return {"l": self.l}
 
 
+class Capacitor:
+    """A two-plate kit capacitor: c0 the top plate, c1 the bottom plate; w and l on the grid."""
+    __slots__ = ("name", "model", "c0", "c1", "w", "l")
+
+    def __init__(self, name, model, c0, c1, w, l):
+        self.name, self.model = name, model
+        self.c0, self.c1 = c0, c1
+        self.w, self.l = w, l
+
+    def nets(self):
+        return (self.c0, self.c1)
+
+    def spice_params(self):
+        return {"w": self.w, "l": self.l}
+
+
 class Cell:
     def __init__(self, name, ports):
         self.name = name

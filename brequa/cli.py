@@ -8,6 +8,7 @@ import tomllib
 
 from .primitives import diffpair as _diffpair
 from .primitives import guardring as _guardring
+from .primitives import mimarray as _mimarray
 from .primitives import mirror as _mirror
 from .primitives import resarray as _resarray
 from .verify import centroid as _centroid
@@ -22,6 +23,8 @@ PRIMITIVES = {
     "mirror": (_mirror.mirror, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
                {"rows": 1, "cascode_w_um": None, "cascode_l_um": None, "bias": None,
                 "bias_w_um": None, "bias_l_um": None, "bias_fingers": None}),
+    "mimarray": (_mimarray.mimarray, ("device", "unit_um", "units", "columns"),
+                 {"shared_top": False, "dummy_net": "b"}),
     "resarray": (_resarray.resarray, ("device", "w_um", "l_um", "units", "dummies"),
                  {"rows": 1, "dummy_net": "b"}),
 }

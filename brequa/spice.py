@@ -20,12 +20,18 @@ def subckt(cell):
     return "\n".join(lines) + "\n"
 
 
-# terminals of a kit subcircuit: its resistors have two ends and a body, its fets four
-TERMINALS = {"resistor": ("r0", "r1", "b"), "fet": ("d", "g", "s", "b")}
+# terminals of a kit subcircuit: its resistors have two ends and a body, its capacitors two
+# plates, its fets four
+TERMINALS = {"resistor": ("r0", "r1", "b"), "capacitor": ("c0", "c1"), "fet": ("d", "g", "s", "b")}
 
 
 def terminals(model):
-    return TERMINALS["resistor" if model.lower().startswith("sky130_fd_pr__res_") else "fet"]
+    low = model.lower()
+    if low.startswith("sky130_fd_pr__res_"):
+        return TERMINALS["resistor"]
+    if low.startswith("sky130_fd_pr__cap_"):
+        return TERMINALS["capacitor"]
+    return TERMINALS["fet"]
 
 
 def _device(line, ln):

@@ -67,6 +67,11 @@ LAYERS = {
     "met2":   (69, 20),
     "via2":   (69, 44),
     "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "via4":   (71, 44),
+    "met5":   (72, 20),
+    "capm":   (89, 44),
     "nwell":  (64, 20),
     "dnwell": (64, 18),
     "nsdm":   (93, 44),
@@ -80,10 +85,13 @@ LAYERS = {
 }
 
 # text label (5) and pin (16) purposes of the routing layers
-LABEL     = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN       = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
-METALS    = ("li1", "met1", "met2", "met3")
+LABEL     = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5),
+             "met5": (72, 5)}
+PIN       = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16),
+             "met4": (71, 16), "met5": (72, 16)}
+LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
+             "met5": "met5"}
+METALS    = ("li1", "met1", "met2", "met3", "met4", "met5")
 
 
 # ------------------------------------------------------------------------------
@@ -169,6 +177,25 @@ M3_SPACE            = um(0.3)       # met3.2
 M3_VIA2_ENC         = um(0.065)     # met3.4
 M3_AREA_MIN_NM2     = 240000        # met3.6
 
+# via3, met4
+VIA3                = um(0.2)       # via3.1a
+VIA3_SPACE          = um(0.2)       # via3.2
+M3_VIA3_ENC         = um(0.06)      # via3.4
+M3_VIA3_ENC_1D      = um(0.09)      # via3.5 (two adjacent edges)
+M4_W_MIN            = um(0.3)       # m4.1
+M4_SPACE            = um(0.3)       # m4.2
+M4_HUGE_SPACE       = um(0.4)       # m4.5ab: met4 wider than 3 um
+M4_VIA3_ENC         = um(0.065)     # m4.3
+
+# via4, met5
+VIA4                = um(0.8)       # via4.1a
+VIA4_SPACE          = um(0.8)       # via4.2
+M4_VIA4_ENC         = um(0.19)      # via4.4
+M5_W_MIN            = um(1.6)       # m5.1
+M5_SPACE            = um(1.6)       # m5.2
+M5_VIA4_ENC         = um(0.31)      # m5.3
+M5_AREA_MIN_NM2     = 4000000       # m5.4
+
 # implants
 SDM_W_MIN           = um(0.38)      # nsdm.2 / psdm.2
 SDM_DIFF_ENC        = um(0.125)     # nsd.5a / psd.5a
@@ -190,6 +217,16 @@ URPM_RES_ENC        = um(0.2)       # rpm.3
 URPM_W_MIN          = um(1.27)      # urpm.1a
 PSDM_RES_ENC        = um(0.11)      # psdm over a resistor, as Magic writes it
 NPC_RES_ENC         = um(0.095)     # npc over a resistor, as Magic writes it
+
+# MIM capacitor (cap_mim_m3_1): met3 bottom plate, capm, via3 up to the met4 top plate
+CAPM_W_MIN          = um(1.0)       # capm.1
+CAPM_SPACE          = um(0.84)      # capm.2a
+CAPM_PLATE_SPACE    = um(1.2)       # capm.2b: between bottom plates, and to other met3
+M3_CAPM_ENC         = um(0.14)      # capm.3
+CAPM_VIA3_ENC       = um(0.14)      # capm.4
+CAPM_VIA3_SPACE     = um(0.14)      # capm.5
+CAPM_M3_SPACE       = um(1.34)      # Magic's capm.11: capm to met3 of another plate
+CAPM_VIA2_SPACE     = um(0.14)      # capm.8 is 0.1 in Magic; held at capm.5's 0.14
 
 
 # ------------------------------------------------------------------------------

@@ -11,13 +11,16 @@ import subprocess
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 
 
-def kit_header(*cell_spices, resistors=False):
+def kit_header(*cell_spices, resistors=False, capacitors=False):
     """tt 27 C at 1.0 V, mismatch switched off, the cells' schematics included; with resistors,
-    the poly resistors too, their fixed-width cells coming from the typical rescap file."""
+    the poly resistors too, their fixed-width cells coming from the typical rescap file; with
+    capacitors, the MIM capacitors."""
     files = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
              "models_global", "models_fet"]
     if resistors:
-        files += ["models_resistors", "models_capacitors"]
+        files += ["models_resistors"]
+    if resistors or capacitors:
+        files += ["models_capacitors"]
     lines = [".param MC_MM_SWITCH = 0 MC_PR_SWITCH = 0",
              ".param corner_factor = 1 process_mc_factor = 1 mismatch_factor = 1"]
     lines += [f".include {KIT / 'continuous' / name}.spice" for name in files]
@@ -28,10 +31,11 @@ def kit_header(*cell_spices, resistors=False):
     return "\n".join(lines) + "\n"
 
 
-def with_header(text, *cell_spices, resistors=False):
+def with_header(text, *cell_spices, resistors=False, capacitors=False):
     """The deck with the kit and the cells placed under its title line."""
     title, rest = text.split("\n", 1)
-    return title + "\n" + kit_header(*cell_spices, resistors=resistors) + rest
+    header = kit_header(*cell_spices, resistors=resistors, capacitors=capacitors)
+    return title + "\n" + header + rest
 
 
 def set_param(text, name, value, default="0"):

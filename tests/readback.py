@@ -54,12 +54,11 @@ def parse_lef(text):
 
 
 def pins_off_metal(layout, pins):
-    """LEF pin rectangles that do not lie wholly on drawn met1, met2 or met3 of the layout."""
-    layer_no = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
+    """LEF pin rectangles that do not lie wholly on drawn metal of their layer."""
     off = []
     for port, layers in pins.items():
         for metal, rects in layers.items():
-            met = region(layout, *layer_no[metal])
+            met = region(layout, *T.LAYERS[metal])
             for r in rects:
                 if not (kdb.Region(kdb.Box(*(round(v / layout.dbu) for v in r))) - met).is_empty():
                     off.append((port, metal, r))

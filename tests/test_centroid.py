@@ -12,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from brequa import cli, tech
-from brequa.primitives import diffpair, mirror, resarray
+from brequa.primitives import diffpair, mimarray, mirror, resarray
 from brequa.verify import centroid
 
 T = tech
@@ -39,6 +39,13 @@ RES_W_NM     = 1000
 RES_L_NM     = 4000
 RES_HEAD_NM  = 600
 RES_PITCH_NM = 1500
+
+# synthetic MIM array, in nm
+CAP_NM       = 2000
+CAP_PITCH_NM = 4000
+PLATE_NM     = 140
+TAB_NM       = 430
+VIA3_NM      = 200
 
 
 # ------------------------------------------------------------------------------
@@ -150,6 +157,53 @@ def resistors(path, row="dABBAd", ends=None, shift=None, joints=(), widths=None,
         y = -RES_HEAD_NM // 2 if side == "bot" else RES_L_NM + RES_HEAD_NM // 2
         drawing.box("met1", centres[i] - CUT_NM // 2, y - CUT_NM // 2, centres[i + 1] + CUT_NM // 2,
                     y + CUT_NM // 2)
+    return drawing.write(path)
+
+
+def mims(path, rows=("dddd", "dABd", "dBAd", "dddd"), shift=None, widths=None, shared_top=True,
+         plates=None, unlabelled=(), tops=None, tab_vias=(), name=None):
+    """An array of MIM units, rows from the bottom, each a capm over its met3 plate with a via3
+    field up to met4. A letter's unit has its bottom label x_bot on the met3 tab below the capm
+    and its top label on the met4, `top` or x_top. A dummy ('d') is unlabelled, with a via3 in
+    its tab that joins its met4 to its own met3, and a '.' leaves its place empty. Units are
+    keyed (row, column): `shift` moves a unit by (dx, dy), `widths` sets its capm width,
+    `plates` draws its met3 as "none" or as "part" of the capm, `unlabelled` leaves out its
+    bottom label, `tops` sets its top label and `tab_vias` gives it a dummy's tab via3."""
+    shift = shift or {}
+    widths = widths or {}
+    plates = plates or {}
+    tops = tops or {}
+    drawing = Drawing(name or "mim_" + "_".join(rows))
+    for r, row in enumerate(rows):
+        for c, letter in enumerate(row):
+            if letter == ".":
+                continue
+            dx, dy = shift.get((r, c), (0, 0))
+            x0, y0 = c * CAP_PITCH_NM + dx, r * CAP_PITCH_NM + dy
+            x1, y1 = x0 + widths.get((r, c), CAP_NM), y0 + CAP_NM
+            cx = (x0 + x1) // 2
+            drawing.box("capm", x0, y0, x1, y1)
+            plate = plates.get((r, c))
+            if plate == "part":
+                drawing.box("met3", x0 - PLATE_NM, y0 - TAB_NM, cx, y1 + PLATE_NM)
+            elif plate is None:
+                drawing.box("met3", x0 - PLATE_NM, y0 - TAB_NM, x1 + PLATE_NM, y1 + PLATE_NM)
+            for vx in (x0 + 400, x1 - 600):
+                for vy in (y0 + 400, y1 - 600):
+                    drawing.box("via3", vx, vy, vx + VIA3_NM, vy + VIA3_NM)
+            drawing.box("met4", x0, y0, x1, y1)
+            if letter == "d" or (r, c) in tab_vias:
+                drawing.box("via3", x0 + 400, y0 - 340, x0 + 400 + VIA3_NM, y0 - 140)
+                drawing.box("met4", x0 + 335, y0 - 405, x1, y0)
+            if letter == "d":
+                continue
+            x = letter.lower()
+            top = tops.get((r, c), "top" if shared_top else f"{x}_top")
+            labels = [("met4", top, (cx, (y0 + y1) // 2))]
+            if (r, c) not in unlabelled:
+                labels.append(("met3", f"{x}_bot", (cx, y0 - TAB_NM // 2)))
+            for metal, text, (lx, ly) in labels:
+                drawing.top.shapes(drawing.layout.layer(*T.LABEL[metal])).insert(kdb.Text(text, lx, ly))
     return drawing.write(path)
 
 
@@ -608,6 +662,194 @@ def test_res_unit_swap_fails(tmp_path):
     assert lines[-1] == f"centroid: FAIL ({len(paths)} of {len(paths)} cells)"
     for path in paths:
         assert any(line.startswith(f"centroid: FAIL {path.stem} group {{") for line in lines), path.stem
+
+
+# ------------------------------------------------------------------------------
+# MIM arrays
+# ------------------------------------------------------------------------------
+
+def test_mim_array_passes(tmp_path):
+    status, lines = check(mims(tmp_path / "m.gds"))
+    assert status == 0
+    assert lines == [
+        "mim_dddd_dABd_dBAd_dddd: capm units 16, dummies 12",
+        "  capacitor                  units        x um        y um    dx nm    dy nm",
+        "  a (a_bot, top)                 2      7.0000      7.0000      0.0      0.0",
+        "  b (b_bot, top)                 2      7.0000      7.0000      0.0      0.0",
+        "  group {a,b} spread                                            0.0      0.0",
+        "centroid: pass mim_dddd_dABd_dBAd_dddd group {a,b}: spread x 0.0 nm, y 0.0 nm < 5 nm",
+        "centroid: PASS (1 cell)"]
+
+
+@pytest.mark.parametrize("move, axis", [((5, 0), "x"), ((0, 5), "y")], ids=["x", "y"])
+def test_mim_unit_moved_one_grid_step(tmp_path, move, axis):
+    """Capacitor a's one unit at the centre of b's two, moved by 5 nm."""
+    path = mims(tmp_path / "m.gds", ("ddddd", "dBABd", "ddddd"), shift={(1, 2): move})
+    status, lines = check(path)
+    assert status == 1
+    assert misses(lines) == [f"centroid: FAIL mim_ddddd_dBABd_ddddd group {{a,b}}: spread {axis} "
+                             f"5.0 nm >= 5 nm", "centroid: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("move, spread", [
+    ((5, 0), "x 2.5 nm, y 0.0 nm"), ((0, 5), "x 0.0 nm, y 2.5 nm"), ((9, 0), "x 4.5 nm, y 0.0 nm"),
+    ((0, 9), "x 0.0 nm, y 4.5 nm"), ((10, 0), None), ((0, 10), None),
+], ids=["x5", "y5", "x9", "y9", "x10", "y10"])
+def test_mim_unit_of_two_moved(tmp_path, move, spread):
+    """One of a's two units moved: half the step shows in a's centroid."""
+    status, lines = check(mims(tmp_path / "m.gds", shift={(1, 1): move}))
+    if spread is None:
+        axis = "x" if move[0] else "y"
+        assert status == 1
+        assert misses(lines)[0] == (f"centroid: FAIL mim_dddd_dABd_dBAd_dddd group {{a,b}}: "
+                                    f"spread {axis} 5.0 nm >= 5 nm")
+        return
+    assert status == 0
+    assert f"centroid: pass mim_dddd_dABd_dBAd_dddd group {{a,b}}: spread {spread} < 5 nm" in lines
+
+
+def test_mim_units_swapped(tmp_path):
+    status, lines = check(mims(tmp_path / "m.gds", ("dddd", "dBAd", "dBAd", "dddd")))
+    assert status == 1
+    assert misses(lines) == ["centroid: FAIL mim_dddd_dBAd_dBAd_dddd group {a,b}: spread x 4000.0 nm "
+                             ">= 5 nm", "centroid: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("rows, moved, step_nm, spread_nm", [
+    ((("dddd", "dABd", "dBAd", "dddd"), ("dddd", "dBAd", "dABd", "dddd")), (1, 1), 0, 0),
+    ((("dddd", "dABd", "dBAd", "dddd"), ("dddd", "dBAd", "dABd", "dddd")), (1, 1), 10, 5),
+    ((("ddddd", "dBABd", "ddddd"), ("ddddd", "dABAd", "ddddd")), (1, 2), 0, 0),
+    ((("ddddd", "dBABd", "ddddd"), ("ddddd", "dABAd", "ddddd")), (1, 2), 10, 10),
+], ids=["equal", "equal-moved", "unequal", "unequal-moved"])
+def test_mim_order_of_a_and_b(tmp_path, rows, moved, step_nm, spread_nm):
+    """The same array with a and b exchanged, the moved unit one capacitor's in the first and
+    the other's in the second: the same spread and verdict, each centroid where the other's was."""
+    cells = [centroid.read_cell(mims(tmp_path / f"{n}.gds", grid, shift={moved: (step_nm, 0)}))
+             for n, grid in enumerate(rows)]
+    assert cells[0].groups[0].spread == cells[1].groups[0].spread
+    assert cells[0].groups[0].spread[0] * cells[0].nm_per_dbu == spread_nm
+    assert [centroid.verdicts(cell)[1] for cell in cells] == [step_nm == 0] * 2
+    found = [{device.gate: (device.fingers, device.centroid) for device in cell.groups[0].devices}
+             for cell in cells]
+    assert found[0]["a"] == found[1]["b"] and found[0]["b"] == found[1]["a"]
+
+
+def test_mim_centroid_weighted_by_area(tmp_path):
+    """a's units are 2 and 3 um wide, centred at 5.0 and 17.5 um: (2 x 5.0 + 3 x 17.5) / 5 um."""
+    path = mims(tmp_path / "m.gds", ("dABBAd",), widths={(0, 4): 3000})
+    devices = {device.gate: device for device in centroid.read_cell(path).groups[0].devices}
+    assert devices["a"].centroid == (Fraction(12500), Fraction(CAP_NM, 2))
+    assert devices["b"].centroid == (Fraction(11000), Fraction(CAP_NM, 2))
+
+
+def test_mim_via3_over_capm_joins_the_top_plate(tmp_path):
+    """Every via3 of an active unit lies over its capm, so its top and bottom stay two nets. A
+    via3 in the tab, beside the capm, joins met4 to met3 as a dummy's does, so that unit is read
+    as a dummy and its capacitor loses it."""
+    drawn = centroid.read_cell(mims(tmp_path / "m.gds"))
+    shorted = centroid.read_cell(mims(tmp_path / "s.gds", tab_vias={(1, 1)}))
+    assert (drawn.capms, drawn.capm_dummies) == (16, 12)
+    assert {device.gate: device.fingers for device in drawn.groups[0].devices} == {"a": 2, "b": 2}
+    assert (shorted.capms, shorted.capm_dummies) == (16, 13)
+    assert {device.gate: device.fingers for device in shorted.groups[0].devices} == {"a": 1, "b": 2}
+
+
+@pytest.mark.parametrize("plate, cause", [("none", "no met3 under it"),
+                                          ("part", "part of it lies off met3")])
+def test_mim_capm_off_met3(tmp_path, plate, cause):
+    status, lines = check(mims(tmp_path / "m.gds", plates={(1, 1): plate}))
+    assert status == 1
+    assert misses(lines) == [f"centroid: FAIL mim_dddd_dABd_dBAd_dddd: capm at (5.000, 5.000) um: "
+                             f"{cause}", "centroid: FAIL (1 of 1 cell)"]
+
+
+def test_mim_bottom_net_unlabelled(tmp_path):
+    status, lines = check(mims(tmp_path / "m.gds", unlabelled={(1, 1)}))
+    assert status == 1
+    found = misses(lines)
+    assert len(found) == 2 and found[-1] == "centroid: FAIL (1 of 1 cell)"
+    assert found[0].startswith("centroid: FAIL mim_dddd_dABd_dBAd_dddd: capm at (5.000, 5.000) um: "
+                               "its bottom net $")
+    assert found[0].endswith(" carries no label")
+
+
+def test_mim_capacitor_on_two_top_nets(tmp_path):
+    status, lines = check(mims(tmp_path / "m.gds", tops={(1, 1): "x_top"}))
+    assert status == 1
+    assert misses(lines) == ["centroid: FAIL mim_dddd_dABd_dBAd_dddd: capacitor on a_bot: its units "
+                             "reach 2 top nets (top, x_top), not 1", "centroid: FAIL (1 of 1 cell)"]
+
+
+@pytest.mark.parametrize("shared_top, top", [(True, "top"), (False, "a_top")])
+def test_mim_lone_capacitor(tmp_path, shared_top, top):
+    status, lines = check(mims(tmp_path / "m.gds", ("dddd", "dAAd", "dddd"), shared_top=shared_top))
+    assert status == 1
+    assert misses(lines) == [f"centroid: FAIL mim_dddd_dAAd_dddd: device a (a_bot, {top}) has no "
+                             f"partner", "centroid: FAIL (1 of 1 cell)"]
+
+
+def test_mim_units_all_dummies(tmp_path):
+    status, lines = check(mims(tmp_path / "m.gds", ("ddd", "ddd")))
+    assert status == 1
+    assert lines == ["centroid: FAIL mim_ddd_ddd: all 6 capm units are dummies, no capacitor found",
+                     "centroid: FAIL (1 of 1 cell)"]
+
+
+MIMARRAY_CASES = sorted(path.stem for path in (ROOT / "tests" / "cases").glob("mimarray_*.toml"))
+
+
+@pytest.mark.parametrize("case", MIMARRAY_CASES)
+def test_built_mimarray_by_hand(tmp_path, case):
+    """Each capacitor's units and centroid against a count from the pattern. Unit (r, c) of the
+    pattern, with the ring of dummies around it, has its capm at the lower left capm plus
+    (c + 1, r + 1) pitches, plus half a unit. The x pitch is the unit plus 1.48 um, capm.11's
+    1.34 um from a capm to the next plate plus capm.3's 0.14 um. The y pitch is the unit plus
+    capm.3's 0.14 um above, the 0.43 um tab below (capm.5 0.14, via3 0.2, via3.5 0.09) and the
+    channel, which holds a row's met1 tracks at 0.46 um each (via1 0.15, two via.5a ends of
+    0.085, met1.2 0.14), less one space, plus the generator's 1.0 um clearance, and is never
+    under m5.2's 1.6 um."""
+    path, params = built(tmp_path, case)
+    status, lines = check(path)
+    assert status == 0, "\n".join(lines)
+
+    counts = params["units"]
+    columns = params["columns"]
+    rows = mimarray.pattern(counts, sum(counts) // columns, columns)
+    unit_nm = T.to_grid(params["unit_um"]) * T.GRID_NM
+    tracks = max(len(set(row)) for row in rows)
+    pitch_x = unit_nm + 1480
+    pitch_y = unit_nm + 140 + 430 + max(1600, tracks * 460 - 140 + 1000)
+
+    layout = kdb.Layout()
+    layout.read(str(path))
+    capm = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*T.LAYERS["capm"]))).merged()
+    boxes = [polygon.bbox() for polygon in capm.each()]
+    left = min(box.left for box in boxes)
+    bottom = min(box.bottom for box in boxes)
+    assert sorted({box.left for box in boxes}) == [left + c * pitch_x for c in range(columns + 2)]
+    assert sorted({box.bottom for box in boxes}) == [bottom + r * pitch_y for r in range(len(rows) + 2)]
+
+    where = {}
+    for r, row in enumerate(rows):
+        for c, k in enumerate(row):
+            where.setdefault(mimarray.LETTERS[k], []).append(
+                (left + (c + 1) * pitch_x + Fraction(unit_nm, 2),
+                 bottom + (r + 1) * pitch_y + Fraction(unit_nm, 2)))
+
+    cell = centroid.read_cell(str(path))
+    assert len(cell.groups) == 1
+    devices = {device.gate: device for device in cell.groups[0].devices}
+    letters = [mimarray.LETTERS[k] for k in range(len(counts))]
+    assert sorted(devices) == letters
+    for letter, count in zip(letters, counts):
+        points = where[letter]
+        top = "top" if params.get("shared_top", False) else f"{letter}_top"
+        assert (devices[letter].bottom, devices[letter].top) == (f"{letter}_bot", top)
+        assert devices[letter].fingers == len(points) == count
+        assert [c * cell.nm_per_dbu for c in devices[letter].centroid] == \
+            [sum(p[axis] for p in points) / len(points) for axis in (0, 1)]
+    assert cell.capms == (len(rows) + 2) * (columns + 2)
+    assert cell.capm_dummies == cell.capms - sum(counts)
 
 
 # ------------------------------------------------------------------------------

@@ -318,8 +318,8 @@ def test_diffusion_outside_the_ring(tmp_path):
 def test_no_diffusion(tmp_path):
     status, lines = check(cell(tmp_path / "c.gds", diff=()))
     assert status == 1
-    assert misses(lines) == ["ring: FAIL c: no device (no diff, and no resistor body of poly under "
-                             "polyres)", "ring: FAIL (1 of 1 cell)"]
+    assert misses(lines) == ["ring: FAIL c: no device (no diff, no resistor body of poly under "
+                             "polyres, and no capm)", "ring: FAIL (1 of 1 cell)"]
 
 
 # a resistor's poly with its body under polyres, inside the standard ring's hole
@@ -362,8 +362,48 @@ def test_resistor_body_outside_the_ring(tmp_path, moved, outside):
 def test_no_resistor_body(tmp_path, poly, polyres):
     status, lines = check(resistor_cell(tmp_path / "c.gds", poly=poly, polyres=polyres))
     assert status == 1
-    assert misses(lines) == ["ring: FAIL c: no device (no diff, and no resistor body of poly under "
-                             "polyres)", "ring: FAIL (1 of 1 cell)"]
+    assert misses(lines) == ["ring: FAIL c: no device (no diff, no resistor body of poly under "
+                             "polyres, and no capm)", "ring: FAIL (1 of 1 cell)"]
+
+
+# a MIM unit's capm over its met3 plate, inside the standard ring's hole
+CAPM = (1000, 1000, 3000, 2200)
+
+
+def capm_cell(path, capm=(CAPM,)):
+    drawing = Drawing()
+    draw_ring(drawing)
+    for box in capm:
+        drawing.box("capm", *box)
+        drawing.box("met3", *grow(box, 140))
+    return drawing.write(path)
+
+
+def test_capm_inside_the_ring(tmp_path):
+    status, lines = check(capm_cell(tmp_path / "c.gds"))
+    assert status == 0, lines
+    assert lines[-1] == "ring: PASS (1 cell)"
+
+
+@pytest.mark.parametrize("moved, outside", [
+    ((6000, 0, 7000, 1000), "(6.000, 0.000) to (7.000, 1.000) um"),
+    ((4000, 1000, 5000, 2000), "(4.500, 1.000) to (5.000, 2.000) um"),
+], ids=["outside", "across-the-edge"])
+def test_capm_outside_the_ring(tmp_path, moved, outside):
+    status, lines = check(capm_cell(tmp_path / "c.gds", capm=(CAPM, moved)))
+    assert status == 1
+    assert misses(lines) == [f"ring: FAIL c ring 1 {RING_AT}: capm {outside} lies outside the "
+                             f"ring's hole", "ring: FAIL (1 of 1 cell)"]
+
+
+def test_met3_alone_is_no_device(tmp_path):
+    drawing = Drawing()
+    draw_ring(drawing)
+    drawing.box("met3", *grow(CAPM, 140))
+    status, lines = check(drawing.write(tmp_path / "c.gds"))
+    assert status == 1
+    assert misses(lines) == ["ring: FAIL c: no device (no diff, no resistor body of poly under "
+                             "polyres, and no capm)", "ring: FAIL (1 of 1 cell)"]
 
 
 def test_no_tap(tmp_path):
@@ -492,6 +532,7 @@ def test_built_cases(tmp_path):
     assert status == 0, "\n".join(lines)
     assert lines[-1] == f"ring: PASS ({len(cases)} cells)"
     assert len([path for path in paths if path.stem.startswith("resarray_")]) >= 6
+    assert len([path for path in paths if path.stem.startswith("mimarray_")]) >= 6
 
     # the rings of each cell, outermost first: the pairs' own ring, or the ring case's kind
     want = [f"{path.stem} ring {n} {kind} " for case, path in zip(cases, paths)

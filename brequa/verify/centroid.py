@@ -14,10 +14,17 @@ from .gds import CheckError, count_text, read
 T = tech
 
 # layers that carry a net, and the pairs that a cut or contact joins
-CONDUCTORS = ("poly", "tap", "nwell", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3")
+CONDUCTORS = ("poly", "tap", "nwell", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3",
+              "capm", "met4", "via4", "met5")
 JOINS = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"),
          ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
-         ("met2", "via2"), ("via2", "met3"), ("nwell", "tap"))
+         ("met2", "via2"), ("via2", "met3"), ("nwell", "tap"),
+         ("met3", "via3_plate"), ("via3_plate", "met4"), ("capm", "via3_cap"), ("via3_cap", "met4"),
+         ("met4", "via4"), ("via4", "met5"))
+
+# table heading and count column of each kind of group
+HEADINGS = {"transistor": ("device", "fingers"), "resistor": ("output", "units"),
+            "capacitor": ("capacitor", "units")}
 
 
 # ------------------------------------------------------------------------------
@@ -25,9 +32,10 @@ JOINS = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"),
 # ------------------------------------------------------------------------------
 
 class Device:
-    """Fingers that share a gate net and one set of s/d nets, or the units of one resistor
-    output, named by its output and its two labelled ends. Areas and moments are kept as
-    integers in database units: twice the area, six times the first moments."""
+    """Fingers that share a gate net and one set of s/d nets, the units of one resistor
+    output, named by its output and its two labelled ends, or the units of one capacitor.
+    Areas and moments are kept as integers in database units: twice the area, six times the
+    first moments."""
 
     def __init__(self, gate, sd):
         self.gate = gate
@@ -52,10 +60,23 @@ class Device:
         return f"{self.gate} ({', '.join(sorted(self.sd))})"
 
 
+class Capacitor(Device):
+    """The units of a MIM array on one bottom-plate net, and the top net that they share."""
+
+    def __init__(self, bottom, top):
+        super().__init__(bottom, frozenset((bottom, top)))
+        self.bottom = bottom
+        self.top = top
+
+    @property
+    def label(self):
+        return f"{self.gate} ({self.bottom}, {self.top})"
+
+
 class Group:
-    def __init__(self, devices, resistors=False):
+    def __init__(self, devices, kind="transistor"):
         self.devices = sorted(devices, key=lambda d: (d.gate, sorted(d.sd)))
-        self.resistors = resistors
+        self.kind = kind
 
     @property
     def name(self):
@@ -82,6 +103,8 @@ class CellReport:
         self.dummies = 0
         self.units = 0
         self.unit_dummies = 0
+        self.capms = 0
+        self.capm_dummies = 0
         self.groups = []
         self.problems = []
 
@@ -156,16 +179,23 @@ def extract(layout, top):
     """Connect the drawn layers and return the extractor and its layers by name."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {}
-    for name in ("diff", "polyres") + CONDUCTORS:
+    for name in ("diff", "polyres", "via3") + CONDUCTORS:
         layers[name] = l2n.make_layer(layout.layer(*T.LAYERS[name]), name)
     layers["sd"] = layers["diff"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
+
+    # A via3 over capm joins the top plate to met4, and one beside it joins met3 to met4. The
+    # capm never touches met3 itself, so a unit's two plates stay two nets.
+    layers["via3_cap"] = layers["via3"] & layers["capm"]
+    layers["via3_plate"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_cap"], "via3_cap")
+    l2n.register(layers["via3_plate"], "via3_plate")
 
     # a resistor body does not conduct, so the two heads of a unit are two nets
     layers["poly"] = layers["poly"] - layers["polyres"]
     l2n.register(layers["poly"], "poly_wire")
 
-    for name in CONDUCTORS + ("sd",):
+    for name in CONDUCTORS + ("sd", "via3_cap", "via3_plate"):
         l2n.connect(layers[name])
     for a, b in JOINS:
         l2n.connect(layers[a], layers[b])
@@ -208,31 +238,39 @@ def read_cell(path):
     diff = flat(layout, top, "diff")
     poly = flat(layout, top, "poly")
     polyres = flat(layout, top, "polyres")
+    capm = flat(layout, top, "capm")
     gates = poly & diff
     bodies = poly & polyres
-    if gates.is_empty() and bodies.is_empty():
+    if gates.is_empty() and bodies.is_empty() and capm.is_empty():
         if not polyres.is_empty():
             raise CheckError(f"{cell.name}: polyres drawn, but no resistor found "
                              f"(poly over polyres)")
         raise CheckError(f"{cell.name}: no gate found (poly over diff)")
 
-    devices = outputs = []
+    devices = outputs = capacitors = []
     if not gates.is_empty():
         devices = transistors(cell, layout, top, gates, diff - poly, net_of)
     if not bodies.is_empty():
         outputs = resistors(cell, dbu, bodies, poly - polyres, net_of)
+    if not capm.is_empty():
+        capacitors = mim_units(cell, dbu, capm, flat(layout, top, "met3"), net_of)
     if cell.problems:
         cell.groups = []
         return cell
-    if not devices and not outputs:
+    if not devices and not outputs and not capacitors:
         if not gates.is_empty():
             raise CheckError(f"{cell.name}: all {cell.gates} gates are dummies, no device found")
-        raise CheckError(f"{cell.name}: all {cell.units} resistor units are dummies, "
-                         f"no output found")
+        if not bodies.is_empty():
+            raise CheckError(f"{cell.name}: all {cell.units} resistor units are dummies, "
+                             f"no output found")
+        raise CheckError(f"{cell.name}: all {cell.capms} capm units are dummies, "
+                         f"no capacitor found")
 
-    # every resistor output of the cell is one array
+    # every resistor output of the cell is one array, and so is every capacitor
     if outputs:
-        cell.groups.append(Group(outputs, resistors=True))
+        cell.groups.append(Group(outputs, "resistor"))
+    if capacitors:
+        cell.groups.append(Group(capacitors, "capacitor"))
     for group in cell.groups:
         if len(group.devices) == 1:
             cell.problems.append(f"device {group.devices[0].label} has no partner")
@@ -346,6 +384,56 @@ def output_name(ends, outputs):
     return "-".join(sorted(ends))
 
 
+def mim_units(cell, dbu, capm, met3, net_of):
+    """MIM units into capacitors. A unit is one capm polygon over its met3 bottom plate; its
+    top net is the capm's own. Units whose two plates are one net are dummies, and the others
+    on one bottom net are one capacitor. Returns the capacitors."""
+    units = []
+    for plate in sorted(capm.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        cell.capms += 1
+        where = place(plate, dbu)
+        if (met3 & kdb.Region(plate)).is_empty():
+            cell.problems.append(f"capm at {where}: no met3 under it")
+            continue
+        if not (kdb.Region(plate) - met3).is_empty():
+            cell.problems.append(f"capm at {where}: part of it lies off met3")
+            continue
+        bottom = net_of("met3", plate)
+        top = net_of("capm", plate)
+        if bottom[1] == top[1]:
+            cell.capm_dummies += 1
+            continue
+        if bottom[0] is None:
+            cell.problems.append(f"capm at {where}: its bottom net {bottom[1]} carries no label")
+            continue
+        units.append((plate, bottom[0], top[0] or top[1]))
+    if cell.problems:
+        return []
+
+    capacitors = {}
+    tops = {}
+    for plate, bottom, top in units:
+        tops.setdefault(bottom, set()).add(top)
+        capacitor = capacitors.setdefault(bottom, Capacitor(bottom, top))
+        capacitor.add(*moments(plate))
+    for bottom, nets in sorted(tops.items()):
+        if len(nets) > 1:
+            cell.problems.append(f"capacitor on {bottom}: its units reach {len(nets)} top nets "
+                                 f"({', '.join(sorted(nets))}), not 1")
+    for capacitor in capacitors.values():
+        capacitor.gate = capacitor_name(capacitor.bottom, capacitors)
+    return list(capacitors.values())
+
+
+def capacitor_name(bottom, capacitors):
+    """X for the bottom net X_bot, unless another capacitor's bottom net is X or X_bot; the
+    bottom net itself otherwise."""
+    stem = bottom.removesuffix("_bot")
+    if stem and all(other == bottom or other.removesuffix("_bot") != stem for other in capacitors):
+        return stem
+    return bottom
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -360,16 +448,19 @@ def nm_text(value):
 def table(cell):
     um = cell.nm_per_dbu / 1000
     counts = []
-    if cell.gates or not cell.units:
+    if cell.gates or not (cell.units or cell.capms):
         counts.append(f"gates {cell.gates}, dummies {cell.dummies}")
     if cell.units:
         counts.append(f"resistor units {cell.units}, dummies {cell.unit_dummies}")
+    if cell.capms:
+        counts.append(f"capm units {cell.capms}, dummies {cell.capm_dummies}")
     lines = [f"{cell.name}: {'; '.join(counts)}"]
     heading = None
     for group in cell.groups:
-        if heading != group.resistors:
-            heading = group.resistors
-            lines.append(f"  {'output' if heading else 'device':<24}{'units' if heading else 'fingers':>8}"
+        if heading != group.kind:
+            heading = group.kind
+            name, count = HEADINGS[heading]
+            lines.append(f"  {name:<24}{count:>8}"
                          f"{'x um':>12}{'y um':>12}{'dx nm':>9}{'dy nm':>9}")
         centre_x, centre_y = group.centroid
         for device in group.devices:

@@ -125,7 +125,7 @@ def read_cell(path):
     def flat(name):
         return kdb.Region(top.begin_shapes_rec(layout.layer(*T.LAYERS[name]))).merged()
 
-    layers = {name: flat(name) for name in ("tap", "diff", "poly", "polyres", "li1", "licon",
+    layers = {name: flat(name) for name in ("tap", "diff", "poly", "polyres", "capm", "li1", "licon",
                                             "mcon", "met1", "nwell", "dnwell", "nsdm", "psdm")}
     if layers["tap"].is_empty():
         raise CheckError(f"{cell.name}: no ring (no tap)")
@@ -157,17 +157,22 @@ def read_cell(path):
             cell.problems.append(f"deep n-well {extent(cell, deep.bbox())} has no n-well ring over "
                                  f"its edge")
 
-    # device diffusion and resistor bodies inside every ring
+    # device diffusion, resistor bodies and capm inside every ring
     diff = layers["diff"]
     bodies = layers["poly"] & layers["polyres"]
-    if diff.is_empty() and bodies.is_empty():
-        cell.problems.append("no device (no diff, and no resistor body of poly under polyres)")
+    capm = layers["capm"]
+    if diff.is_empty() and bodies.is_empty() and capm.is_empty():
+        cell.problems.append("no device (no diff, no resistor body of poly under polyres, and no "
+                             "capm)")
     for ring in cell.rings:
-        for piece in sorted((diff - kdb.Region(ring.hole)).each(), key=order):
+        hole = kdb.Region(ring.hole)
+        for piece in sorted((diff - hole).each(), key=order):
             ring.problems.append(f"diff {extent(cell, piece.bbox())} lies outside the ring's hole")
-        for piece in sorted((bodies - kdb.Region(ring.hole)).each(), key=order):
+        for piece in sorted((bodies - hole).each(), key=order):
             ring.problems.append(f"resistor body {extent(cell, piece.bbox())} lies outside the "
                                  f"ring's hole")
+        for piece in sorted((capm - hole).each(), key=order):
+            ring.problems.append(f"capm {extent(cell, piece.bbox())} lies outside the ring's hole")
     return cell
 
 

@@ -3,28 +3,30 @@
 ## 1. Function
 
 `brequa centroid GDS...` reads each layout with klayout.db and confirms that the devices of every
-matched group share one centroid: the gate-area centroid of transistors, and the body-area
-centroid of the outputs of a resistor array. It takes nothing from the generator: the devices,
-their nets and their groups are found from the drawn layers and the pin labels alone, so a pair
-whose fingers were placed wrongly fails here even when its netlist and LVS agree. The code is
-`brequa/verify/centroid.py`.
+matched group share one centroid: the gate-area centroid of transistors, the body-area centroid
+of the outputs of a resistor array, and the capm-area centroid of the capacitors of a MIM array.
+It takes nothing from the generator: the devices, their nets and their groups are found from the
+drawn layers and the pin labels alone, so a pair whose fingers were placed wrongly fails here
+even when its netlist and LVS agree. The code is `brequa/verify/centroid.py`.
 
-`make centroid` runs it on every pair, mirror and resistor array layout in `build/gds/`
-(`diffpair_*.gds`, `mirror_*.gds` and `resarray_*.gds`), and `make test` runs it after pytest and
-before `signoff run`. The ring cases hold a single device, which has no partner to match, so they
+`make centroid` runs it on every pair, mirror, resistor array and MIM array layout in
+`build/gds/` (`diffpair_*.gds`, `mirror_*.gds`, `resarray_*.gds` and `mimarray_*.gds`), and
+`make test` runs it after pytest and before `signoff run`. The ring cases hold a single device, which has no partner to match, so they
 are left out. A mirror is one group: its reference and outputs share the gate `ref` and the
 source `s`, and each is told apart by its drain. A cascoded mirror is two groups: the mirror
 devices on `ref`, and the cascodes on `cb` together with the bias device, which shares their
-gate. A resistor array is one group of all its outputs.
+gate. A resistor array is one group of all its outputs, and a MIM array is one group of all its
+capacitors.
 
 ## 2. Method
 
 ### 2.1 Transistors
 
 1. The single top cell is flattened. Connectivity is extracted with klayout.db's
-   `LayoutToNetlist` through poly, diffusion, tap, n-well, licon, li1, mcon, met1, via1, met2, via2
-   and met3. The labels on li1 to met3 name the nets. Poly under polyres is left out of the
-   connectivity, because a resistor's body joins its two ends only through its resistance.
+   `LayoutToNetlist` through poly, diffusion, tap, n-well, licon, li1, mcon, met1, via1, met2, via2,
+   met3, via3, met4, via4, met5 and capm. The labels on li1 to met5 name the nets. Poly under
+   polyres is left out of the connectivity, because a resistor's body joins its two ends only
+   through its resistance. How via3 and capm are joined is given in section 2.3.
 2. Every polygon of poly over diffusion is one finger. Its gate net is the poly's net, and its two
    source/drain nets are those of the diffusion (diffusion not under poly) on its two sides.
 3. A net that touches tap is a body net. A finger whose gate is on a body net is a dummy and takes
@@ -71,6 +73,64 @@ A unit that the check cannot place in an output fails the cell, with its cause n
 4): a body with other than two poly ends, an unlabelled end that no other unit reaches, and a
 chain that reaches other than two labelled nets.
 
+### 2.3 MIM arrays
+
+A cell that holds capm (89/44) is read as a MIM array of `cap_mim_m3_1` units, with the
+connectivity of section 2.1. A unit has a met3 bottom plate, a capm top plate over it, and a
+field of via3 that joins the capm up to met4. The check reads the layers below.
+
+| layer | read as |
+|---|---|
+| capm | one unit per merged polygon, and the unit's top plate |
+| met3 | the bottom plate, probed inside the capm |
+| via3 AND capm | a cut from the top plate to met4 |
+| via3 NOT capm | a cut from met3 to met4, as a dummy ties its top plate to its own bottom plate |
+| via4, met4, met5 | the top plates' routing, up to the top net's label on met4 |
+| via2, met2 and below | the bottom plates' routing, up to the bottom net's label on met2 |
+
+A via3 over capm reaches the capm and not the met3 under it, so the check never joins capm to
+met3. The two plates of a unit are therefore two nets unless the drawing joins them elsewhere. The
+steps are these.
+
+1. Every merged capm polygon is one unit, and its area is the unit's weight.
+2. A capm with no met3 under it, or with a part that lies off met3, fails the cell. Otherwise the
+   unit's bottom net is the net of the met3 under it, and its top net is the capm's own net.
+3. A unit whose top and bottom are one net is a dummy and takes no part. The generator's dummies
+   tie both plates to the ring's `b` or to a named dummy net.
+4. The bottom net of every other unit must carry a label. A unit on an unlabelled bottom net
+   fails the cell.
+5. The units on one bottom net are one capacitor. Its units must share one top net, and a
+   capacitor whose units reach two or more top nets fails the cell. An unlabelled top net is
+   allowed and prints as KLayout's `$N`.
+6. A capacitor is named after its bottom net without the suffix `_bot`, so `a` for `a_bot`. When
+   another capacitor would get the same name, or the net has no such suffix, the capacitor is
+   named by its bottom net.
+7. Every capacitor of the cell is one group. Each capacitor's centroid is the area-weighted
+   centroid of its units' capm, computed exactly as in section 2.1, and the group passes or
+   fails on its spread as in step 7 of section 2.1. A capacitor alone in its group fails as a
+   device with no partner, and a cell whose units are all dummies fails.
+
+A MIM array prints its capm units and dummies, then one row per capacitor under the heading
+`capacitor`, with its bottom net, its top net and its count of units. The table below was
+printed by `make centroid` for `tests/cases/mimarray_w3_u2x2x4x8_c4_top_dndum.toml`, four
+capacitors of 2, 2, 4 and 8 units on one shared top plate, in a ring of dummies on the net `dum`
+(work tree on top of commit 2bb0e97).
+
+```
+mimarray_w3p0_u2x2x4x8_c4_top_dndum: capm units 36, dummies 20
+  capacitor                  units        x um        y um    dx nm    dy nm
+  a (a_bot, top)                 2     15.7550     17.1700      0.0      0.0
+  b (b_bot, top)                 2     15.7550     17.1700      0.0      0.0
+  c (c_bot, top)                 4     15.7550     17.1700      0.0      0.0
+  d (d_bot, top)                 8     15.7550     17.1700      0.0      0.0
+  group {a,b,c,d} spread                                        0.0      0.0
+centroid: pass mimarray_w3p0_u2x2x4x8_c4_top_dndum group {a,b,c,d}: spread x 0.0 nm, y 0.0 nm < 5 nm
+```
+
+In the same run the six `mimarray_*` cells passed with a spread of 0.0 nm in x and in y, and
+`make centroid` ended with `centroid: PASS (43 cells)`. The columns and the verdict lines are
+those of section 3.
+
 ## 3. Output
 
 Each cell gets a table, then one verdict line per group. The table below was printed by
@@ -101,8 +161,9 @@ resarray_w0p69_l3p0_up3xp2x2_d1_dndn: resistor units 9, dummies 2
 centroid: pass resarray_w0p69_l3p0_up3xp2x2_d1_dndn group {a,b,c}: spread x 0.0 nm, y 0.0 nm < 5 nm
 ```
 
-In both tables, `dx` and `dy` are each device's distance from the group's centroid. Figures in
-nm are cut toward zero at 0.1 nm, so a spread under the limit never prints as the limit. A missed group prints
+In these tables and in that of section 2.3, `dx` and `dy` are each device's distance from the
+group's centroid. Figures in nm are cut toward zero at 0.1 nm, so a spread under the limit never
+prints as the limit. A missed group prints
 `centroid: FAIL CELL group {ga,gb}: spread x 5.0 nm >= 5 nm` for each axis that misses. The last
 line is `centroid: PASS (N cells)`, or `centroid: FAIL (K of N cells)` with exit status 1.
 
@@ -116,16 +177,21 @@ causes are listed below.
 | the file is missing | `no such file` |
 | KLayout cannot read it | `not a readable GDS (...)` |
 | no top cell, or more than one | `no top cell`, `2 top cells (one, two)` |
-| no poly over diffusion, and no polyres | `no gate found (poly over diff)` |
+| no poly over diffusion, no polyres and no capm | `no gate found (poly over diff)` |
 | polyres, but no poly under it, and no gate | `polyres drawn, but no resistor found (poly over polyres)` |
 | every gate is on the body | `all N gates are dummies, no device found` |
 | every resistor unit is a dummy | `all N resistor units are dummies, no output found` |
+| every capm unit is a dummy | `all N capm units are dummies, no capacitor found` |
 | a gate net without a label | `gate at (x, y) um: its poly net $N carries no label` |
 | a gate with one diffusion side | `gate ga at (x, y) um: s/d neighbours 1, not 2` |
-| a device alone in its group | `device ga (da, s) has no partner`, `device a (a1, a2) has no partner` |
+| a device alone in its group | `device ga (da, s) has no partner`, `device a (a1, a2) has no partner`, `device a (a_bot, top) has no partner` |
 | a resistor body without two poly ends | `resistor at (x, y) um: poly ends 1, not 2` |
 | an unlabelled resistor end that no other unit reaches | `resistor at (x, y) um: its end net $N carries no label and reaches no other unit` |
 | units joined at unlabelled nets that reach other than two labelled nets | `3 resistors from (x, y) um, joined at unlabelled nets, reach 3 labelled nets (a1, a2, b1), not 2` |
+| a capm with no met3 under it | `capm at (x, y) um: no met3 under it` |
+| a capm partly off its met3 | `capm at (x, y) um: part of it lies off met3` |
+| a capacitor unit on an unlabelled bottom net | `capm at (x, y) um: its bottom net $N carries no label` |
+| the units of one bottom net on two or more top nets | `capacitor on a_bot: its units reach 2 top nets (top, x_top), not 1` |
 
 ## 5. Tests
 
@@ -134,7 +200,12 @@ strip, poly fingers, contacts and met1 on every region and gate, labels, and a d
 It draws small resistor arrays in the same way: a row of poly strips 1 um wide at a 1.5 um pitch,
 each with a body 4 um long under polyres, a contact and met1 on each head, and the labels `x1`
 below and `x2` above, a dummy at each end with its heads strapped on met1 and labelled `b`. A row
-is written as in `dABBAd`. It holds the cases below.
+is written as in `dABBAd`. It draws small MIM arrays on a 4 um pitch, rows written from the
+bottom as in `dddd dABd dBAd dddd`. Each unit is a capm 2 um square over a met3 plate 0.14 um
+larger, with a tab 0.43 um deep below it, four via3 over the capm and met4 over the capm. A
+letter's unit carries its bottom label `x_bot` on the met3 tab and its top label, `top` or
+`x_top`, on the met4. A dummy (`d`) is unlabelled and has a via3 in its tab under a met4
+extension, which joins its top plate to its own met3. It holds the cases below.
 
 | test | case | expected |
 |---|---|---|
@@ -163,6 +234,17 @@ is written as in `dABBAd`. It holds the cases below.
 | `test_two_resistor_arrays_in_one_cell` | two arrays `dABBAd` and `dCDDCd` side by side in one cell | listed miss (xfail): read as one group, they fail by 12 um in x (section 6) |
 | `test_built_resarray_by_hand` | every `resarray_*` case | pass; each output's units and centroid equal a hand count from the pattern, exactly |
 | `test_res_unit_swap_fails` | every `resarray_*` case built from a copy patched by `tests/faults/res_unit_swap.patch` | fail on every cell |
+| `test_mim_array_passes` | the MIM array `dddd dABd dBAd dddd` | pass, the whole table compared |
+| `test_mim_unit_moved_one_grid_step` | `ddddd dBABd ddddd`, a's one unit moved 5 nm in x, then in y | fail, spread 5.0 nm on that axis |
+| `test_mim_unit_of_two_moved` | `dddd dABd dBAd dddd`, one of a's two units moved 5, 9 and 10 nm, in x and in y | pass at 2.5 and 4.5 nm with the spread printed, fail at 5.0 nm |
+| `test_mim_units_swapped` | `dddd dBAd dBAd dddd`, the a and b units of the lower row exchanged | fail, spread 4000.0 nm |
+| `test_mim_order_of_a_and_b` | `dABd` over `dBAd` and the reverse, `dBABd` (1:2) and `dABAd` (2:1), as drawn and with one unit moved 10 nm | the same spread and verdict in both orders, each capacitor's centroid where the other's was |
+| `test_mim_centroid_weighted_by_area` | `dABBAd`, a's units 2 and 3 um wide | a's centroid at (2 x 5.0 + 3 x 17.5) / 5 um, not at the mean of the two units |
+| `test_mim_via3_over_capm_joins_the_top_plate` | the array as drawn, then with a dummy's tab via3 under one a unit | 12 dummies and two units each as drawn; with the tab via3, 13 dummies and a keeps one unit |
+| `test_mim_capm_off_met3` | one unit with no met3, then with met3 under half its capm | fail, cause named |
+| `test_mim_bottom_net_unlabelled`, `test_mim_capacitor_on_two_top_nets` | one unit without its bottom label; one a unit on the top net `x_top` | fail, cause named |
+| `test_mim_lone_capacitor`, `test_mim_units_all_dummies` | `dddd dAAd dddd` with a shared and with a separate top; `ddd ddd` | fail, cause named |
+| `test_built_mimarray_by_hand` | every `mimarray_*` case | pass; each capacitor's nets, units and centroid equal a hand count from the pattern, exactly |
 | `test_cli` | a good and a bad file | exit 1 naming the bad cell; exit 0 on the good one alone |
 
 The files that stop the check are tested in `tests/test_gds.py`, which runs each case on both own
@@ -176,6 +258,15 @@ licon.1), plus L / 2. The centroid of each device is the mean over its fingers. 
 a swapped A and B would show. For a resistor array, unit c of a row (dummies counted) sits at the
 left edge of the leftmost body plus c times the pitch, W + 0.5 um, plus W / 2, at the middle of
 its row's bodies. Each output's centroid is the mean over its units, which are all of one size.
+For a MIM array, the generator's pattern is placed in a ring of dummy units, so unit (r, c) of the
+pattern has its capm at the lowest and leftmost capm plus c + 1 pitches in x and r + 1 pitches in
+y, plus half a unit. The x pitch is the unit plus 1.48 um, capm.11's 1.34 um from a capm to the
+next plate plus capm.3's 0.14 um. The y pitch is the unit plus 0.14 um of plate above the capm,
+the 0.43 um tab below it (capm.5, via3.1a and via3.5) and the channel for the bottom tracks. The
+channel holds the met1 tracks of the row with the most capacitors, 0.46 um for each track (via1,
+two via.5a ends and met1.2) less one met1 space, plus the generator's 1.0 um clearance, and is
+never less than m5.2's 1.6 um. The test also confirms that the drawn capm sit on
+exactly these pitches.
 
 The `[[fault]]` entry `finger_swap` in `signoff/primitives.toml` applies
 `tests/faults/finger_swap.patch` to a copy of the project, rebuilds the cases and runs
@@ -243,3 +334,11 @@ the centroid check, only the centroid check sees the swap. The `[[fault]]` run i
 - The layout is flattened, so a large block is read whole. Its time on a block has not been
   measured.
 - KLayout detects the file format, so an OASIS file is read as well as a GDS.
+- Every merged capm polygon is one MIM unit, so two capm that touch are read as one unit.
+- A MIM unit whose two plates are joined, for example by a via3 beside its capm under its met4,
+  counts as a dummy, and its capacitor loses the unit. The short itself is left to LVS.
+- MIM units are weighted by capm area. A unit's capacitance also has a part that grows with its
+  perimeter, so units of different sizes are not weighted exactly by their capacitance. The
+  generator draws every unit of an array alike, so this does not arise in its cells.
+- Every capacitor of a cell is one group, so two MIM arrays side by side in one cell are read as
+  one group, as two resistor arrays are.

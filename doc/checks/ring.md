@@ -65,11 +65,18 @@ one distant contact. A stretch of exactly 1.0 um passes and 1.005 um fails.
 ### 2.5 Enclosure
 
 Every diff polygon of the cell must lie inside the hole of every ring, so that each ring encloses
-every device diffusion of its cell. A resistor body, poly AND polyres, counts as a device in the
-same way: every body must lie inside the hole of every ring. A body or a diff polygon that lies
-partly outside the hole fails by its part outside. A ring is always drawn around a device, so a
-cell with neither diff nor a resistor body fails. Polyres over no poly, or poly outside polyres
-and diff, is no device.
+every device diffusion of its cell. Two other layers count as devices in the same way, and must
+lie inside the hole of every ring too. They are listed below.
+
+| device | drawn as |
+|---|---|
+| transistor | diff |
+| resistor body | poly AND polyres |
+| MIM capacitor | capm (89/44), the top plate of a `cap_mim_m3_1` unit |
+
+A diff polygon, a body or a capm that lies partly outside the hole fails by its part outside. A
+ring is always drawn around a device, so a cell with no diff, no resistor body and no capm fails.
+Polyres over no poly, poly outside polyres and diff, and met3 with no capm over it are no device.
 
 All lengths and areas are kept as integers in database units and printed as exact decimals.
 
@@ -118,6 +125,13 @@ with `no device diffusion (no diff drawn)`. In `make ring` on the work tree on t
 drew one `p-tap` ring 0.29 um wide around its bodies. The lines of the pairs, mirrors and ring
 cases were the same as the check printed before the change on the same layouts.
 
+The MIM arrays hold neither diff nor a resistor body, and before capm counted as a device each
+of them failed with `no device (no diff, and no resistor body of poly under polyres)`. In
+`make ring` on the work tree on top of commit 2bb0e97, all 50 built cells passed
+(`ring: PASS (50 cells)`), and each of the six MIM arrays drew one `p-tap` ring 0.29 um wide
+around its units. The lines of the other 44 cells were the same as the check printed before the
+change on the same layouts.
+
 The enclosed area of the inner ring of `guardring_dnw_nlvt_w1p0_l0p5_nf2` can be read from the
 drawing. The p-tap ring's inner edge is its outer edge less the ring's width on each side, so the
 hole measures (3.350 - 2 x 0.290) x (4.370 - 2 x 0.290) = 2.770 x 3.790 um = 10.4983 um2, as
@@ -149,14 +163,15 @@ of a miss and of a stopped check are listed below.
 | a long stretch without a cut | `bottom side: 1.005 um without licon (x = 0.000 to 1.005 um) > 1.0 um` |
 | diff outside a ring | `diff (x0, y0) to (x1, y1) um lies outside the ring's hole` |
 | a resistor body outside a ring | `resistor body (x0, y0) to (x1, y1) um lies outside the ring's hole` |
-| no diff and no resistor body in the cell | `no device (no diff, and no resistor body of poly under polyres)` |
+| a capm outside a ring | `capm (x0, y0) to (x1, y1) um lies outside the ring's hole` |
+| no diff, no resistor body and no capm in the cell | `no device (no diff, no resistor body of poly under polyres, and no capm)` |
 
 ## 5. Tests
 
 `tests/test_ring.py` draws small rings with klayout.db on the kit's layer numbers. The standard ring
 has a 4.5 x 3.2 um hole, sides 0.29 um wide of tap, li1 and met1, its implant, a diff box inside
 and a row of 0.17 um licons and mcons at a 0.34 um pitch on the centre line of each side. It holds
-the cases below. The file runs in about 4 s.
+the cases below. The file runs in about 6 s.
 
 | test | case | expected |
 |---|---|---|
@@ -174,6 +189,9 @@ the cases below. The file runs in about 4 s.
 | `test_resistor_body_inside_the_ring` | a resistor's poly with its body under polyres in the hole, no diff | pass |
 | `test_resistor_body_outside_the_ring` | a second body wholly outside the ring; one across the hole's right edge | fail, the body's part outside named |
 | `test_no_resistor_body` | polyres alone, then poly alone, no diff | fail, no device |
+| `test_capm_inside_the_ring` | a capm 2 x 1.2 um over its met3 plate in the hole, no diff | pass |
+| `test_capm_outside_the_ring` | a second capm wholly outside the ring; one across the hole's right edge | fail, the capm's part outside named |
+| `test_met3_alone_is_no_device` | a met3 plate with no capm, no diff | fail, no device |
 | `test_no_tap` | diff and li1 only | fail, no ring |
 | `test_ntap_ring_passes`, `test_ntap_ring_outside_nwell` | n-tap ring in nwell; nwell over half the ring | pass; fail |
 | `test_ring_implant` | psdm and nsdm both over the ring; neither | fail, cause named |
@@ -181,7 +199,7 @@ the cases below. The file runs in about 4 s.
 | `test_deep_nwell_edge_uncovered` | the dnwell's right edge moved into the n-well frame's hole | fail, the open edge named |
 | `test_deep_nwell_with_no_ring`, `test_ptap_ring_partly_over_deep_nwell` | dnwell with no n-tap ring; dnwell over part of a p-tap ring | fail, cause named |
 | `test_enclosed_area_by_hand` | holes of 4.5 x 3.2 um and 4.505 x 3.195 um | 14.40 and 14.393475 um2, exact |
-| `test_built_cases` | every case in `tests/cases` built into a temporary folder, the resistor arrays among them | pass, with each cell's rings of the kinds its case names, outermost first |
+| `test_built_cases` | every case in `tests/cases` built into a temporary folder, the resistor and MIM arrays among them | pass, with each cell's rings of the kinds its case names, outermost first |
 | `test_cli` | a good and a cut file | exit 1 naming the cut ring; exit 0 on the good one alone |
 
 The files that stop the check (no file, 4096 random bytes, an empty layout, two top cells, and
@@ -211,6 +229,8 @@ is written in `doc/primitives/guardring.md`, section 4.
 - Nets and labels are not read. Whether the ring reaches the body pin is left to LVS.
 - A resistor is known only as poly under polyres. A resistor drawn in another layer, such as
   diffusion or metal, is not seen as a device.
+- A MIM capacitor is known only by its capm. Its met3 bottom plate and its met4 are not held to
+  the hole, so a plate that reaches past the ring while its capm lies inside is not flagged.
 - A p-tap ring over nwell is not flagged as long as it is outside dnwell.
 - The layout is flattened, so a large block is read whole. Its time on a block has not been
   measured.
