@@ -2,6 +2,8 @@
 # mos.py
 # A row of MOS fingers on shared diffusion
 # ==============================================================================
+from fractions import Fraction
+
 from . import tech
 from .cell import Device
 from .draw import Box, cut_positions, cut_array
@@ -43,6 +45,12 @@ def size(device, w_um, l_um):
         if l < T.to_grid(lmin) or l > T.to_grid(lmax):
             raise ValueError(f"l_um = {l_um}: {device} is used at L >= {lmin} um and L <= {lmax} um")
     return w, l
+
+
+def interleave(counts):
+    """Indices spread evenly along a line: index k's counts[k] places at its own even spacing."""
+    slots = [(Fraction(2 * j + 1, 2 * c), k) for k, c in enumerate(counts) for j in range(c)]
+    return [k for _, k in sorted(slots)]
 
 
 def tag_um(v_um):

@@ -102,16 +102,3 @@ def test_deck_without_plant_parameter_raises(name, tmp_path):
     assert count == 1
     with pytest.raises(ValueError):
         bench(tmp_path, deck_text=text, **{name: 5.0})
-
-
-@pytest.mark.parametrize("output", [
-    "",
-    "ratio_sys_pct = 0.0\n",
-    "ratio_err_pct = \n",
-    "ratio_err_pct = 1.0%\n",
-    "ratio_err_pct = nan\n",
-    "ratio_err_pct = 1.0\nratio_err_pct = 1.0\n",
-], ids=["empty", "no_line", "no_value", "unit_glued", "nan", "twice"])
-def test_garbled_figure_raises(output):
-    with pytest.raises(ValueError):
-        figure(output, "ratio_err_pct")

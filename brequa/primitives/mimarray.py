@@ -3,7 +3,6 @@
 # cap_mim_m3_1 unit arrays about one centroid
 # ==============================================================================
 import re
-from fractions import Fraction
 
 from .. import tech, mos
 from ..cell import Cell, Capacitor
@@ -126,12 +125,6 @@ def cell_name(unit_um, units, columns, shared_top, dummy_net):
 # Pattern
 # ------------------------------------------------------------------------------
 
-def interleave(counts):
-    """Capacitor indices spread evenly: each capacitor's units at its own even spacing."""
-    slots = [(Fraction(2 * j + 1, 2 * c), k) for k, c in enumerate(counts) for j in range(c)]
-    return [k for _, k in sorted(slots)]
-
-
 def pattern(counts, rows, columns):
     """Capacitor index of every unit, row by row from the bottom. The array is point-symmetric
     about its centre: the unit at (r, c) and the one at (rows-1-r, columns-1-c) belong to one
@@ -143,7 +136,7 @@ def pattern(counts, rows, columns):
         raise ValueError(f"capacitors {' and '.join(odd)} have odd unit counts; a point-symmetric "
                          f"array centres at most one odd capacitor, so they cannot share a "
                          f"centroid (units = {doubled} would)")
-    half = interleave([c // 2 for c in counts])
+    half = mos.interleave([c // 2 for c in counts])
     centre = [k for k, c in enumerate(counts) if c % 2]
     order = half + centre + half[::-1]
     return [order[r * columns:(r + 1) * columns] for r in range(rows)]
@@ -214,6 +207,22 @@ def via_at(cell, layer, size, cx2, track, net):
     x0, x1 = centred(cx2, size)
     y0, y1 = centred(track.y0 + track.y1, size)
     cell.rect(layer, Box(x0, y0, x1, y1), net)
+
+
+# spine layer, via and width of the bottom and the top nets
+SPINE_BOTTOM = ("met2", "via1", T.VIA1, STUB_W)
+SPINE_TOP    = ("met4", "via4", T.VIA4, SPINE4_W)
+
+
+def spine(cell, kind, x0, tracks, net):
+    """A vertical spine from the net's lowest track to its highest, a via onto each, and the
+    net's pin on it."""
+    metal, via, size, width = kind
+    box = cell.rect(metal, Box(x0, min(t.y0 for t in tracks), x0 + width,
+                               max(t.y1 for t in tracks)), net)
+    for track in tracks:
+        via_at(cell, via, size, box.cx2, track, net)
+    cell.pin(net, metal, box)
 
 
 def mimarray(device=DEVICE, unit_um=7.755, units=None, columns=4, shared_top=False,
@@ -338,22 +347,11 @@ def mimarray(device=DEVICE, unit_um=7.755, units=None, columns=4, shared_top=Fal
     cell.rect("met2", strip, dummy_net)
 
     # spines: bottom nets in met2 at the left, top nets in met4 at the right
-    for i, net in enumerate(f"{LETTERS[k]}_bot" for k in range(len(counts))):
-        tracks = [box for (r, n), box in bottom_track.items() if n == net]
-        x0 = spine2_x[i]
-        spine = cell.rect("met2", Box(x0, min(t.y0 for t in tracks), x0 + STUB_W,
-                                      max(t.y1 for t in tracks)), net)
-        for track in tracks:
-            via_at(cell, "via1", T.VIA1, spine.cx2, track, net)
-        cell.pin(net, "met2", spine)
-    for i, net in enumerate(top_nets):
-        tracks = [box for (r, n), box in top_track.items() if n == net]
-        x0 = spine4_x[i]
-        spine = cell.rect("met4", Box(x0, min(t.y0 for t in tracks), x0 + SPINE4_W,
-                                      max(t.y1 for t in tracks)), net)
-        for track in tracks:
-            via_at(cell, "via4", T.VIA4, spine.cx2, track, net)
-        cell.pin(net, "met4", spine)
+    bottom_nets = [f"{LETTERS[k]}_bot" for k in range(len(counts))]
+    for nets, x_list, tracks, kind in ((bottom_nets, spine2_x, bottom_track, SPINE_BOTTOM),
+                                       (top_nets, spine4_x, top_track, SPINE_TOP)):
+        for x0, net in zip(x_list, nets):
+            spine(cell, kind, x0, [box for (_, n), box in tracks.items() if n == net], net)
 
     if dummy_net != "b":
         cell.pin(dummy_net, "met2", strip)

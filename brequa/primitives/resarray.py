@@ -3,7 +3,6 @@
 # res_xhigh_po unit arrays about one centroid
 # ==============================================================================
 import re
-from fractions import Fraction
 
 from .. import tech, mos
 from ..cell import Cell, Resistor
@@ -123,12 +122,6 @@ def cell_name(w_um, l_um, units, rows, dummies, dummy_net):
 # Pattern
 # ------------------------------------------------------------------------------
 
-def interleave(counts):
-    """Output indices spread evenly: each output's units at its own even spacing."""
-    slots = [(Fraction(2 * j + 1, 2 * c), k) for k, c in enumerate(counts) for j in range(c)]
-    return [k for _, k in sorted(slots)]
-
-
 def pattern(outs, rows):
     """Output index of every active unit, row by row. One row is mirror-symmetric about its
     centre; two rows are point-symmetric, the second row the first reversed."""
@@ -140,14 +133,14 @@ def pattern(outs, rows):
             raise ValueError(f"outputs {' and '.join(odd)} have odd unit counts; one row centres "
                              f"at most one odd output, so they cannot share a centroid "
                              f"(units = {doubled} would)")
-        half = interleave([c // 2 for c in counts])
+        half = mos.interleave([c // 2 for c in counts])
         centre = [k for k, c in enumerate(counts) if c % 2]
         return [half + centre + half[::-1]]
     if odd:
         raise ValueError(f"output{'s' if len(odd) > 1 else ''} {' and '.join(odd)} "
                          f"{'have' if len(odd) > 1 else 'has'} an odd unit count; two rows "
                          f"hold half of every output in each row (units = {doubled} would)")
-    first = interleave([c // 2 for c in counts])
+    first = mos.interleave([c // 2 for c in counts])
     return [first, first[::-1]]
 
 
