@@ -266,17 +266,26 @@ lock (or the reason for none), and the test or run that covers it with its state
      - The centroid check covers resistor units (by output) and MIM units (by bottom-plate net),
        each with a unit-swap fault; ``res_ratio_sys`` and ``mim_ratio_sys`` hold the ratio without
        mismatch within +/-0.1 %.
-     - Resistor part covered: the centroid check groups resistor units by output
+     - Covered. Resistor part: the centroid check groups resistor units by output
        (``tests/test_centroid.py``), the ``[[fault]]`` entry ``res_unit_swap``
        (``tests/faults/res_unit_swap.patch``) must print ``centroid: FAIL``, and ``res_ratio_sys``
-       is met on the extracted sensing pair (``doc/primitives/resarray.md`` section 4). MIM part
-       open: step 8.
+       is met on the extracted sensing pair (``doc/primitives/resarray.md`` section 4). MIM part:
+       the centroid check groups capm units by bottom-plate net (``tests/test_centroid.py``), the
+       ``[[fault]]`` entry ``mim_unit_swap`` (``tests/faults/mim_unit_swap.patch``) printed
+       ``centroid: FAIL`` on all six capacitor arrays in ``signoff run signoff/primitives.toml``
+       at commit 91eb956, and ``mim_ratio_sys`` is met there at +0.0035 % (ff and sf -40 C) on the
+       extracted stage array (``doc/primitives/mimarray.md`` section 4).
    * - RR-5. ``mim_ratio`` is set by the model, and 40 samples cannot resolve its margin
      - 200 samples of one 0.5 pF pair read 0.233 % sigma, but 40-sample blocks spread from 0.163
        to 0.288 %, so a true 0.26 % fails about one redraw in twelve.
      - moderate: the row fails a part that meets the specification
      - The row takes 400 samples; the limit stays at 0.3 %.
-     - The capacitor bench at 400 samples. Open: step 8.
+     - Covered. ``mim_ratio`` is met at 0.040 % sigma over 400 samples at tt on the extracted
+       stage array in ``signoff run signoff/primitives.toml`` at commit 91eb956. The continuous
+       model that signoff runs takes 0.47 %·um on each unit's area, not the 2.8 %·um that the
+       specification's note names, which is the term of the model file under ``libs.ref``. So the
+       row's margin under the model that is run is far larger than the finding's figures give
+       (``doc/primitives/mimarray.md`` section 4.4).
 
 4. Reasoning kept from the second review
 -----------------------------------------
@@ -358,20 +367,27 @@ that it must catch. The table below names each check, its tests and its state.
        ``resarray_*`` case passes, and synthetic arrays with a unit moved one grid step, two units
        of a and b swapped, a dangling unlabelled end, and polyres with no poly fail. The
        ``[[fault]]`` entry ``res_unit_swap`` (``tests/faults/res_unit_swap.patch``) swaps the
-       first units of outputs a and b in the resistor array's pattern.
+       first units of outputs a and b in the resistor array's pattern. MIM arrays: every built
+       ``mimarray_*`` case passes against a hand count from its pattern and pitch, and synthetic
+       arrays with a unit moved one grid step, two units of a and b swapped, a capm with no met3,
+       an unlabelled bottom net, a lone capacitor and all units dummies fail, while a via3 on a
+       capm does not join the two plates. The ``[[fault]]`` entry ``mim_unit_swap``
+       (``tests/faults/mim_unit_swap.patch``) swaps the first units of capacitors a and b in the
+       capacitor array's pattern.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` at commits a292e84 and b9f59ba passed its faults check, and the
        log of the b9f59ba run shows the swap caught on the ten two-gate cases. The check runs on
        the pair, mirror and resistor array layouts, cascoded mirrors included, and not on the
-       ring cases, each of which holds one device with no partner. ``res_unit_swap`` state: see
-       RR-4.
+       ring cases, each of which holds one device with no partner. ``res_unit_swap`` and
+       ``mim_unit_swap`` state: see RR-4.
    * - Ring check, ``brequa ring GDS...`` (``doc/checks/ring.md``)
      - A guard ring that is not one closed loop of tap, li1 and met1 around its devices,
        contacted on every side, with its n-well over the tap and over the deep n-well's edge.
      - ``tests/test_ring.py``: a tap cut by one grid step on each side, met1 or li1 cut over a
        whole tap, no li1 or met1, two rings written in both orders with none, the inner or the
        outer one cut, a side with no licon or no mcon, a stretch of 1.0 um without a cut (pass)
-       and 1.005 um (fail), diffusion or a resistor body outside the ring, no device, no tap, an n-tap ring
+       and 1.005 um (fail), diffusion, a resistor body or a capm outside the ring, a capm as the
+       only device (pass), no device, no tap, an n-tap ring
        outside its n-well, a deep n-well edge left open, a deep n-well with no ring, and the
        enclosed area against a hand count of the drawn hole. ``tests/test_gds.py`` as above. The ``[[fault]]`` entry ``ring_cut`` (``tests/faults/ring_cut.patch``)
        leaves out the right side of every tap ring.

@@ -306,6 +306,27 @@ signoff 1.6c passed lvs on 9 of 9 cells and drc on 9 of 9 cells (`SIGNOFF PARTIA
 the centroid check, only the centroid check sees the swap. The `[[fault]]` run itself, through
 `signoff run signoff/primitives.toml`, has not been run with this entry.
 
+### 5.2 DRC and LVS of the capacitor swap
+
+The files of commit af67940 were copied with `git archive` into a scratch folder,
+`tests/faults/mim_unit_swap.patch` was applied there, and its six `mimarray_*` cases were built
+with `.venv/bin/python -m brequa.cli build --out build tests/cases/mimarray_*.toml`. A scratch
+configuration `signoff/swap.toml` in the copy included the copy's own
+`signoff/primitives.limits.toml` and listed the six cells with the copy's GDS, netlists and LEF.
+The command below was run once, from the copy's root.
+
+```
+signoff run signoff/swap.toml --only drc,lvs -v
+```
+
+signoff 1.6c passed lvs on 6 of 6 cells and drc on 6 of 6 cells (`SIGNOFF PARTIAL`, as a run
+with `--only` is no sign-off). The brequa centroid check on the same six GDS printed
+`centroid: FAIL (6 of 6 cells)`, every cell failing in x, from 3040.0 nm on
+`mimarray_w4p6_u4x4_c4` to 13480.0 nm on `mimarray_w12p0_u2x2_c2_dnsub_dummy`, and two of them in
+y as well. Of DRC, LVS and the centroid check, only the centroid check sees the swap. The
+`[[fault]]` entry `mim_unit_swap` in `signoff run signoff/primitives.toml` (in `.ci/run` on a
+clean clone of commit 91eb956) printed the same misses and was caught.
+
 ## 6. Limits of the method
 
 - Pieces of metal that carry the same label are taken as one net. An open between two labelled
