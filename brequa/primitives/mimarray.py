@@ -48,11 +48,14 @@ SPINE4_W    = T.VIA4 + 2 * T.M4_VIA4_ENC
 SPINE4_STEP = SPINE4_W + T.M4_SPACE                      # m4.2
 SPINE2_STEP = STUB_W + T.M2_SPACE                        # met2.2
 # Magic reads a via4 as a contact reaching 0.19 um past its cut (via4.4) and the capm's via3 as
-# one reaching 0.06 um past its cut (via3.4); where the two touch, it splits them into slivers
-# that fail the capm contact's width, so the via3 rows keep this far from a via4
+# one reaching 0.06 um past its cut (via3.4). Where the two touch, it splits them into slivers
+# that fail the capm contact's width, so the via3 rows keep 0.01 um more than both from a via4.
 VIA4_CLEAR  = T.M4_VIA4_ENC + T.M3_VIA3_ENC + T.um(0.01)
 # spines to the dummy columns, past the huge-met4 spacing (m4.5ab)
 SPINE_GAP   = T.um(0.5)
+# spine layer, via and width of the bottom and the top nets
+SPINE_BOTTOM = ("met2", "via1", T.VIA1, STUB_W)
+SPINE_TOP    = ("met4", "via4", T.VIA4, SPINE4_W)
 
 
 # ------------------------------------------------------------------------------
@@ -207,11 +210,6 @@ def via_at(cell, layer, size, cx2, track, net):
     x0, x1 = centred(cx2, size)
     y0, y1 = centred(track.y0 + track.y1, size)
     cell.rect(layer, Box(x0, y0, x1, y1), net)
-
-
-# spine layer, via and width of the bottom and the top nets
-SPINE_BOTTOM = ("met2", "via1", T.VIA1, STUB_W)
-SPINE_TOP    = ("met4", "via4", T.VIA4, SPINE4_W)
 
 
 def spine(cell, kind, x0, tracks, net):

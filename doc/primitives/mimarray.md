@@ -199,7 +199,7 @@ removed and extracted again. These copies were scratch files and are not committ
 
 | part | fF | how it was found |
 |---|---:|---|
-| met4 over the capm, counted as met4 over met3 (4 x 60.14 um2) | 20.214 | hand, and a lone unit extracted alone (5512.77 aF against 5512.78 aF by hand) |
+| met4 over the capm, counted as met4 over met3 (4 x 60.14 um2) | 20.214 | hand calculation, and a lone unit extracted alone (5512.77 aF against 5512.78 aF from the hand calculation) |
 | met4 edges over the plate's own rim and tab | 1.837 | hand, and the same lone unit |
 | the met1 tracks of `a_bot` in the channels | 0.345 | the extraction without them |
 | fringe to the neighbouring units of b | 0.231 | the extraction without their capm, met4 and vias |
