@@ -229,6 +229,14 @@ def test_rule_clearances(built):
         assert kdb.Region(plate).separation_check(others, nm(built, tech.CAPM_M3_SPACE)).is_empty()
 
 
+def test_no_li1_or_met1_under_a_capm(built):
+    """capm.10: a capm must not straddle li1 or met1. Neither the KLayout deck nor Magic's rules
+    hold this rule, so the generator keeps both from under every capm."""
+    capm = layer(built, "capm")
+    for name in ("li1", "met1"):
+        assert layer(built, name).interacting(capm).is_empty(), name
+
+
 def test_via4_clear_of_the_capm_via3(built):
     via3_in = layer(built, "via3") & layer(built, "capm")
     via4 = layer(built, "via4")
