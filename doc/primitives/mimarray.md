@@ -104,7 +104,9 @@ met1 in the channels between the rows, and the top plates above them, on met5 ov
   bottom net of that row, and the stub drops one via1 onto its own net's track. Every stub has the
   same length whatever tracks its channel holds. The tracks run the whole width of the array and
   end on the met2 spines at the left, one for each capacitor, which are the `X_bot` pins. No
-  bottom-plate wire lies under a capm, so no met1 crosses a capm's edge (capm.10).
+  bottom-plate wire lies under a capm, so no met1 crosses a capm's edge (capm.10). Neither the
+  KLayout deck nor Magic's rules hold capm.10, so `tests/test_mimarray.py` checks that no li1 or
+  met1 lies under a capm on every case it builds.
 - Top plates. A met5 track of 1.6 um (m5.1) runs over each row of active units, and each unit
   drops a row of via4 onto its met4. With separate top plates each row carries one track for
   each top net of that row, 3.2 um apart (m5.2), and a unit must be wide enough to hold them all
