@@ -207,6 +207,17 @@ def mims(path, rows=("dddd", "dABd", "dBAd", "dddd"), shift=None, widths=None, s
     return drawing.write(path)
 
 
+def assert_exchanged(cells, step_nm, spread_nm):
+    """Two readings of one array with a and b exchanged: the same spread in x and the same
+    verdict, and each centroid where the other's was."""
+    assert cells[0].groups[0].spread == cells[1].groups[0].spread
+    assert cells[0].groups[0].spread[0] * cells[0].nm_per_dbu == spread_nm
+    assert [centroid.verdicts(cell)[1] for cell in cells] == [step_nm == 0] * 2
+    found = [{device.gate: (device.fingers, device.centroid) for device in cell.groups[0].devices}
+             for cell in cells]
+    assert found[0]["a"] == found[1]["b"] and found[0]["b"] == found[1]["a"]
+
+
 def check(*paths):
     lines = []
     status = centroid.run([str(path) for path in paths], out=lines.append)
@@ -489,12 +500,7 @@ def test_resistor_order_of_a_and_b(tmp_path, rows, moved, step_nm, spread_nm):
     the other's in the second: the same spread and verdict, each centroid where the other's was."""
     cells = [centroid.read_cell(resistors(tmp_path / f"{row}.gds", row, shift={moved: step_nm}))
              for row in rows]
-    assert cells[0].groups[0].spread == cells[1].groups[0].spread
-    assert cells[0].groups[0].spread[0] * cells[0].nm_per_dbu == spread_nm
-    assert [centroid.verdicts(cell)[1] for cell in cells] == [step_nm == 0] * 2
-    found = [{device.gate: (device.fingers, device.centroid) for device in cell.groups[0].devices}
-             for cell in cells]
-    assert found[0]["a"] == found[1]["b"] and found[0]["b"] == found[1]["a"]
+    assert_exchanged(cells, step_nm, spread_nm)
 
 
 def test_resistor_centroid_weighted_by_area(tmp_path):
@@ -726,12 +732,7 @@ def test_mim_order_of_a_and_b(tmp_path, rows, moved, step_nm, spread_nm):
     the other's in the second: the same spread and verdict, each centroid where the other's was."""
     cells = [centroid.read_cell(mims(tmp_path / f"{n}.gds", grid, shift={moved: (step_nm, 0)}))
              for n, grid in enumerate(rows)]
-    assert cells[0].groups[0].spread == cells[1].groups[0].spread
-    assert cells[0].groups[0].spread[0] * cells[0].nm_per_dbu == spread_nm
-    assert [centroid.verdicts(cell)[1] for cell in cells] == [step_nm == 0] * 2
-    found = [{device.gate: (device.fingers, device.centroid) for device in cell.groups[0].devices}
-             for cell in cells]
-    assert found[0]["a"] == found[1]["b"] and found[0]["b"] == found[1]["a"]
+    assert_exchanged(cells, step_nm, spread_nm)
 
 
 def test_mim_centroid_weighted_by_area(tmp_path):

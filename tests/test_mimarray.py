@@ -212,7 +212,8 @@ def test_units_stand_on_a_regular_grid(built):
 
 def test_rule_clearances(built):
     """The rules of the capacitor that neither the generator's own arithmetic nor the decks'
-    wording make obvious: capm.3, capm.4, capm.5, capm.8, capm.2b and Magic's capm.11."""
+    wording make obvious: capm.1, capm.2a, capm.3, capm.4, capm.5, capm.8, capm.2b and Magic's
+    capm.11, with m4.1 and m5.4 of the top plates' routing."""
     capm, met3 = layer(built, "capm"), layer(built, "met3")
     via2, via3 = layer(built, "via2"), layer(built, "via3")
     assert met3.enclosing_check(capm, nm(built, tech.M3_CAPM_ENC)).is_empty()
@@ -221,6 +222,11 @@ def test_rule_clearances(built):
     assert (via3 - capm).separation_check(capm, nm(built, tech.CAPM_VIA3_SPACE)).is_empty()
     assert via2.separation_check(capm, nm(built, tech.CAPM_VIA2_SPACE)).is_empty()
     assert (via2 & capm).is_empty()
+    assert capm.width_check(nm(built, tech.CAPM_W_MIN)).is_empty()
+    assert capm.space_check(nm(built, tech.CAPM_SPACE)).is_empty()
+    assert layer(built, "met4").width_check(nm(built, tech.M4_W_MIN)).is_empty()
+    nm2 = (built["layout"].dbu * 1000) ** 2
+    assert all(p.area() * nm2 > tech.M5_AREA_MIN_NM2 for p in layer(built, "met5").each())
     plates = met3.interacting(capm)
     assert plates.space_check(nm(built, tech.CAPM_PLATE_SPACE)).is_empty()
     for plate in plates.each():

@@ -51,8 +51,8 @@ SPINE2_STEP = STUB_W + T.M2_SPACE                        # met2.2
 # one reaching 0.06 um past its cut (via3.4). Where the two touch, it splits them into slivers
 # that fail the capm contact's width, so the via3 rows keep 0.01 um more than both from a via4.
 VIA4_CLEAR  = T.M4_VIA4_ENC + T.M3_VIA3_ENC + T.um(0.01)
-# spines to the dummy columns, past the huge-met4 spacing (m4.5ab)
-SPINE_GAP   = T.um(0.5)
+# spines to the dummy columns: a generator choice, 0.1 um past the huge-met4 spacing (m4.5ab)
+SPINE_GAP   = T.M4_HUGE_SPACE + T.um(0.1)
 # spine layer, via and width of the bottom and the top nets
 SPINE_BOTTOM = ("met2", "via1", T.VIA1, STUB_W)
 SPINE_TOP    = ("met4", "via4", T.VIA4, SPINE4_W)
