@@ -63,6 +63,8 @@ class Cell:
         self.pins = []        # (port, metal, Box)
         self.devices = []
         self.comment = []
+        self.ground_ports = ("b",)
+        self.power_ports = ()
 
     # --- drawing ---------------------------------------------------------------------------
     def rect(self, layer, box, net=None):
@@ -120,7 +122,7 @@ class Cell:
         return spice.subckt(self)
 
     def lef_text(self):
-        return lef.macro(self)
+        return lef.macro(self, self.ground_ports, self.power_ports)
 
     def write(self, out_dir):
         """Write build/{gds,spice,lef}/CELL.*; each file goes to a temporary name first, and

@@ -11,6 +11,7 @@ from .primitives import guardring as _guardring
 from .primitives import mimarray as _mimarray
 from .primitives import mirror as _mirror
 from .primitives import resarray as _resarray
+from .primitives import tgate as _tgate
 from .verify import centroid as _centroid
 from .verify import ring as _ring
 
@@ -27,6 +28,8 @@ PRIMITIVES = {
                  {"shared_top": False, "dummy_net": "b"}),
     "resarray": (_resarray.resarray, ("device", "w_um", "l_um", "units", "dummies"),
                  {"rows": 1, "dummy_net": "b"}),
+    "tgate": (_tgate.tgate, ("n_w_um", "n_l_um", "n_fingers", "p_w_um", "p_l_um", "p_fingers"),
+              {"dummy": "count", "nfet": _tgate.NFET, "pfet": _tgate.PFET}),
 }
 
 

@@ -7,7 +7,13 @@ def _r(b):
     return f"RECT {u(b.x0):.3f} {u(b.y0):.3f} {u(b.x1):.3f} {u(b.y1):.3f} ;"
 
 
-def macro(cell, ground_ports=("b",)):
+def use(port, ground_ports, power_ports):
+    if port in ground_ports:
+        return "GROUND"
+    return "POWER" if port in power_ports else "SIGNAL"
+
+
+def macro(cell, ground_ports=("b",), power_ports=()):
     bb = cell.bbox()
     if (bb.x0, bb.y0) != (0, 0):
         raise ValueError(f"{cell.name}: normalise() the cell before writing LEF")
@@ -25,7 +31,7 @@ def macro(cell, ground_ports=("b",)):
         if not shapes:
             raise ValueError(f"{cell.name}: port {port} has no pin shape")
         out += [f"  PIN {port}", "    DIRECTION INOUT ;",
-                f"    USE {'GROUND' if port in ground_ports else 'SIGNAL'} ;", "    PORT"]
+                f"    USE {use(port, ground_ports, power_ports)} ;", "    PORT"]
         for metal in tech.METALS:
             rects = [b for (m, b) in shapes if m == metal]
             if rects:

@@ -45,6 +45,14 @@ bias_w_um = 0.5
 bias_l_um = 4.0
 bias_fingers = 2
 """
+TGATE     = """primitive = "tgate"
+n_w_um = 1.0
+n_l_um = 0.15
+n_fingers = 2
+p_w_um = 2.0
+p_l_um = 0.35
+p_fingers = 2
+"""
 
 # Three good cases of different cells, and a bad one
 MIXED = {
@@ -98,6 +106,9 @@ def run_many(tmp_path, names, capsys):
     (CASCODE, "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_c1p0x0p5_b0p5x4p0x2"),
     (MIRROR + 'cascode_w_um = 1.0\ncascode_l_um = 0.5\nbias = "port"\n',
      "mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_c1p0x0p5_bp"),
+    (TGATE, "tgate_nlvt_w1p0_l0p15_nf2_plvt_w2p0_l0p35_nf2"),
+    (TGATE.replace("fingers = 2", "fingers = 1") + 'dummy = "width"\n',
+     "tgate_nlvt_w1p0_l0p15_nf1_plvt_w2p0_l0p35_nf1_dw"),
 ])
 def test_good_case_builds(tmp_path, capsys, text, name):
     rc, err, out = run(tmp_path, text, capsys)
@@ -149,6 +160,15 @@ def test_good_case_builds(tmp_path, capsys, text, name):
     (CASCODE.replace('"nfet_01v8_lvt"', '"nokit_nfet"'), ["device", "nokit_nfet"]),
     (CASCODE.replace('"device"', '"port"'), ["bias = 'port'", "bias_w_um"]),
     (CASCODE + "cascode_rows = 2\n", ["unknown", "cascode_rows"]),
+    (TGATE.replace("p_l_um = 0.35", "p_l_um = 0.3"), ["p_l_um = 0.3", "L >= 0.35"]),
+    (TGATE + 'nfet = "nfet_03v3_nvt"\n', ["nfet_03v3_nvt", "native"]),
+    (TGATE + 'nfet = "nokit_nfet"\n', ["nokit_nfet", "unknown"]),
+    (TGATE.replace("n_w_um = 1.0", "n_w_um = 1.002"), ["n_w_um = 1.002", "grid"]),
+    (TGATE.replace("n_fingers = 2", "n_fingers = 3"), ["n_fingers = 3", "even"]),
+    (TGATE.replace("n_w_um = 1.0", "n_w_um = 1.005") + 'dummy = "width"\n',
+     ["n_w_um = 1.005", "exactly half"]),
+    (TGATE.replace("p_fingers = 2\n", ""), ["missing", "p_fingers"]),
+    (TGATE + "fingers = 2\n", ["unknown", "fingers"]),
 ])
 def test_bad_case_fails_and_writes_nothing(tmp_path, capsys, text, words):
     rc, err, out = run(tmp_path, text, capsys)

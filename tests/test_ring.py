@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from brequa import cli, tech
-from brequa.primitives import guardring
+from brequa.primitives import guardring, tgate
 from brequa.verify import ring
 
 T = tech
@@ -226,6 +226,51 @@ def test_two_rings_in_both_orders(tmp_path, opened):
     at = RING_AT if opened == "inner" else "(-1.290, -1.290) to (5.790, 4.490) um"
     assert status == 1
     assert misses(lines) == [f"ring: FAIL c: tap {at} is open (no hole)", "ring: FAIL (1 of 1 cell)"]
+
+
+# a second ring right of the standard one, as the two halves of a transmission gate
+SIDE_HOLE = (6000, 0, 10500, 3200)
+SIDE_DIFF = (7000, 1000, 9500, 2200)
+SIDE_AT   = "(5.710, -0.290) to (10.790, 3.490) um"
+
+
+def side_by_side(path, first, diff):
+    drawing = Drawing()
+    for hole in ((HOLE, SIDE_HOLE) if first == "left" else (SIDE_HOLE, HOLE)):
+        draw_ring(drawing, hole=hole)
+    for box in diff:
+        drawing.box("diff", *box)
+    return drawing.write(path)
+
+
+@pytest.mark.parametrize("first", ["left", "right"])
+def test_rings_side_by_side_each_holding_a_device(tmp_path, first):
+    status, lines = check(side_by_side(tmp_path / "c.gds", first, (DIFF, SIDE_DIFF)))
+    assert status == 0, lines
+    assert lines[-1] == "ring: PASS (1 cell)"
+
+
+@pytest.mark.parametrize("first", ["left", "right"])
+def test_device_between_rings_side_by_side(tmp_path, first):
+    """Diffusion that neither ring's outer edge reaches is named by both rings."""
+    between = (5000, 1000, 5400, 2200)
+    status, lines = check(side_by_side(tmp_path / "c.gds", first, (DIFF, SIDE_DIFF, between)))
+    assert status == 1
+    assert sorted(misses(lines)[:2]) == sorted(
+        f"ring: FAIL c ring {n} {at}: diff (5.000, 1.000) to (5.400, 2.200) um lies outside the "
+        f"ring's hole" for n, at in ((1, RING_AT), (2, SIDE_AT)))
+    assert len(misses(lines)) == 3
+
+
+@pytest.mark.parametrize("first", ["left", "right"])
+def test_device_across_one_of_rings_side_by_side(tmp_path, first):
+    """Diffusion reaching out over the left ring is named by that ring alone."""
+    across = (1000, 1000, 5200, 2200)
+    status, lines = check(side_by_side(tmp_path / "c.gds", first, (across, SIDE_DIFF)))
+    assert status == 1
+    assert misses(lines) == [f"ring: FAIL c ring 1 {RING_AT}: diff (4.500, 1.000) to "
+                             f"(5.200, 2.200) um lies outside the ring's hole",
+                             "ring: FAIL (1 of 1 cell)"]
 
 
 @pytest.mark.parametrize("missing", ["li1", "met1"])
@@ -518,10 +563,15 @@ def test_enclosed_area_by_hand(tmp_path, hole, area):
 RING_KINDS = {"ptap": ["p-tap"], "nwell": ["n-well"], "dnw": ["deep n-well", "p-tap (in deep n-well)"]}
 
 
+TGATE_KINDS = ["n-well", "p-tap"]
+
+
 def expected_kinds(case):
     gen, kwargs = cli.load_case(case)
     if gen is guardring.guardring:
         return RING_KINDS[kwargs["kind"]]
+    if gen is tgate.tgate:
+        return TGATE_KINDS
     return ["n-well" if kwargs["device"] == "pfet_01v8_lvt" else "p-tap"]
 
 
@@ -533,13 +583,20 @@ def test_built_cases(tmp_path):
     assert lines[-1] == f"ring: PASS ({len(cases)} cells)"
     assert len([path for path in paths if path.stem.startswith("resarray_")]) >= 6
     assert len([path for path in paths if path.stem.startswith("mimarray_")]) >= 6
+    assert len([path for path in paths if path.stem.startswith("tgate_")]) >= 4
 
-    # the rings of each cell, outermost first: the pairs' own ring, or the ring case's kind
-    want = [f"{path.stem} ring {n} {kind} " for case, path in zip(cases, paths)
+    # the rings of each cell, outermost first: the pairs' own ring, or the ring case's kind;
+    # a transmission gate's two rings side by side come larger first, in either kind
+    want = [(path.stem, n, kind) for case, path in zip(cases, paths)
             for n, kind in enumerate(expected_kinds(case), 1)]
     assert len(lines) == len(want) + 1
-    for start, line in zip(want, lines):
-        assert line.startswith(start) and line.endswith("-> pass"), line
+    for (cell, n, kind), line in zip(want, lines):
+        kinds = TGATE_KINDS if kind in TGATE_KINDS and cell.startswith("tgate_") else [kind]
+        assert any(line.startswith(f"{cell} ring {n} {k} ") for k in kinds), line
+        assert line.endswith("-> pass"), line
+    for cell in {path.stem for path in paths if path.stem.startswith("tgate_")}:
+        kinds = [line.split()[3] for line in lines if line.startswith(f"{cell} ring ")]
+        assert sorted(kinds) == TGATE_KINDS, cell
 
 
 # ------------------------------------------------------------------------------

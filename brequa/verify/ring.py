@@ -164,16 +164,36 @@ def read_cell(path):
     if diff.is_empty() and bodies.is_empty() and capm.is_empty():
         cell.problems.append("no device (no diff, no resistor body of poly under polyres, and no "
                              "capm)")
-    for ring in cell.rings:
-        hole = kdb.Region(ring.hole)
-        for piece in sorted((diff - hole).each(), key=order):
-            ring.problems.append(f"diff {extent(cell, piece.bbox())} lies outside the ring's hole")
-        for piece in sorted((bodies - hole).each(), key=order):
-            ring.problems.append(f"resistor body {extent(cell, piece.bbox())} lies outside the "
-                                 f"ring's hole")
-        for piece in sorted((capm - hole).each(), key=order):
-            ring.problems.append(f"capm {extent(cell, piece.bbox())} lies outside the ring's hole")
+    for what, region in (("diff", diff), ("resistor body", bodies), ("capm", capm)):
+        for piece in sorted(region.each(), key=order):
+            for ring in rings_around(cell.rings, piece):
+                for part in sorted((kdb.Region(piece) - kdb.Region(ring.hole)).each(), key=order):
+                    ring.problems.append(f"{what} {extent(cell, part.bbox())} lies outside the "
+                                         f"ring's hole")
     return cell
+
+
+def nests(rings):
+    """Rings grouped by the outermost ring whose hole holds them; rings side by side form
+    separate groups. `rings` come outermost first."""
+    groups = []
+    for ring in rings:
+        home = next((group for group in groups
+                     if kdb.Region(group[0].hole).covering(kdb.Region(ring.outer)).count()), None)
+        if home is None:
+            groups.append([ring])
+        else:
+            home.append(ring)
+    return groups
+
+
+def rings_around(rings, piece):
+    """The rings that a device piece must lie inside: every ring of each group whose outer
+    edge the piece overlaps, and every ring when it overlaps none."""
+    groups = nests(rings)
+    touched = [group for group in groups
+               if not (kdb.Region(piece) & kdb.Region(group[0].outer)).is_empty()]
+    return [ring for group in (touched or groups) for ring in group]
 
 
 def order(polygon):

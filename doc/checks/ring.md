@@ -64,9 +64,14 @@ one distant contact. A stretch of exactly 1.0 um passes and 1.005 um fails.
 
 ### 2.5 Enclosure
 
-Every diff polygon of the cell must lie inside the hole of every ring, so that each ring encloses
-every device diffusion of its cell. Two other layers count as devices in the same way, and must
-lie inside the hole of every ring too. They are listed below.
+The rings of a cell fall into groups. A ring whose outer edge lies inside another ring's hole
+belongs to the group of the outermost such ring, and every other ring starts a group of its own.
+Nested rings, such as the deep n-well ring and its p-tap ring, are one group, and the two rings of
+a transmission gate, drawn side by side, are two groups. A device must lie inside the hole of every
+ring of each group whose outermost ring's outer edge it overlaps. A device that overlaps no group
+must lie inside the hole of every ring, so it is named by every ring. In a cell of one group, every
+device must therefore lie inside the hole of every ring. Two other layers count as devices in the
+same way as diff. They are listed below.
 
 | device | drawn as |
 |---|---|
@@ -186,6 +191,9 @@ the cases below. The file runs in about 6 s.
 | `test_side_with_no_cut` | no licon, then no mcon, on the top side | fail, side and cut named |
 | `test_longest_stretch_without_a_cut` | a stretch of 1.0 and 1.005 um between cuts and at a side's end, at both ends of the side, for licon and mcon | 1.0 um passes, 1.005 um fails with its place |
 | `test_diffusion_outside_the_ring`, `test_no_diffusion` | a second diff outside; no diff | fail, cause named |
+| `test_rings_side_by_side_each_holding_a_device` | two rings side by side with a diff in each, written in both orders | pass |
+| `test_device_between_rings_side_by_side` | a third diff between the two rings, in both orders | fail, named by both rings |
+| `test_device_across_one_of_rings_side_by_side` | the left ring's diff reaching out over its right side, in both orders | fail, named by the left ring alone |
 | `test_resistor_body_inside_the_ring` | a resistor's poly with its body under polyres in the hole, no diff | pass |
 | `test_resistor_body_outside_the_ring` | a second body wholly outside the ring; one across the hole's right edge | fail, the body's part outside named |
 | `test_no_resistor_body` | polyres alone, then poly alone, no diff | fail, no device |
