@@ -140,6 +140,7 @@ LICON_GATE_SPACE    = um(0.055)     # licon.11
 POLYCON_DIFF_SPACE  = um(0.19)      # licon.14
 NPC_POLYCON_ENC     = um(0.1)       # licon.15
 NPC_W_MIN           = um(0.27)      # npc.1
+NPC_SPACE           = um(0.27)      # npc.2
 
 # li1
 LI_W_MIN            = um(0.17)      # li.1

@@ -246,3 +246,22 @@ def test_plants_are_off_in_the_deck():
 def test_missing_parameter_line_raises(tmp_path):
     with pytest.raises(ValueError):
         bench(tmp_path, (("plant_in50_ff", 1),))
+
+
+# ------------------------------------------------------------------------------
+# Dummies
+# ------------------------------------------------------------------------------
+
+def test_dummies_cut_the_step(base, tmp_path):
+    """The cell with its dummy fingers deleted from the netlist steps at least ten times as far
+    at every input. Its steps have the signs of the charge that the switch lets go of, electrons
+    from the nfet below mid-rail and holes from the pfet above it, so b falls at VDD/10 and
+    VDD/4 and rises at 3 VDD/4 and 9 VDD/10."""
+    netlist = built_spices(ROOT, [CELL])[0].read_text()
+    bare = "\n".join(line for line in netlist.splitlines() if not line.startswith("XD"))
+    assert bare.count("\n") < netlist.count("\n")
+    (tmp_path / "bare.spice").write_text(bare + "\n")
+    output = run_deck(with_header(DECK.read_text(), tmp_path / "bare.spice"), tmp_path / "run")
+    for name, sign in (("in10", -1), ("in25", -1), ("in75", 1), ("in90", 1)):
+        key = f"pedestal_{name}_mv"
+        assert figure(output, key) * sign > 10 * abs(base[key]), key

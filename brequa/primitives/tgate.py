@@ -24,8 +24,8 @@ HALVES = {
 }
 
 # switch and dummy rows of the width kind: diffusion apart (difftap.3), their bars' npc apart
-# (npc.2, 0.27 um as npc.1)
-ROW_GAP = max(T.DIFFTAP_SPACE, T.NPC_W_MIN)
+# (npc.2)
+ROW_GAP = max(T.DIFFTAP_SPACE, T.NPC_SPACE)
 
 
 # ------------------------------------------------------------------------------
