@@ -241,7 +241,9 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: the stage cannot settle
      - VCMI is bound to VDD/4 or less. Every stage switch in the band needs its own proven switch
        with on-resistance and off-leakage rows.
-     - The OTA's sizing report showing VCMI (step 12) and the switch rows of step 26. Open.
+     - The OTA's sizing report showing VCMI (step 12) and the switch rows of step 26. Open. The
+       dead band of the stage's summing-node switch (up to 298 kohm at ss -40 C on the
+       schematic) is plotted in ``doc/primitives/tgate.md`` section 4.4.
    * - RR-2. "References at the rails" does not fit the swing
      - Rail references give a 1.0 V differential residue with C_S = C_F, 2.9 times the 0.7 Vpp
        swing row, and references inside the swing read 12.9 to 17.3 kohm at -40 C.
@@ -256,8 +258,10 @@ lock (or the reason for none), and the test or run that covers it with its state
      - The primitives' rows hold at five corners (sf -40 C and fs 125 C added), with
        ``tgate_ron`` at 3 kohm and ``tgate_pedestal`` at +/-3 mV from the stage's budgets.
      - The five corners are in the locked ``signoff/primitives.limits.toml`` and every primitive's
-       row runs at them in ``signoff run signoff/primitives.toml``. The switch bench at five
-       corners is open: step 9.
+       row runs at them in ``signoff run signoff/primitives.toml``. The switch bench
+       (``benches/primitives/tgate.sp``) runs at the five corners and at -40 and 125 C on the
+       extraction of the stage's switch, where ``tgate_ron`` binds at sf -40 C and
+       ``tgate_pedestal`` at fs -40 C, both met (``doc/primitives/tgate.md`` section 4.3).
    * - RR-4. The passive sigma rows cannot see placement
      - The resistor and MIM models draw one random value per unit with no gradient term, so an
        array with all of one output on the left reads the same sigma as a common centroid, and a
