@@ -67,6 +67,10 @@ def test_switch_fingers(built, kind):
         assert (d["w"], d["l"], d["b"]) == (w, l, BODIES[kind])
 
 
+def gate_area(found):
+    return sum(T.to_grid(d["w"]) * T.to_grid(d["l"]) for d in found)
+
+
 @pytest.mark.parametrize("kind", ["n", "p"])
 def test_dummy_is_half_the_switch(built, kind):
     """Each dummy finger has drain and source on b and its gate on the opposite clock, and its
@@ -83,8 +87,7 @@ def test_dummy_is_half_the_switch(built, kind):
     else:
         assert len(dummies) == nf
         assert {d["w"] for d in dummies} == {w / 2}
-    area = lambda ds: sum(T.to_grid(d["w"]) * T.to_grid(d["l"]) for d in ds)
-    assert 2 * area(dummies) == area([d for d in found if d not in dummies])
+    assert 2 * gate_area(dummies) == gate_area([d for d in found if d not in dummies])
     assert len(found) == nf + len(dummies)
 
 
