@@ -113,6 +113,11 @@ def held(vin):
     return (index <= quarter) | (index >= STEPS - quarter)
 
 
+def worst_held(vin, ron):
+    """Index of the largest on-resistance within the held bands."""
+    return int(np.argmax(np.where(held(vin), ron, -np.inf)))
+
+
 def ohm_text(ohm):
     for scale, prefix in ((1e6, "M"), (1e3, "k")):
         if ohm >= scale:
@@ -240,13 +245,12 @@ def main(argv=None):
         print(f"tgate_ron: {error}", file=sys.stderr)
         return 1
 
-    band = held(vin)
     print(f"{cell}: on-resistance in ohm, 1 mV across, clocks at the rails")
     print(f"{'condition':<10}{'held worst':>12}{'at (V)':>8}"
           + "".join(f"{f'at {volts:g} V':>12}" for volts in MIDRAIL)
           + f"{'peak':>12}{'at (V)':>8}")
     for (process, temp), ron in curves.items():
-        worst = int(np.argmax(np.where(band, ron, -np.inf)))
+        worst = worst_held(vin, ron)
         peak = int(np.argmax(ron))
         middle = [ron[int(np.argmin(np.abs(vin - volts)))] for volts in MIDRAIL]
         print(f"{label(process, temp):<10}{ron[worst]:>12.4g}{vin[worst]:>8.4f}"

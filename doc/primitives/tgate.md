@@ -178,7 +178,11 @@ The plot below gives the on-resistance of the stage's switch from 0 to VDD at th
 the two temperatures, and at tt 27 C. It was drawn by `python scripts/tgate_ron.py
 build/spice/tgate_nlvt_w5p0_l0p15_nf4_plvt_w2p0_l0p35_nf16.spice doc/primitives/` on the schematic
 at commit c521fae, which also wrote its table `doc/primitives/tgate_ron.csv`. The shaded bands are
-the two that `tgate_ron` holds.
+the two that `tgate_ron` holds. The script's sweep is a deck of its own, and
+`tests/test_tgate_ron.py` holds its worst in the held bands at tt 27 C within 0.2 % of the switch
+bench's `ron_ohm` on the same schematic, at the same input. The same file tests the script's pick
+of the larger band in both orders and its refusal of a missing netlist, a cell with other ports
+and a netlist that ngspice cannot run.
 
 ![on-resistance of the stage's switch](tgate_ron.svg)
 
