@@ -84,11 +84,11 @@ over the ring to the clock tracks.
 
 A met2 strap rises from every `a` region across the gate bars to the `a` track, and one falls from
 every `b` region across the ring's bottom side to the `b` track. The `b` net therefore crosses no
-clock wiring, on its own layer or the next, so the only clock coupling into `b` is the devices'
-own, which the dummies cancel. `test_sampled_side_crosses_no_clock_wiring` holds this on every
-case, and a clock strap planted over the `b` track is seen by the same rule. The `a` straps cross
-the gate bars, which couples the clocks into `a`. The input is driven, so that coupling leaves no
-step on the held sample.
+clock wiring: no metal of `b` overlaps clock metal on its own layer or the next, from li1 to met3.
+The only clock coupling into `b` is then the devices' own, which the dummies cancel.
+`test_sampled_side_crosses_no_clock_wiring` holds this on every case, and a clock strap planted over
+the `b` track is seen by the same rule. The `a` straps cross the gate bars, which couples the clocks
+into `a`. The input is driven, so that coupling leaves no step on the held sample.
 
 ### 3.4 Rings
 
@@ -105,17 +105,17 @@ The stage's switch is `tgate_nlvt_w5p0_l0p15_nf4_plvt_w2p0_l0p35_nf16`: an nfet 
 fingers and 8 pfet fingers). Its area is 232.22 um2. It is extracted with wire resistance
 (`parasitics = "rc"` in `signoff/primitives.toml`).
 
-Each half carries the input alone near its own rail, so each is sized at the corner that slows
-it. The pfet alone carries 3 VDD/4 at sf -40 C, and the nfet alone carries VDD/4 at fs -40 C. The
-pfet's L is the least the row allows (0.35 um), because at a given on-resistance the channel
-charge grows with the square of L. The nfet's fingers are wide because the kit's nfet_01v8_lvt
-model raises the threshold of narrow fingers, and at VDD/4 the nfet runs close to its threshold.
-`python scripts/tgate_ron.py build/spice/CELL.spice DIR` on the schematic of the case
-`tgate_nlvt_w2p0_l0p15_nf8_plvt_w3p0_l0p5_nf12` (8 nfet fingers of 2 um, 16 um) read 2702 ohm at
-VDD/4 at fs -40 C. The stage's 4 fingers of 5 um (20 um) read 1077 ohm there, 2.5 times less for
-1.25 times the width. The pfet's 32 um hold the on-resistance near 2.3 kohm at sf -40 C with the
-hold step under 2 mV on the schematic, so each row keeps more than a fifth of its limit (section
-4.3).
+Each half carries the input alone near its own rail, so each is sized at the corner that slows it.
+The pfet alone carries 3 VDD/4 at sf -40 C, and the nfet alone carries VDD/4 at fs -40 C. The pfet's
+L is the least that the generator allows for it (0.35 um, poly.1b), because at a given on-resistance
+the channel charge grows with the square of L. The nfet's fingers are wide because, in the kit's
+nfet_01v8_lvt model, narrow fingers conduct less per micron of width near threshold, and at VDD/4
+the nfet runs close to its threshold. `python scripts/tgate_ron.py build/spice/CELL.spice DIR` (work
+tree on top of c521fae) on the schematic of the case `tgate_nlvt_w2p0_l0p15_nf8_plvt_w3p0_l0p5_nf12`
+(8 nfet fingers of 2 um, 16 um) read 2702 ohm at VDD/4 at fs -40 C. The stage's 4 fingers of 5 um
+(20 um) read 1077 ohm there, 2.5 times less for 1.25 times the width. The pfet's 32 um hold the
+on-resistance near 2.3 kohm at sf -40 C with the hold step under 2 mV on the schematic, so each row
+keeps more than a fifth of its limit (section 4.3).
 
 ### 4.2 The switch bench
 
