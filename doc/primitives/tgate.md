@@ -172,6 +172,13 @@ netlist, the same deck at tt 27 C reads +27.7 mV at 9 VDD/10 and -15.8 mV at VDD
 schematic (`test_dummies_cut_the_step`, which needs ten times the cell's own step at every input),
 against -1.364 and +0.303 mV with them.
 
+Halving the dummies by width leaves a larger step than halving them by count, because the model's
+charge per micron depends on the finger width. The same deck at tt 27 C on the schematic of the
+stage's sizes with `dummy = "width"` (`tgate_nlvt_w5p0_l0p15_nf4_plvt_w2p0_l0p35_nf16_dw`, not a
+case, run by a scratch script that is not committed) read -2.025 mV at 9 VDD/10 and +0.415 mV at
+VDD/10, against -1.364 and +0.303 mV for the stage's switch. The stage's switch is therefore halved
+by count, and `dummy = "width"` serves only where a finger count is odd.
+
 ### 4.4 On-resistance over the whole range
 
 The plot below gives the on-resistance of the stage's switch from 0 to VDD at the five corners and
