@@ -6,6 +6,7 @@ import argparse
 import sys
 import tomllib
 
+from .primitives import cascode as _cascode
 from .primitives import diffpair as _diffpair
 from .primitives import guardring as _guardring
 from .primitives import mimarray as _mimarray
@@ -15,13 +16,23 @@ from .primitives import tgate as _tgate
 from .verify import centroid as _centroid
 from .verify import ring as _ring
 
+def mirror_case(device, w_um, l_um, ratios, fingers, dummies, rows=1, cascode_w_um=None,
+                cascode_l_um=None, bias=None, bias_w_um=None, bias_l_um=None, bias_fingers=None):
+    """A mirror case: the plain mirror, or its cascoded form when a cascode key is given."""
+    cascoded = {"cascode_w_um": cascode_w_um, "cascode_l_um": cascode_l_um, "bias": bias,
+                "bias_w_um": bias_w_um, "bias_l_um": bias_l_um, "bias_fingers": bias_fingers}
+    if all(value is None for value in cascoded.values()):
+        return _mirror.mirror(device, w_um, l_um, ratios, fingers, dummies, rows)
+    return _cascode.mirror_cascoded(device, w_um, l_um, ratios, fingers, dummies, rows, **cascoded)
+
+
 # Generators, their case keys, and the keys a case may leave out with their defaults
 PRIMITIVES = {
     "diffpair": (_diffpair.diffpair, ("device", "w_um", "l_um", "fingers", "dummies"),
                  {"rows": 1}),
     "guardring": (_guardring.guardring, ("kind", "device", "w_um", "l_um", "fingers"),
                   {"contact_rows": 1, "ring_w_um": None}),
-    "mirror": (_mirror.mirror, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
+    "mirror": (mirror_case, ("device", "w_um", "l_um", "ratios", "fingers", "dummies"),
                {"rows": 1, "cascode_w_um": None, "cascode_l_um": None, "bias": None,
                 "bias_w_um": None, "bias_l_um": None, "bias_fingers": None}),
     "mimarray": (_mimarray.mimarray, ("device", "unit_um", "units", "columns"),

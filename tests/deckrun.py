@@ -76,10 +76,16 @@ def run_deck(text, workdir):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
                           capture_output=True, text=True, timeout=120)
-    stderr = [line for line in proc.stderr.splitlines() if line.strip() and line not in GMIN_NOTES]
-    if proc.returncode != 0 or stderr or re.search(r"error", proc.stdout, re.I):
-        raise RuntimeError(f"ngspice failed (exit {proc.returncode}):\n{proc.stderr}{proc.stdout[-2000:]}")
-    return proc.stdout
+    return judged(proc.returncode, proc.stdout, proc.stderr)
+
+
+def judged(returncode, stdout, stderr):
+    """The run's stdout, or RuntimeError for a non-zero exit, an error in stdout, or any
+    stderr line other than the gmin-stepping notes, each matched whole."""
+    unexpected = [line for line in stderr.splitlines() if line.strip() and line not in GMIN_NOTES]
+    if returncode != 0 or unexpected or re.search(r"error", stdout, re.I):
+        raise RuntimeError(f"ngspice failed (exit {returncode}):\n{stderr}{stdout[-2000:]}")
+    return stdout
 
 
 def figure(output, name):

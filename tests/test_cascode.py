@@ -27,8 +27,8 @@ def size_id(p):
 @pytest.fixture(scope="module", params=SIZES, ids=size_id)
 def built(request, tmp_path_factory):
     p = request.param
-    cell = mr.mirror(*p[:7], cascode_w_um=p[7], cascode_l_um=p[8], bias=p[9], bias_w_um=p[10],
-                     bias_l_um=p[11], bias_fingers=p[12])
+    cell = cs.mirror_cascoded(*p[:7], cascode_w_um=p[7], cascode_l_um=p[8], bias=p[9],
+                              bias_w_um=p[10], bias_l_um=p[11], bias_fingers=p[12])
     paths, layout = written(cell, tmp_path_factory.mktemp("cascode"))
     return dict(cell=cell, paths=paths, layout=layout, device=p[0], w=p[1], l=p[2], ratios=p[3],
                 nf=p[4], d=p[5], rows=p[6], wc=p[7], lc=p[8], bias=p[9], wb=p[10], lb=p[11],
@@ -223,6 +223,6 @@ def test_stack_beyond_tap_reach_is_refused():
     licons in y and further in x, and are refused; at 4 um they fit."""
     kw = dict(BASE, fingers=8, rows=2, cascode_l_um=1.0)
     with pytest.raises(ValueError) as e:
-        mr.mirror(**dict(kw, w_um=4.5, cascode_w_um=4.5))
+        cs.mirror_cascoded(**dict(kw, w_um=4.5, cascode_w_um=4.5))
     assert "15.74 um from the ring's licons" in str(e.value)
-    mr.mirror(**dict(kw, w_um=4.0, cascode_w_um=4.0))
+    cs.mirror_cascoded(**dict(kw, w_um=4.0, cascode_w_um=4.0))

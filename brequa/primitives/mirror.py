@@ -199,14 +199,7 @@ def diode_straps(cell, row, bar, net):
 # Generator
 # ------------------------------------------------------------------------------
 
-def mirror(device="nfet_01v8_lvt", w_um=2.0, l_um=2.0, ratios=(1, 1), fingers=2, dummies=1, rows=1,
-           cascode_w_um=None, cascode_l_um=None, bias=None, bias_w_um=None, bias_l_um=None,
-           bias_fingers=None):
-    cascoded = {"cascode_w_um": cascode_w_um, "cascode_l_um": cascode_l_um, "bias": bias,
-                "bias_w_um": bias_w_um, "bias_l_um": bias_l_um, "bias_fingers": bias_fingers}
-    if any(v is not None for v in cascoded.values()):
-        from .cascode import mirror_cascoded
-        return mirror_cascoded(device, w_um, l_um, ratios, fingers, dummies, rows, **cascoded)
+def mirror(device="nfet_01v8_lvt", w_um=2.0, l_um=2.0, ratios=(1, 1), fingers=2, dummies=1, rows=1):
     w, l, _ = validate(device, w_um, l_um, ratios, fingers, dummies, rows)
     dev = T.DEVICES[device]
     name = cell_name(device, w_um, l_um, ratios, fingers, dummies, rows)
