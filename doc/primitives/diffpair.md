@@ -148,24 +148,41 @@ threshold term alone. A factor of 2 or a lost sqrt(2) would show.
 
 The 20-finger pair in two-gate units was run with 300 samples at commit a292e84, and with 40 on
 its schematic at each corner. The runs were `signoff sim signoff/primitives.toml pair --corner C
---samples N`, with `--schematic` where the table says so.
+--samples N`, with `--schematic` where the table says so. The schematic's 300-sample figures at tt
+and ss were run again at commit 8b5cf94, whose pair cell is the same, with `signoff sim
+signoff/primitives.toml pair --corner tt --schematic --samples 300` and the same at `--corner ss`.
 
 | view | samples | tt 27 C (mV) | ss 125 C (mV) | ff -40 C (mV) |
 |---|---:|---:|---:|---:|
 | extracted | 40 | 1.226 | 1.268 | 1.207 |
 | extracted | 300 | 1.302 | 1.348 | not run |
 | schematic | 40 | 1.475 | 1.531 | 1.446 |
-| schematic | 300 | not run | 1.264 | not run |
+| schematic | 300 | 1.222 | 1.264 | not run |
 
-The 300-sample figures are 9 to 16 % above the estimate from the threshold term, as at 16
-fingers. A 40-sample sigma scatters by about 11 % (one sigma) around them. The schematic's draws
-fall on the fingers in another order than the extraction's, and its 40-sample figure at ss 125 C,
-1.531 mV, is above the limit of 1.5 mV, while 300 samples of the same netlist read 1.264 mV. The
-row is judged by `signoff run` on the extraction at tt, which read 1.226 mV. The true sigma is
-about 1.30 mV at tt and 1.35 mV at ss, 13 % and 10 % under the limit, so a change that reorders
-the extracted devices can move a 40-sample figure over the limit. Twenty-four fingers a side would
-give about 1.19 mV at tt by the same ratio (an estimate, not run), with about 104 fF of gate
-capacitance a side. That choice is left to the OTA's sizing in release 2, which owns the input
+The 300-sample figures are 5 to 16 % above the estimate from the threshold term, as at 16
+fingers. The sigma of N samples has a relative standard error of about 1 / sqrt(2 (N - 1)), which
+is 11.3 % at 40 samples and 4.1 % at 300. The schematic's draws fall on the fingers in another
+order than the extraction's, so the two views' figures are independent draws, and the difference
+of two of them has a standard error of 16 % at 40 samples and 5.8 % at 300. The figures resolve
+the following, and no more:
+
+- The 40-sample gap between the views, 1.475 against 1.226 mV at tt (20 %), is 1.3 standard
+  errors, within sampling spread. At 300 samples the schematic reads 6.1 % under the extraction
+  at tt (1.222 against 1.302 mV) and 6.2 % under it at ss (1.264 against 1.348 mV), each about one
+  standard error. No difference between the schematic and the extraction is resolved, and none is
+  needed to explain the figures.
+- A 40-sample figure places the true sigma only within about 23 % either way (two standard errors),
+  so it cannot tell a pair at 1.30 mV, 13 % under the limit, from one at the limit. The schematic's
+  40-sample figure at ss 125 C, 1.531 mV, is above the limit of 1.5 mV, while 300 samples of the
+  same netlist read 1.264 mV.
+- The 300-sample figures place the sigma at 1.22 to 1.30 mV at tt and 1.26 to 1.35 mV at ss, 13 to
+  19 % and 10 to 16 % under the limit.
+
+The row is judged by `signoff run` on the extraction at tt over 40 samples, which read 1.226 mV.
+With 13 % of margin against an 11 % standard error, a change that reorders the extracted devices
+can move the 40-sample figure over the limit without any change to the pair. Twenty-four fingers a
+side would give about 1.19 mV at tt by the same ratio (an estimate, not run), with about 104 fF of
+gate capacitance a side. That choice is left to the OTA's sizing in release 2, which owns the input
 capacitance budget.
 
 ### 4.2 Offset bench

@@ -211,12 +211,14 @@ cell: at the same gm/ID, 1.0 % at sf -40 C asks about 10 % more gate area a unit
 
 ### 5.1 Design
 
-The same generator draws a low-voltage cascoded mirror when a case adds the keys below. Each
-mirror row gets a cascode row of its own pattern over it, centred on the same axis, and the
-cascode gates take their bias either from a diode-connected bias device drawn inside the same ring
-or from a port. The reference is the usual low-voltage one: the input current enters the
-reference's cascode, whose drain is also every mirror gate, so each mirror device runs at the
-intermediate-node voltage that the cascode bias leaves it.
+A mirror case draws a low-voltage cascoded mirror when it adds the keys below. The case table of
+`brequa/cli.py` then calls `mirror_cascoded` of `brequa/primitives/cascode.py`, which builds on the
+plain mirror's pattern and pieces, and a case without them calls the plain `mirror`. Each mirror row
+gets a cascode row of its own pattern over it, centred on the same axis, and the cascode gates take
+their bias either from a diode-connected bias device drawn inside the same ring or from a port. The
+reference is the usual low-voltage one: the input current enters the reference's cascode, whose
+drain is also every mirror gate, so each mirror device runs at the intermediate-node voltage that
+the cascode bias leaves it.
 
 | parameter | meaning | range |
 |---|---|---|
