@@ -9,14 +9,25 @@ It takes nothing from the generator: the devices, their nets and their groups ar
 drawn layers and the pin labels alone, so a pair whose fingers were placed wrongly fails here
 even when its netlist and LVS agree. The code is `brequa/verify/centroid.py`.
 
-`make centroid` runs it on every pair, mirror, resistor array and MIM array layout in
-`build/gds/` (`diffpair_*.gds`, `mirror_*.gds`, `resarray_*.gds` and `mimarray_*.gds`), and
-`make test` runs it after pytest and before `signoff run`. The ring cases hold a single device, which has no partner to match, so they
-are left out. A mirror is one group: its reference and outputs share the gate `ref` and the
-source `s`, and each is told apart by its drain. A cascoded mirror is two groups: the mirror
-devices on `ref`, and the cascodes on `cb` together with the bias device, which shares their
-gate. A resistor array is one group of all its outputs, and a MIM array is one group of all its
-capacitors.
+`make centroid` runs it on every layout in `build/gds/` whose family has matched devices, and
+`make test` runs it after pytest and before `signoff run`. The six families of release 1 are
+listed below, with the files that `make centroid` reads and the groups of each family, or the
+reason why the family is skipped.
+
+| family | files | read by `make centroid` | groups, or why it is skipped |
+|---|---|---|---|
+| pair | `diffpair_*.gds` | yes | one group, A and B |
+| mirror, plain and cascoded | `mirror_*.gds` | yes | plain: one group, the reference and the outputs; cascoded: two groups |
+| resistor array | `resarray_*.gds` | yes | one group of all the outputs |
+| MIM array | `mimarray_*.gds` | yes | one group of all the capacitors |
+| guard ring | `guardring_*.gds` | no | each case holds a single device, which has no partner to match |
+| transmission gate | `tgate_*.gds` | no | no matched devices: the nfet and the pfet switch are of two device types, and each dummy is half its switch, on the other clock, placed beside it and not about a common centroid |
+
+A mirror is one group: its reference and outputs share the gate `ref` and the source `s`, and
+each is told apart by its drain. A cascoded mirror is two groups: the mirror devices on `ref`,
+and the cascodes on `cb` together with the bias device, which shares their gate. A resistor
+array is one group of all its outputs, and a MIM array is one group of all its capacitors. The
+ring check (`doc/checks/ring.md`) reads every layout, the skipped families included.
 
 ## 2. Method
 
@@ -303,8 +314,10 @@ signoff 1.6c passed lvs on 9 of 9 cells and drc on 9 of 9 cells (`SIGNOFF PARTIA
 `--only` is no sign-off). The brequa centroid check on the same nine GDS printed
 `centroid: FAIL (9 of 9 cells)`, every cell failing in x, from 477.5 nm on
 `resarray_w1p41_l42p4_u8x8_d1` to 5025.0 nm on `resarray_w2p85_l10p0_u1x2_d1`. Of DRC, LVS and
-the centroid check, only the centroid check sees the swap. The `[[fault]]` run itself, through
-`signoff run signoff/primitives.toml`, has not been run with this entry.
+the centroid check, only the centroid check sees the swap. The `[[fault]]` entry `res_unit_swap`
+in `signoff run signoff/primitives.toml` (in `.ci/run` on a clean clone of commit ed783b1)
+printed `centroid: FAIL (9 of 43 cells)`, the nine resistor arrays failing in x by the same
+477.5 nm to 5025.0 nm, and was caught.
 
 ### 5.2 DRC and LVS of the capacitor swap
 

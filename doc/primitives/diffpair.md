@@ -101,6 +101,22 @@ diffusion, which is how far Magic grows each native gate when it writes LVID its
 drawn, because the kit's rule table gives it as a layer the foundry computes. Magic's full DRC
 derives it for its own checks and found no error.
 
+### 3.4 Pictures
+
+The pictures below show a one-row pair of two-gate units and a cross-quad, in the kit's KLayout
+colours. They were drawn by `.venv/bin/python scripts/picture.py build/gds/CELL.gds
+doc/primitives/PNG` on a clean clone of commit ed783b1 after its `make`, the first with
+`--width 800 --height 600`. The first is `diffpair_nlvt_w2p0_l0p35_nf4_d2`, the row
+`ddAABBBBAAdd` in its p-tap ring, with A's gate bar on top between the dummies' short bars, which
+run out onto the ring, and B's bar below. The `s` and `da` tracks lie above the row and the `db`
+and `s` tracks below it. The second is the native `diffpair_nnvt_w4p0_l0p5_nf8_d2_r2`, the rows
+`ddAABBBBAAdd` (row 1, at the bottom) and `ddBBAAAABBdd`, with the five met3 tracks between the
+rows and the met2 columns of `da` and `ga` on the left and of `db` and `gb` on the right.
+
+![diffpair_nlvt_w2p0_l0p35_nf4_d2](diffpair_row.png)
+
+![diffpair_nnvt_w4p0_l0p5_nf8_d2_r2](diffpair_r2.png)
+
 ## 4. The OTA's input pair and its offset
 
 ### 4.1 Sizing
@@ -271,15 +287,16 @@ limit, and no file is written. This covers the pfet at L = 0.15 um, a native siz
 model sizes (W 5 um at L 0.5 um, or L 0.9 um), an unknown device such as `nokit_nfet`, and a
 `rows` other than 1 or 2.
 
-## 6. Sign-off state
+## 6. Cases and sign-off state
 
+The cases are the seventeen `tests/cases/diffpair_*.toml`, one for each cell of the table below.
 `signoff run signoff/primitives.toml` at commit a292e84 (signoff 1.6c) passed drc (the KLayout
 deck and Magic), lvs, pex and lef on every cell below, caught the finger-swap fault, and met
 `pair_offset` at 1.226 mV sigma (tt, 40 samples, extracted). The run ended `SIGNOFF OPEN` on
-`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells are not built yet.
-`make centroid` at the same commit passed every cell with a spread of 0.0 nm in x and in y. The
-area (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi around the
-ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
+`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells were not built at that
+commit. `make centroid` at the same commit passed every cell with a spread of 0.0 nm in x and in
+y. The area (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi
+around the ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
 
 | cell | device | W x L (um), fingers, dummies | rows, letter | area (um2) | wiring (fF) |
 |---|---|---|---|---:|---:|
@@ -300,6 +317,12 @@ ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed bel
 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | nfet_03v3_nvt | 10 x 0.5, 16, 2 | 1, two-gate | 470.4 | 121.4 |
 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | nfet_03v3_nvt | 10 x 0.5, 20, 2 | 1, two-gate | 567.5 | 149.6 |
 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | nfet_03v3_nvt | 4 x 0.5, 8, 2 | 2, two-gate | 204.9 | 41.7 |
+
+`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit ed783b1 (signoff
+1.6c) passed drc, lvs, pex and lef on all seventeen cells, caught the finger-swap fault, met
+`pair_offset` at the same 1.226 mV sigma and ended `SIGNOFF PASS`. Its area and wiring figures
+agree with the table above to the digits printed. In the `make test` of that run the centroid
+check passed every pair cell with a spread of 0.0 nm in x and in y.
 
 The pair's ring is drawn by the guard-ring generator's `enclose()` (`doc/primitives/guardring.md`),
 which left every pair cell's shapes as they were, and the ring check (`doc/checks/ring.md`) reads

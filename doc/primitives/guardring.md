@@ -184,7 +184,7 @@ or contact row count out of range, a ring width under the least width for its co
 5.0 um or off the 5 nm grid, and a value of the wrong type are refused before anything is drawn.
 `tests/test_guardring.py` and `tests/test_cli.py` hold a case on each side of each limit.
 
-## 6. Sign-off state
+## 6. Cases and sign-off state
 
 The cases are the seven `tests/cases/guardring_*.toml`: three p-tap rings (one of them around the
 native device under hvi), two n-well rings and two deep n-well rings. `signoff run
@@ -206,3 +206,8 @@ passed drc (the KLayout deck and Magic), lvs, pex and lef on all seven, and its 
 
 The deep n-well kind costs about three times the area of the p-tap kind around the same device,
 because nwell.5 and nwell.6 set an n-well ring 1.43 um wide outside the p-tap ring.
+
+`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit ed783b1 (signoff
+1.6c) passed drc, lvs, pex and lef on all seven cases, caught `ring_cut` and ended `SIGNOFF PASS`.
+Its area and wiring figures agree with the table above to the digits printed, and the ring check
+in its `make test` passed every ring of all 55 cells.

@@ -407,21 +407,23 @@ The following points matter to the OTA that places these cells.
 
 The cases in `tests/cases/` that build a mirror are listed below. Each is clean in DRC, LVS, PEX
 and LEF in `signoff run signoff/primitives.toml`, and in the centroid and ring checks of
-`make test`, which print each cell's centroid table.
+`make test`, which print each cell's centroid table. The areas are the `area_um2` figures of
+`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit ed783b1, which
+passed every case.
 
-| case | cell | what it covers |
-|---|---|---|
-| `mirror_nlvt_w2_l8_k1x1_nf2` | `mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1` | 1:1, the reference at both ends (`dRAARd`) |
-| `mirror_nlvt_w1_l1_k1x2x4_nf2` | `mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2` | 1:2:4, two dummies an end |
-| `mirror_plvt_w2_l2_k1x4_nf2` | `mirror_plvt_w2p0_l2p0_k1x4_nf2_d1` | 1:4 in pfet_01v8_lvt |
-| `mirror_nlvt_w1_l1_k1x2_nf2_r2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2` | two rows, row 2 the reverse of row 1 |
-| `mirror_nlvt_w13_l6p5_k1x2x1_nf4` | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | the OTA's nfet cell |
-| `mirror_plvt_w21_l3p5_k1x2x2x1_nf8` | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | the OTA's pfet cell |
-| `mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4` | `mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2` | cascoded 1:1, bias halves of one finger each |
-| `mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp` | `mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp` | cascoded pfet 1:2, cascode gates on the port |
-| `mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2` | cascoded, two rows |
-| `mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1` | `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the OTA's cascoded nfet sinks (section 5.4) |
-| `mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5` | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the OTA's cascoded pfet folding sources (section 5.4) |
+| case | cell | what it covers | area (um2) |
+|---|---|---|---:|
+| `mirror_nlvt_w2_l8_k1x1_nf2` | `mirror_nlvt_w2p0_l8p0_k1x1_nf2_d1` | 1:1, the reference at both ends (`dRAARd`) | 385.31 |
+| `mirror_nlvt_w1_l1_k1x2x4_nf2` | `mirror_nlvt_w1p0_l1p0_k1x2x4_nf2_d2` | 1:2:4, two dummies an end | 196.88 |
+| `mirror_plvt_w2_l2_k1x4_nf2` | `mirror_plvt_w2p0_l2p0_k1x4_nf2_d1` | 1:4 in pfet_01v8_lvt | 223.1 |
+| `mirror_nlvt_w1_l1_k1x2_nf2_r2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2` | two rows, row 2 the reverse of row 1 | 76.46 |
+| `mirror_nlvt_w13_l6p5_k1x2x1_nf4` | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` | the OTA's nfet cell | 2463 |
+| `mirror_plvt_w21_l3p5_k1x2x2x1_nf8` | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` | the OTA's pfet cell | 5612.2 |
+| `mirror_nlvt_w2_l1_k1x1_nf2_c2x0p5_b1x4` | `mirror_nlvt_w2p0_l1p0_k1x1_nf2_d1_c2p0x0p5_b1p0x4p0x2` | cascoded 1:1, bias halves of one finger each | 279.44 |
+| `mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp` | `mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp` | cascoded pfet 1:2, cascode gates on the port | 176.89 |
+| `mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2` | cascoded, two rows | 348.79 |
+| `mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1` | `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the OTA's cascoded nfet sinks (section 5.4) | 6198.4 |
+| `mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5` | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the OTA's cascoded pfet folding sources (section 5.4) | 5924.6 |
 
 The pictures below show the 1:2:4 case and the two-row case in the kit's KLayout colours. They were
 drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at commit 8cd2cc2.

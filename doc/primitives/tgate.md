@@ -231,8 +231,10 @@ cases are listed below.
 
 The issue's test of the step "with the switch held on" is met by the 4 kohm case. With the cell
 itself held on, the planted step decays through its few hundred ohms in about 0.2 ns, long before
-the read-out. With the cell held open, its own capacitance on `b` (about 77 fF on the schematic)
-takes 13 % of the step. Both hold cases therefore replace the cell by a bench resistor.
+the read-out. With the cell held open, its own capacitance on `b` takes 13 % of the step: a
+run of the deck on the schematic at tt 27 C with the clocks held in the hold phase (a scratch
+change of the deck on the work tree on top of c521fae, not committed) read 0.8665 mV, which puts
+about 77 fF on `b`. Both hold cases therefore replace the cell by a bench resistor.
 
 ## 5. Cases
 
