@@ -1,11 +1,13 @@
 # ==============================================================================
 # Makefile
-# Brequa build, test, sign-off and build timing
+# Brequa build, test, sign-off, score and build timing
 # ==============================================================================
 
 PYTHON ?= python3
 VENV   := .venv
 BUILD  := build
+SEED   ?= 1
+COUNT  ?= 20
 
 # Run from this folder's own source, never the venv's editable link to where it was installed,
 # so that a copy of the project (a [[fault]] run) builds and checks its own code.
@@ -15,7 +17,7 @@ CASES   := $(wildcard tests/cases/*.toml)
 SEEN    := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.seen,$(CASES))
 SOURCES := $(shell find brequa -type f ! -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all centroid ring test bench clean
+.PHONY: all centroid ring test score bench clean
 
 all: $(VENV)/.stamp $(BUILD)/stamp/cases.built
 
@@ -69,6 +71,14 @@ test: all
 	@echo
 	@echo '## Pending (signoff/pending)'
 	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending || echo '(none)'
+	@echo
+	@echo '## Listed misses (tests/misses/README.md)'
+	@grep -E '^\|[[:space:]]*[0-9]' tests/misses/README.md || echo '(none)'
+
+# A score, not a gate: drawn sets are built into build/score/ and signed off, and it exits 0
+# whatever the score, unless the sign-off or a check could not run.
+score: $(VENV)/.stamp
+	$(VENV)/bin/python scripts/score.py --seed $(SEED) --count $(COUNT)
 
 bench: $(VENV)/.stamp
 	$(VENV)/bin/python scripts/bench_build.py
