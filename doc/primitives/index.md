@@ -57,7 +57,39 @@ misses as strict xfails (`test_two_resistor_arrays_in_one_cell` and
 the ring check `ring: PASS (55 cells)`. `signoff/pending` still holds the rows of release 2 and the
 project's own `todo:` rows, so no release is cut.
 
-## 3. Build speed
+## 3. Random score
+
+`make score` (`scripts/score.py`, with `brequa/score.py`) draws parameter sets from the ranges of
+`scripts/score_ranges.toml`, which lie inside each generator's own limits, and takes the six
+families in turn. It builds them into `build/score/`, signs them off with `signoff run
+build/score/score.toml --only drc,lvs,pex,lef` (a configuration that it writes under `build/`),
+runs the ring check on every set and the centroid check on the sets of the four families with
+matched devices, and prints one line for each set and a last line `score: K of N clean (seed S)`.
+The seed and the count are the make variables `SEED` and `COUNT`, 1 and 20 when left out. A set
+that its generator refuses counts as a failure. The score is not a gate, so CI does not run it.
+
+The scores below were printed by `make score SEED=S` with the package, scripts and ranges of commit
+03d8fe4, 20 sets each: four pairs, four ring cases, three mirrors, three resistor arrays, three
+capacitor arrays and three transmission gates. Each run took about 50 s on the 8-core development
+machine.
+
+| seed | score | what failed |
+|---:|---|---|
+| 1 | 20 of 20 clean | nothing |
+| 2 | 20 of 20 clean | nothing |
+| 3 | 20 of 20 clean | nothing |
+| 54 | 19 of 20 clean | set 15, a two-row cascoded pfet mirror, refused by the tap reach |
+
+The draw does not know the tap reach of a ring (LU.2, LU.3), which only the build checks, and the
+generators have no tap inside a ring. A two-row cascoded mirror of wide fingers with several outputs
+can therefore pass the mirror's parameter check and still be refused, as set 15 of seed 54 was (its
+diffusion lies 15.645 um from the ring's licons against 14.915 um). Building the mirror sets of
+seeds 11 to 111 in memory with the same ranges (a scratch script, not committed) found a second such
+set at seed 111. The set of seed 54 is kept open as a listed miss in `tests/misses/`, which `make
+test` prints and `tests/test_misses.py` holds to its listed failure. No failing set was mended in
+this issue, so no score set became a case.
+
+## 4. Build speed
 
 `make` builds every stale case in one `brequa build` process, so the import is paid once per build
 and not once per case. Expected: about four seconds for the whole suite of 55 cases.

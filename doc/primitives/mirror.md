@@ -103,6 +103,12 @@ failed it. The first sizing's cells, of 26 um (nfet) and 42 um (pfet) fingers, f
 LU.3 in the same way, which is why the cells of section 4 use 13 um and 21 um fingers at the same
 gate area a unit.
 
+No tap is drawn inside a ring, so a two-row cascoded mirror, whose four rows stand one above the
+other, reaches the limit at narrower fingers than a plain mirror. The mirror's parameter check
+does not foresee the reach, which only the build checks. `make score SEED=54` drew such a set
+(pfet, four outputs, 3.41 um fingers and 2.695 um cascodes), whose diffusion lies 15.645 um from
+the licons, and it stands open as a listed miss in `tests/misses/` (section 3 of `index.md`).
+
 ## 4. The OTA's current sources and their ratio error
 
 ### 4.1 Cells
