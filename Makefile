@@ -75,8 +75,9 @@ test: all
 	@echo '## Listed misses (tests/misses/README.md)'
 	@grep -E '^\|[[:space:]]*[0-9]' tests/misses/README.md || echo '(none)'
 
-# A score, not a gate: drawn sets are built into build/score/ and signed off, and it exits 0
-# whatever the score, unless the sign-off or a check could not run.
+# A score, not a gate: drawn sets are built into build/score/ and run through signoff's drc,
+# lvs, pex and lef and the own checks, and it exits 0 whatever the score, unless signoff or a
+# check could not run.
 score: $(VENV)/.stamp
 	$(VENV)/bin/python scripts/score.py --seed $(SEED) --count $(COUNT)
 

@@ -1,6 +1,6 @@
 # ==============================================================================
 # score.py
-# Drawn sets built, signed off and scored
+# Drawn sets built, checked and scored
 # ==============================================================================
 import argparse
 import json
@@ -248,7 +248,7 @@ def run(seed, count, ranges_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw sets, build them, sign them off, score")
+    parser = argparse.ArgumentParser(description="Draw sets, build them, check them, score")
     parser.add_argument("--seed", type=int, default=1, help="seed of the draw (default: 1)")
     parser.add_argument("--count", type=int, default=20, help="sets to draw (default: 20)")
     parser.add_argument("--ranges", default=str(RANGES), help="ranges file")

@@ -25,17 +25,17 @@ Each primitive writes the three files listed below.
     make
     make test
 
-`make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into
-`build/` (`build/gds/`, `build/spice/`, `build/lef/`). The build times of the whole suite and of
-each case are given in section 4 of `doc/primitives/index.md`. `make test` runs pytest, then the
-centroid check on every pair, mirror, resistor array and capacitor array layout (the transmission
-gate has no matched devices) and the ring check on every built layout, then the sign-off, then
-prints the pending list. The build and the checks run the package from this folder's own source
-(`python -m brequa.cli`), so that a copy of the project, as signoff makes for a `[[fault]]`,
-builds and checks its own code. `make score` draws seeded random parameter sets over the six
-families, builds and signs them off, and prints a score. It is not a gate and CI does not run it
-(section 3 of `doc/primitives/index.md`). A drawn set that fails and is left open stands in
-`tests/misses/`, and `make test` prints that list without failing on it.
+`make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into `build/`
+(`build/gds/`, `build/spice/`, `build/lef/`). The build times of the whole suite and of each case
+are given in section 4 of `doc/primitives/index.md`. `make test` runs pytest, then the centroid
+check on every pair, mirror, resistor array and capacitor array layout (the transmission gate has no
+matched devices) and the ring check on every built layout, then the sign-off, then prints the
+pending list. The build and the checks run the package from this folder's own source (`python -m
+brequa.cli`), so that a copy of the project, as signoff makes for a `[[fault]]`, builds and checks
+its own code. `make score` draws seeded random parameter sets over the six families, builds them,
+checks them with signoff's drc, lvs, pex and lef and the own checks, and prints a score. It is not a
+gate and CI does not run it (section 3 of `doc/primitives/index.md`). A drawn set that fails and is
+left open stands in `tests/misses/`, and `make test` prints that list without failing on it.
 
 The project's own checks read each layout with klayout.db alone:
 

@@ -61,7 +61,7 @@ project's own `todo:` rows, so no release is cut.
 
 `make score` (`scripts/score.py`, with `brequa/score.py`) draws parameter sets from the ranges of
 `scripts/score_ranges.toml`, which lie inside each generator's own limits, and takes the six
-families in turn. It builds them into `build/score/`, signs them off with `signoff run
+families in turn. It builds them into `build/score/`, checks them with `signoff run
 build/score/score.toml --only drc,lvs,pex,lef` (a configuration that it writes under `build/`),
 runs the ring check on every set and the centroid check on the sets of the four families with
 matched devices, and prints one line for each set and a last line `score: K of N clean (seed S)`.
