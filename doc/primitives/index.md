@@ -52,10 +52,13 @@ were all caught. Each applies its patch to a copy of the project, builds every c
 
 The run ended `SIGNOFF PASS`. In that clone there is no `../shared/lock`, so its lock item is not
 applicable. In the `make test` of that `.ci/run`, pytest passed 1163 tests and held its 2 listed
-misses as strict xfails (`test_two_resistor_arrays_in_one_cell` and
-`test_hot_resistance_matches_model`), the centroid check printed `centroid: PASS (43 cells)` and
-the ring check `ring: PASS (55 cells)`. `signoff/pending` still holds the rows of release 2 and the
-project's own `todo:` rows, so no release is cut.
+misses as strict xfails, each with its reason in the test's mark and on its page:
+`test_two_resistor_arrays_in_one_cell` (the centroid check reads every resistor output of a cell as
+one group, `doc/checks/centroid.md` section 6) and `test_hot_resistance_matches_model` (ngspice
+leaves out the resistor body's temperature coefficient, `resarray.md` section 4.3). The centroid
+check printed `centroid: PASS (43 cells)` and the ring check `ring: PASS (55 cells)`.
+`signoff/pending` still holds the rows of release 2 and the project's own `todo:` rows, so no
+release is cut.
 
 ## 3. Random score
 
