@@ -8,6 +8,8 @@ VENV   := .venv
 BUILD  := build
 SEED   ?= 1
 COUNT  ?= 20
+# ngspice runs at once for the gm/ID tables, at most the machine's cores
+GMID_JOBS ?= 2
 
 # Run from this folder's own source, never the venv's editable link to where it was installed,
 # so that a copy of the project (a [[fault]] run) builds and checks its own code.
@@ -17,9 +19,12 @@ CASES   := $(wildcard tests/cases/*.toml)
 SEEN    := $(patsubst tests/cases/%.toml,$(BUILD)/stamp/%.seen,$(CASES))
 SOURCES := $(shell find brequa -type f ! -path '*/__pycache__/*' 2>/dev/null)
 
+KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
+GMID_SOURCES := $(wildcard brequa/gmid/*.py)
+
 .PHONY: all centroid ring test score bench clean
 
-all: $(VENV)/.stamp $(BUILD)/stamp/cases.built
+all: $(VENV)/.stamp $(BUILD)/stamp/cases.built $(BUILD)/stamp/gmid.swept
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -45,6 +50,17 @@ $(BUILD)/stamp/%.seen: tests/cases/%.toml
 $(BUILD)/stamp/cases.built: $(SEEN) $(SOURCES) $(VENV)/.stamp
 	$(BREQUA) build --out $(BUILD) \
 	    $(if $(filter-out $(SEEN),$?),$(CASES),$(patsubst $(BUILD)/stamp/%.seen,tests/cases/%.toml,$?))
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+
+# The sweep itself passes over every table whose stored settings and kit version still hold,
+# so the stamp only spares starting it.
+$(BUILD)/stamp/gmid.swept: $(GMID_SOURCES) $(KIT_MODELS) $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(BREQUA) gmid --out $(BUILD)/gmid --jobs $(GMID_JOBS)
 	@touch $@
 
 # ------------------------------------------------------------------------------

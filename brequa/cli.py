@@ -1,11 +1,12 @@
 # ==============================================================================
 # cli.py
-# brequa command: build cases, check centroids and rings
+# brequa command: build cases, sweep tables, check cells
 # ==============================================================================
 import argparse
 import sys
 import tomllib
 
+from . import gmid as _gmid
 from .primitives import cascode as _cascode
 from .primitives import diffpair as _diffpair
 from .primitives import guardring as _guardring
@@ -93,8 +94,24 @@ def main(argv=None):
     centroid.add_argument("gds", nargs="+", metavar="GDS", help="layout to check")
     ring = commands.add_parser("ring", help="check that every guard ring is a closed loop")
     ring.add_argument("gds", nargs="+", metavar="GDS", help="layout to check")
+    tables = commands.add_parser("gmid", help="sweep the missing or stale gm/ID tables")
+    tables.add_argument("--out", default="build/gmid", help="table folder (default: build/gmid)")
+    tables.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (default: 1)")
+    tables.add_argument("--device", action="append", choices=sorted(_gmid.DEVICES),
+                        help="only this device (repeatable)")
+    tables.add_argument("--corner", action="append", choices=_gmid.CORNERS,
+                        help="only this corner (repeatable)")
+    tables.add_argument("--temp", action="append", type=int, choices=_gmid.TEMPS_C,
+                        help="only this temperature, C (repeatable)")
     args = parser.parse_args(argv)
 
+    if args.cmd == "gmid":
+        try:
+            _gmid.sweep_all(args.out, args.jobs, args.device, args.corner, args.temp)
+        except _gmid.SweepError as e:
+            print(f"brequa: error: {e}", file=sys.stderr)
+            return 2
+        return 0
     if args.cmd == "centroid":
         return _centroid.run(args.gds)
     if args.cmd == "ring":

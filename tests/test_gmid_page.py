@@ -1,0 +1,105 @@
+# ==============================================================================
+# test_gmid_page.py
+# gm/ID page script: worst picks, spread refusals, inputs
+# ==============================================================================
+import importlib.util
+import pathlib
+from types import SimpleNamespace
+
+import pytest
+
+from brequa import gmid
+from brequa.gmid import sweep, table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("gmid_page", ROOT / "scripts" / "gmid_page.py")
+gmid_page = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gmid_page)
+
+
+def tables_built():
+    if not (table.ROOT / "nfet_01v8_lvt_tt_27.npz").is_file():
+        pytest.fail("gm/ID tables not built (run make)")
+
+
+# ------------------------------------------------------------------------------
+# Worst errors
+# ------------------------------------------------------------------------------
+
+def fake_point(id_a):
+    figures = {name: 1e-15 for name in ("cgg", "cgd", "cdd")}
+    return SimpleNamespace(id=id_a, gm=1e-5, gds=1e-7, gm_id=10.0, **figures)
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_the_worst_error_is_the_larger_in_both_orders(tmp_path, monkeypatch, order):
+    # the table reads 1 uA and 0.5 nA; the direct runs read 2 % and 5 % below them
+    points = [(5.0, 0.5, 0.4125, 0.4625, 0.05), (5.0, 0.5, 0.5125, 0.4625, 0.05)]
+    direct_id = {0.4125: 1e-6 / 1.02, 0.5125: 5e-10 / 1.05}
+    if order == "large_first":
+        points.reverse()
+    monkeypatch.setattr(gmid_page, "CHECK_POINTS", {"nfet_01v8_lvt": points})
+    monkeypatch.setattr(gmid_page, "CHECK_CONDITIONS", (("tt", 27),))
+    tables = {0.4125: 1e-6, 0.5125: 5e-10}
+    load = lambda *condition: SimpleNamespace(
+        at=lambda l_um, vgs, vds, vsb, w_um=None: fake_point(tables[vgs]))
+    monkeypatch.setattr(sweep, "operating_point",
+                        lambda device, corner, temp_c, w_um, l_um, vgs, *rest: {
+                            "id": direct_id[vgs], "gm": 1e-5, "gds": 1e-7,
+                            "cgg": 1e-15, "cgd": 1e-15, "cdd": 1e-15})
+    worst = gmid_page.write_check(tmp_path / "compare.csv", load, "tables", tmp_path)
+    assert worst["all points"]["id"][0] == pytest.approx(5.0)
+    assert "VGS 0.5125" in worst["all points"]["id"][1]
+    assert worst["points above 1 nA"]["id"][0] == pytest.approx(2.0)
+    assert "VGS 0.4125" in worst["points above 1 nA"]["id"][1]
+    assert len((tmp_path / "compare.csv").read_text().splitlines()) == 4
+
+
+def test_a_point_just_past_one_na_counts_and_one_just_under_does_not(tmp_path, monkeypatch):
+    points = [(5.0, 0.5, 0.4125, 0.4625, 0.05), (5.0, 0.5, 0.5125, 0.4625, 0.05)]
+    direct_id = {0.4125: 1.001e-9, 0.5125: 0.999e-9}
+    monkeypatch.setattr(gmid_page, "CHECK_POINTS", {"nfet_01v8_lvt": points})
+    monkeypatch.setattr(gmid_page, "CHECK_CONDITIONS", (("tt", 27),))
+    load = lambda *condition: SimpleNamespace(
+        at=lambda l_um, vgs, vds, vsb, w_um=None: fake_point(1.1 * direct_id[vgs]
+                                                              if vgs == 0.4125
+                                                              else 1.5 * direct_id[vgs]))
+    monkeypatch.setattr(sweep, "operating_point",
+                        lambda device, corner, temp_c, w_um, l_um, vgs, *rest: {
+                            "id": direct_id[vgs], "gm": 1e-5, "gds": 1e-7,
+                            "cgg": 1e-15, "cgd": 1e-15, "cdd": 1e-15})
+    worst = gmid_page.write_check(tmp_path / "compare.csv", load, "tables", tmp_path)
+    assert worst["points above 1 nA"]["id"][0] == pytest.approx(10.0)
+    assert worst["all points"]["id"][0] == pytest.approx(50.0)
+
+
+# ------------------------------------------------------------------------------
+# Spread and inputs
+# ------------------------------------------------------------------------------
+
+def test_a_spread_gm_id_out_of_reach_fails_naming_the_condition(monkeypatch):
+    tables_built()
+    monkeypatch.setattr(gmid_page, "SPREAD_GM_ID", 60.0)
+    with pytest.raises(gmid.TableError, match=r"^tt -40 C: gm/ID = 60 /V is outside the table"):
+        gmid_page.spread_lines(gmid.load, "build/gmid")
+
+
+def test_missing_tables_fail_and_write_nothing(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert gmid_page.main([str(out), "--tables", str(tmp_path / "none")]) == 1
+    assert "no such table; run make" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_figure_is_drawn_from_the_tables(tmp_path):
+    tables_built()
+    device = "nfet_03v3_nvt"
+    vds, vsb = gmid_page.BIAS_V[device]
+    curves = {((w, l), condition): gmid_page.curve(gmid.load(device, *condition), w, l, vds, vsb)
+              for w, l in gmid_page.SIZES_UM[device] for condition in gmid_page.DASHES}
+    path = tmp_path / "native.svg"
+    gmid_page.write_svg(path, device, curves, "build/gmid", "test")
+    text = path.read_text()
+    assert text.startswith("<!-- Generated by scripts/gmid_page.py from build/gmid.")
+    assert text.count("<polyline") == 3 * len(curves)
