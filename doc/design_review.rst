@@ -58,8 +58,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious
      - The native device is swept over VGS -0.5 to 1.0 V and VSB 0 to 0.9 V. The reader raises
        outside the grid.
-     - A lookup at the native pair's operating point against a direct ngspice operating point,
-       and a query outside the grid, which must raise. Open: step 11.
+     - Covered. ``tests/test_gmid.py``: the native 10/0.5 um finger at the pair's point (VGS
+       -0.1125 V, VDS 0.3375 V, VSB 0.65 V, tt 27 C) read from the table against a direct ngspice
+       operating point, ID, gm and gds within 1 %, and a point just past each edge of the grid,
+       which raises. ``scripts/gmid_page.py`` repeats the pair's point at ff -40 C and ss 125 C
+       (``doc/gmid.md`` section 4). The native grid is VGS -0.5 to 1.0 V and VSB 0 to 0.9 V.
    * - DR-3. The settling figure had no defined reference
      - Against the ideal 0.4 V, the 0.7 % static error of a 50 dB OTA (2.8 mV) exceeds the 0.8 mV
        band, so the row would demand about 61 dB. Against v(50 ns), a 2 mV doublet with a 300 ns
@@ -345,7 +348,8 @@ sizing to show.
 --------------------------------------------
 
 The specification asks for two checks that read each layout back, each with a ``[[fault]]`` entry
-that it must catch. The table below names each check, its tests and its state.
+that it must catch, and for a gm/ID table reader whose figures signoff does not re-simulate. The
+table below names each check, its tests and its state.
 
 .. list-table::
    :header-rows: 1
@@ -398,4 +402,20 @@ that it must catch. The table below names each check, its tests and its state.
      - Covered. ``make test`` runs the check on every built layout. ``signoff run
        signoff/primitives.toml`` (in ``.ci/run`` on a clean clone of commit 2bd5f2b) passed its
        faults check with both faults caught, and the ring-cut log shows all 24 cells failed.
+   * - gm/ID table reader, ``brequa.gmid`` (``doc/gmid.md``)
+     - A lookup outside the swept grid, a size or condition that was not swept, a native size that
+       has no model, a missing or garbled table, and a table whose figures disagree with the
+       device's own simulation.
+     - ``tests/test_gmid.py``: a point just past each of the six grid edges for each device (fail)
+       and at each edge (pass), a gm/ID just inside and just past its range, two lengths and two
+       corners asked in both orders, an unknown length, finger width, device (``nokit_nfet``),
+       corner and temperature, the nine native bins and two sizes that are not bins, a missing
+       table and eleven garbled ones, and five off-grid points at tt 27 C against a direct
+       ngspice operating point (ID, gm, gds within 1 %, cgg, cgd, cdd within 2 %).
+       ``tests/test_gmid_sweep.py``: the raw-file reader on a written file and on eight garbled
+       ones, a run off the grid or short of a vector, one table swept and then up to date, a
+       changed kit record seen as stale, a failed run that writes no table, and run counts of 0
+       and one past the cores.
+     - Covered by ``make test``. ``doc/gmid.md`` section 4 gives the comparison at 84 points and
+       three conditions, and names the short pfet's cgd in strong inversion as a limit.
 

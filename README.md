@@ -27,7 +27,10 @@ Each primitive writes the three files listed below.
 
 `make` creates `.venv` from `pyproject.toml` and builds every case in `tests/cases/` into `build/`
 (`build/gds/`, `build/spice/`, `build/lef/`). The build times of the whole suite and of each case
-are given in section 4 of `doc/primitives/index.md`. `make test` runs pytest, then the centroid
+are given in section 4 of `doc/primitives/index.md`. `make` also sweeps the gm/ID tables of the
+three devices at the 15 conditions into `build/gmid/`, at most `GMID_JOBS` ngspice runs at once
+(default 2), and sweeps again only a table that is missing or stale. On two cores the whole set
+takes about two minutes. `doc/gmid.md` describes the tables and their reader, `brequa.gmid`. `make test` runs pytest, then the centroid
 check on every pair, mirror, resistor array and capacitor array layout (the transmission gate has no
 matched devices) and the ring check on every built layout, then the sign-off, then prints the
 pending list. The build and the checks run the package from this folder's own source (`python -m
