@@ -32,23 +32,28 @@ def fake_point(id_a):
     return SimpleNamespace(id=id_a, gm=1e-5, gds=1e-7, gm_id=10.0, **figures)
 
 
-@pytest.mark.parametrize("order", ["small_first", "large_first"])
-def test_the_worst_error_is_the_larger_in_both_orders(tmp_path, monkeypatch, order):
-    # the table reads 1 uA and 0.5 nA; the direct runs read 2 % and 5 % below them
-    points = [(5.0, 0.5, 0.4125, 0.4625, 0.05), (5.0, 0.5, 0.5125, 0.4625, 0.05)]
-    direct_id = {0.4125: 1e-6 / 1.02, 0.5125: 5e-10 / 1.05}
-    if order == "large_first":
-        points.reverse()
+POINTS = [(5.0, 0.5, 0.4125, 0.4625, 0.05), (5.0, 0.5, 0.5125, 0.4625, 0.05)]
+
+
+def check(tmp_path, monkeypatch, points, table_id, direct_id):
+    """write_check at tt 27 C over the points, with each VGS's table and direct currents given."""
     monkeypatch.setattr(gmid_page, "CHECK_POINTS", {"nfet_01v8_lvt": points})
     monkeypatch.setattr(gmid_page, "CHECK_CONDITIONS", (("tt", 27),))
-    tables = {0.4125: 1e-6, 0.5125: 5e-10}
     load = lambda *condition: SimpleNamespace(
-        at=lambda l_um, vgs, vds, vsb, w_um=None: fake_point(tables[vgs]))
+        at=lambda l_um, vgs, vds, vsb, w_um=None: fake_point(table_id[vgs]))
     monkeypatch.setattr(sweep, "operating_point",
                         lambda device, corner, temp_c, w_um, l_um, vgs, *rest: {
                             "id": direct_id[vgs], "gm": 1e-5, "gds": 1e-7,
                             "cgg": 1e-15, "cgd": 1e-15, "cdd": 1e-15})
-    worst = gmid_page.write_check(tmp_path / "compare.csv", load, "tables", tmp_path)
+    return gmid_page.write_check(tmp_path / "compare.csv", load, "tables", tmp_path)
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_the_worst_error_is_the_larger_in_both_orders(tmp_path, monkeypatch, order):
+    # the table reads 1 uA and 0.5 nA; the direct runs read 2 % and 5 % below them
+    points = POINTS if order == "small_first" else POINTS[::-1]
+    worst = check(tmp_path, monkeypatch, points, {0.4125: 1e-6, 0.5125: 5e-10},
+                  {0.4125: 1e-6 / 1.02, 0.5125: 5e-10 / 1.05})
     assert worst["all points"]["id"][0] == pytest.approx(5.0)
     assert "VGS 0.5125" in worst["all points"]["id"][1]
     assert worst["points above 1 nA"]["id"][0] == pytest.approx(2.0)
@@ -57,19 +62,9 @@ def test_the_worst_error_is_the_larger_in_both_orders(tmp_path, monkeypatch, ord
 
 
 def test_a_point_just_past_one_na_counts_and_one_just_under_does_not(tmp_path, monkeypatch):
-    points = [(5.0, 0.5, 0.4125, 0.4625, 0.05), (5.0, 0.5, 0.5125, 0.4625, 0.05)]
     direct_id = {0.4125: 1.001e-9, 0.5125: 0.999e-9}
-    monkeypatch.setattr(gmid_page, "CHECK_POINTS", {"nfet_01v8_lvt": points})
-    monkeypatch.setattr(gmid_page, "CHECK_CONDITIONS", (("tt", 27),))
-    load = lambda *condition: SimpleNamespace(
-        at=lambda l_um, vgs, vds, vsb, w_um=None: fake_point(1.1 * direct_id[vgs]
-                                                              if vgs == 0.4125
-                                                              else 1.5 * direct_id[vgs]))
-    monkeypatch.setattr(sweep, "operating_point",
-                        lambda device, corner, temp_c, w_um, l_um, vgs, *rest: {
-                            "id": direct_id[vgs], "gm": 1e-5, "gds": 1e-7,
-                            "cgg": 1e-15, "cgd": 1e-15, "cdd": 1e-15})
-    worst = gmid_page.write_check(tmp_path / "compare.csv", load, "tables", tmp_path)
+    worst = check(tmp_path, monkeypatch, POINTS,
+                  {0.4125: 1.1 * direct_id[0.4125], 0.5125: 1.5 * direct_id[0.5125]}, direct_id)
     assert worst["points above 1 nA"]["id"][0] == pytest.approx(10.0)
     assert worst["all points"]["id"][0] == pytest.approx(50.0)
 
