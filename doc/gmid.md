@@ -49,7 +49,9 @@ plateau within a grid that starts at 0 V.
 ### 1.3 Quantities
 
 Each grid point holds ten quantities of one finger. The conductances are those seen at the
-terminals, and the capacitances are those that a small-signal run sees at the terminals.
+terminals. The capacitances are the instance's own at its inner nodes, with the overlaps and the
+drain junction added. An AC run at the terminals reads them within 1.55 % at every point of
+section 4 except the cgd of the pfet in strong inversion, which differs by up to 17 %.
 
 | quantity | unit | definition |
 | --- | --- | --- |
