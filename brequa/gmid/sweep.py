@@ -286,6 +286,26 @@ def collect(device, workdir):
     return data
 
 
+def validate(data, axes, what):
+    """Refuse a table whose shape does not match its axes or whose values cannot be read."""
+    for name in ("vgs", "vds", "vsb"):
+        values = np.asarray(axes[name], dtype=float)
+        if values.ndim != 1 or len(values) < 4:
+            raise SweepError(f"{what}: {name} axis has {values.size} points, at least 4 needed")
+        steps = np.diff(values)
+        if not np.all(steps > 0) or not np.allclose(steps, steps[0], rtol=1e-6, atol=0):
+            raise SweepError(f"{what}: {name} axis is not evenly rising")
+    shape = (len(axes["vsb"]), len(axes["vds"]), len(axes["vgs"]), len(QUANTITIES))
+    if data.ndim != 5 or data.shape[1:] != shape:
+        raise SweepError(f"{what}: data of shape {data.shape}, expected (geometries, *{shape})")
+    if not np.all(np.isfinite(data)):
+        raise SweepError(f"{what}: a value is not finite")
+    if not np.all(data[..., QUANTITIES.index("id")] > 0):
+        raise SweepError(f"{what}: a drain current is not positive")
+    if not np.all(data[..., QUANTITIES.index("cgg")] > 0):
+        raise SweepError(f"{what}: a gate capacitance is not positive")
+
+
 def sweep(device, corner, temp_c, out_dir):
     """Sweep one table and write it; returns its path. Nothing is written unless the run and
     every check of its values pass."""
@@ -296,12 +316,8 @@ def sweep(device, corner, temp_c, out_dir):
     run_ngspice(deck(device, corner, temp_c), workdir)
     data = collect(device, workdir)
 
-    from .table import TableError, validate
     axes = grid(DEVICES[device])
-    try:
-        validate(data, axes, f"{device} at {corner} {temp_c} C")
-    except TableError as e:
-        raise SweepError(str(e)) from None
+    validate(data, axes, f"{device} at {corner} {temp_c} C")
 
     target = out_dir / f"{name}.npz"
     fd, temp = tempfile.mkstemp(dir=out_dir, prefix=f".{name}.", suffix=".npz")

@@ -72,26 +72,6 @@ class Point:
 # Checks
 # ------------------------------------------------------------------------------
 
-def validate(data, axes, what):
-    """Refuse a table whose shape does not match its axes or whose values cannot be read."""
-    for name in ("vgs", "vds", "vsb"):
-        values = np.asarray(axes[name], dtype=float)
-        if values.ndim != 1 or len(values) < 4:
-            raise TableError(f"{what}: {name} axis has {values.size} points, at least 4 needed")
-        steps = np.diff(values)
-        if not np.all(steps > 0) or not np.allclose(steps, steps[0], rtol=1e-6, atol=0):
-            raise TableError(f"{what}: {name} axis is not evenly rising")
-    shape = (len(axes["vsb"]), len(axes["vds"]), len(axes["vgs"]), len(sweep.QUANTITIES))
-    if data.ndim != 5 or data.shape[1:] != shape:
-        raise TableError(f"{what}: data of shape {data.shape}, expected (geometries, *{shape})")
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{what}: a value is not finite")
-    if not np.all(data[..., Q["id"]] > 0):
-        raise TableError(f"{what}: a drain current is not positive")
-    if not np.all(data[..., Q["cgg"]] > 0):
-        raise TableError(f"{what}: a gate capacitance is not positive")
-
-
 def inside(name, value, values):
     if not values[0] - EDGE_V <= value <= values[-1] + EDGE_V:
         raise TableError(f"{name} = {value:g} V is outside the table, "
@@ -151,7 +131,10 @@ class Table:
         for want, have in zip(asked, held):
             if want is not None and want != have:
                 raise TableError(f"{self.path}: holds {held}, not {asked}")
-        validate(data, self.axes, str(self.path))
+        try:
+            sweep.validate(data, self.axes, str(self.path))
+        except sweep.SweepError as e:
+            raise TableError(str(e)) from None
         if len(self.geometries) != data.shape[0]:
             raise TableError(f"{self.path}: {len(self.geometries)} finger sizes listed, "
                              f"{data.shape[0]} in the data")
