@@ -409,7 +409,8 @@ table below names each check, its tests and its state.
      - ``tests/test_gmid.py``: a point just past each of the six grid edges for each device (fail)
        and at each edge (pass), a gm/ID just inside and just past its range, two lengths and two
        corners asked in both orders, an unknown length, finger width, device (``nokit_nfet``),
-       corner and temperature, the nine native bins and two sizes that are not bins, a missing
+       corner and temperature, the nine native bins and two sizes that are not bins, a current just inside and
+       just past the grid's span for each device, two currents asked in both orders, a missing
        table and eleven garbled ones, and five off-grid points at tt 27 C against a direct
        ngspice operating point (ID, gm, gds within 1 %, cgg, cgd, cdd within 2 %).
        ``tests/test_gmid_sweep.py``: the raw-file reader on a written file and on eight garbled

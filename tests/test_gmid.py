@@ -233,6 +233,38 @@ def test_a_lower_gm_id_needs_a_higher_vgs(tables):
     assert low.vgs > high.vgs and low.id_w > high.id_w and low.ft_hz > high.ft_hz
 
 
+@pytest.mark.parametrize("device", list(sweep.DEVICES))
+def test_at_id_lands_on_its_current_and_agrees_with_at(tables, device):
+    t = tables[device]
+    size = first_size(device)
+    point = t.at(**size, vgs=0.3125, vds=0.4625, vsb=0.15)
+    again = t.at_id(**size, id_a=point.id, vds=0.4625, vsb=0.15)
+    assert again.vgs == pytest.approx(0.3125, abs=1e-9)
+    assert again.id == pytest.approx(point.id, rel=1e-9)
+
+
+@pytest.mark.parametrize("device", list(sweep.DEVICES))
+def test_a_current_just_past_the_grid_fails(tables, device):
+    t = tables[device]
+    size = first_size(device)
+    low = t.at(**size, vgs=float(t.axes["vgs"][0]), vds=0.5).id
+    high = t.at(**size, vgs=float(t.axes["vgs"][-1]), vds=0.5).id
+    assert t.at_id(**size, id_a=low * 1.001, vds=0.5).vgs >= t.axes["vgs"][0]
+    assert t.at_id(**size, id_a=high * 0.999, vds=0.5).vgs <= t.axes["vgs"][-1]
+    for id_a in (low * 0.99, high * 1.01, 0.0, -1e-6):
+        with pytest.raises(TableError, match="ID = .* outside the table"):
+            t.at_id(**size, id_a=id_a, vds=0.5)
+
+
+def test_two_currents_in_both_orders_give_the_same_answers(tables):
+    t = tables["nfet_03v3_nvt"]
+    ask = dict(l_um=0.5, w_um=10.0, vds=0.3375, vsb=0.65)
+    forward = [t.at_id(id_a=i, **ask) for i in (1e-6, 3e-6)]
+    backward = [t.at_id(id_a=i, **ask) for i in (3e-6, 1e-6)]
+    assert forward == backward[::-1]
+    assert forward[1].vgs > forward[0].vgs
+
+
 # ------------------------------------------------------------------------------
 # Against a direct simulation
 # ------------------------------------------------------------------------------

@@ -261,6 +261,38 @@ class Table:
         return self._point(k, 0.5 * (low + high), vds, vsb, line)
 
 
+    def at_id(self, l_um, id_a, vds, vsb=0.0, w_um=None):
+        """Figures at a drain current per finger (A), with the VGS that gives it; a current outside
+        the grid's span at this VDS and VSB is refused."""
+        k = self.geometry(l_um, w_um)
+        vds = inside("VDS", vds, self.axes["vds"])
+        vsb = inside("VSB", vsb, self.axes["vsb"])
+        line = self._along_vgs(k, vds, vsb)
+        values = self.axes["vgs"]
+        vgs = np.linspace(values[0], values[-1], round((values[-1] - values[0]) / SCAN_V) + 1)
+        nodes, w = weights(values, vgs)
+        log_id = np.einsum("sj,sj->s", w, line[nodes, Q["id"]])
+        if np.any(np.diff(log_id) <= 0):
+            fall = vgs[1:][np.diff(log_id) <= 0][0]
+            raise TableError(f"{self.device} L = {self.geometries[k][1]:g} um: ID falls with VGS "
+                             f"at VGS = {fall:.3f} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+        if not id_a > 0 or not log_id[0] <= math.log(id_a) <= log_id[-1]:
+            raise TableError(f"ID = {id_a:g} A is outside the table, {math.exp(log_id[0]):.3g} to "
+                             f"{math.exp(log_id[-1]):.3g} A for {self.device} L = "
+                             f"{self.geometries[k][1]:g} um at VDS = {vds:g} V, VSB = {vsb:g} V")
+        target = math.log(id_a)
+        j = int(np.searchsorted(log_id, target))
+        low, high = vgs[max(j - 1, 0)], vgs[min(j, len(vgs) - 1)]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            nodes, w = weights(values, middle)
+            if float(w @ line[nodes, Q["id"]]) < target:
+                low = middle
+            else:
+                high = middle
+        return self._point(k, 0.5 * (low + high), vds, vsb, line)
+
+
 # ------------------------------------------------------------------------------
 # Loading
 # ------------------------------------------------------------------------------

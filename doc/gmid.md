@@ -128,7 +128,9 @@ VGS in 1 mV steps, keeps the branch from its peak up to the grid's last VGS, and
 interpolant there. Of the 135 scans at the finger sizes, biases and 15 conditions of section 3,
 132 had their peak at the grid's first VGS and three within 9 mV of it, so the branch is nearly
 the whole curve. `gm_id_range` gives the least and greatest gm/ID
-that `at_gmid` answers at a VDS and VSB.
+that `at_gmid` answers at a VDS and VSB. `at_id` answers at a drain current per finger in the same
+way, on log ID. It refuses a current outside the span that the grid's VGS reaches, and a bias at
+which log ID does not rise with VGS over the whole grid.
 
 ### 2.3 Refusals
 
