@@ -32,8 +32,8 @@ STEP_V     = 0.025
 VSB_STEP_V = 0.1
 VDS_V      = (0.05, 1.0)
 
-# Quantities of a table, one number each per point and finger; voltages and currents are
-# magnitudes in the device's own sense, conductances are taken at the terminals
+# Quantities of a table, one number each per point and finger, voltages and currents in the
+# device's own sense (a pfet's VGS is its source above its gate), conductances at the terminals
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 
 # Operating-point values read from the kit's BSIM4 instance. The intrinsic cgg, cgs, cgd and cdd

@@ -30,7 +30,7 @@ class TableError(Exception):
 @dataclass(frozen=True)
 class Point:
     """A device's small-signal figures at one bias point: currents and conductances per finger
-    (A, S), capacitances per finger (F), voltages (V), all magnitudes in the device's own sense."""
+    (A, S), capacitances per finger (F), voltages (V) in the device's own sense."""
     device: str
     corner: str
     temp_c: int

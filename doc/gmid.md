@@ -39,7 +39,7 @@ Every table spans the grid below, at each of the five corners tt, ss, ff, sf and
 | VDS | 0.05 to 1.0 V | 0.05 to 1.0 V | 25 mV |
 | VSB | 0 to 0.4 V | 0 to 0.9 V | 0.1 V |
 
-Voltages are magnitudes in the device's own sense, so a pfet at VGS = 0.5 V has its gate 0.5 V
+Voltages are taken in the device's own sense, so a pfet at VGS = 0.5 V has its gate 0.5 V
 below its source. The native grid covers the input pair's operating point (VGS -0.23 to +0.01 V,
 VSB 0.49 to 0.73 V over the 15 conditions, design review DR-2). The lvt grids start at
 -0.25 V because at fs 125 C a pfet_01v8_lvt finger of L = 0.5 um still sits in moderate
