@@ -26,11 +26,12 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 125)
 
 # Raised when a table changes in meaning, so that every older table is swept again
-FORMAT = 2
+FORMAT = 3
 
 STEP_V     = 0.025
 VSB_STEP_V = 0.1
-VDS_V      = (0.05, 1.0)
+# VDS starts at one step because a diode-connected pfet at fs 125 C sits at about 0.03 V
+VDS_V      = (0.025, 1.0)
 
 # Quantities of a table, one number each per point and finger, voltages and currents in the
 # device's own sense (a pfet's VGS is its source above its gate), conductances at the terminals

@@ -36,7 +36,7 @@ Every table spans the grid below, at each of the five corners tt, ss, ff, sf and
 | axis | lvt devices | native device | step |
 | --- | --- | --- | --- |
 | VGS | -0.25 to 1.0 V | -0.5 to 1.0 V | 25 mV |
-| VDS | 0.05 to 1.0 V | 0.05 to 1.0 V | 25 mV |
+| VDS | 0.025 to 1.0 V | 0.025 to 1.0 V | 25 mV |
 | VSB | 0 to 0.4 V | 0 to 0.9 V | 0.1 V |
 
 Voltages are taken in the device's own sense, so a pfet at VGS = 0.5 V has its gate 0.5 V
@@ -198,11 +198,12 @@ pair's point (10/0.5 um at VGS -0.1125 V, VDS 0.3375 V, VSB 0.65 V). All 84 rows
 
 | points | ID | gm | gds | cgg | cgd | cdd |
 | --- | --- | --- | --- | --- | --- | --- |
-| 77 with ID above 1 nA | -0.235 % | -0.241 % | +0.700 % | +1.54 % | -17.2 % | +1.20 % |
-| all 84 | -10.5 % | -0.241 % | -34.5 % | +1.54 % | -17.2 % | +1.20 % |
+| 77 with ID above 1 nA | +0.496 % | +0.494 % | -2.32 % | +1.54 % | -17.2 % | +1.20 % |
+| all 84 | -10.5 % | +0.494 % | -34.5 % | +1.54 % | -17.2 % | +1.20 % |
 
 The largest ID, gm and gds errors above 1 nA are at the triode point (nfet 5/0.5 um, VGS 0.8125 V,
-VDS 0.0625 V), where the cubic in VDS meets the curvature of the triode region. The largest
+VDS 0.0625 V), where the cubic in VDS meets the curvature of the triode region near the grid's
+first VDS (section 6). The largest
 capacitance errors are at the short pfet in strong inversion (5/0.35 um, VGS 0.8125 V, VDS 0.5125 V,
 about 90 uA per finger), where the table's cgd is 0.128 fF and the AC run's 0.154 fF at ff -40 C
 (-15 % to -17 % at the three conditions; -2.6 % to -3.9 % at L = 1 um, under 1.5 % everywhere else).
@@ -222,8 +223,9 @@ points is a short pfet in strong inversion.
 
 The whole set of 45 tables, swept from nothing by `brequa gmid --jobs 2` on two pinned cores of an
 8-core Xeon at 2.0 GHz (three runs, with `brequa/gmid/` as at commit 210926d), took 218 CPU-s and
-113 s of wall time (medians). The tables take 199 MB: 3.4 MB for each nfet_01v8_lvt table, 2.7 MB
-for each pfet_01v8_lvt table and 7.8 MB for each native table.
+113 s of wall time (medians). That run swept VDS from 0.05 V. The grid now starts at 0.025 V, one
+point more in 39, and was not timed again. The tables take 199 MB: 3.4 MB for each nfet_01v8_lvt
+table, 2.7 MB for each pfet_01v8_lvt table and 7.8 MB for each native table.
 
 One run costs about 0.16 CPU-s to load the models and then grows with the number of finger
 sizes times the number of VSB values. For the nfet at tt 27 C, its ngspice process took the
@@ -249,8 +251,10 @@ each, and within a run with the number of finger sizes times VSB values. The nat
   extracted benches of the blocks.
 - `id` is the channel current. Below about 1 nA a circuit's terminal current also carries
   ngspice's gmin and the junction leakage (section 4).
-- VDS starts at 0.05 V. The interpolation error in deep triode is the largest of the comparison,
-  0.24 % in ID and 0.7 % in gds.
+- VDS starts at 0.025 V, so that a diode-connected pfet at fs 125 C, which sits at about 0.03 V,
+  lies inside the grid (the amplifier's cascode bias has one). The cubic in VDS then reaches the
+  bottom of the triode region, and the deep-triode point of section 4 (VDS 0.0625 V) reads the
+  largest errors of the comparison, 0.50 % in ID and 2.3 % in gds.
 - The lvt tables are valid for 5 um fingers only (section 1.1).
 - The capacitances are taken at the inner nodes. Where the diffusion resistances carry a large
   current, the terminals see a different cgd: 15 % to 17 % more than the table for a 5/0.35 um
