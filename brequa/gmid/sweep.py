@@ -26,7 +26,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 125)
 
 # Raised when a table changes in meaning, so that every older table is swept again
-FORMAT = 3
+FORMAT = 4
 
 STEP_V     = 0.025
 VSB_STEP_V = 0.1
@@ -35,14 +35,14 @@ VDS_V      = (0.025, 1.0)
 
 # Quantities of a table, one number each per point and finger, voltages and currents in the
 # device's own sense (a pfet's VGS is its source above its gate), conductances at the terminals
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "vth", "vdsat")
 
 # Operating-point values read from the kit's BSIM4 instance. The intrinsic cgg, cgs, cgd and cdd
 # leave out the overlap and junction capacitances, so the table adds them: an AC run of one
 # nfet_01v8_lvt finger (1/0.5 um, tt 27 C) gave 2.7445 fF into the gate, against
 # cgg + cgso + cgdo + cgbo = 2.7497 fF, and 0.3680 fF into the drain against cdd + cgdo + capbd.
-SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd",
-         "vth", "vdsat", "vgs", "vds")
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "cgso", "cgdo", "cgbo",
+         "capbd", "capbs", "vth", "vdsat", "vgs", "vds")
 
 # (W, L) of the native device's nine model bins, in um; any other size has no model
 NATIVE_BINS = ((0.42, 0.5), (0.42, 0.6), (0.42, 0.8), (0.7, 0.5), (0.7, 0.6), (1.0, 0.5),
@@ -280,6 +280,7 @@ def collect(device, workdir):
                        "cgs": -value["cgs"] + value["cgso"],
                        "cgd": -value["cgd"] + value["cgdo"],
                        "cdd": value["cdd"] + value["cgdo"] + value["capbd"],
+                       "css": value["css"] + value["cgso"] + value["capbs"],
                        "vth": value["vth"],
                        "vdsat": value["vdsat"]}
             for q, name in enumerate(QUANTITIES):

@@ -47,6 +47,7 @@ class Point:
     cgs: float
     cgd: float
     cdd: float
+    css: float
     vth: float
     vdsat: float
 
@@ -96,6 +97,18 @@ def weights(values, x):
             if j != k:
                 w[..., j] *= (u - nodes[..., k]) / (j - k)
     return nodes, w
+
+
+def cubic_at(values, line, x):
+    """The cubic of weights() at one point, on the leading axis of line; the same weights in
+    plain arithmetic, because the bisections call it thousands of times."""
+    u = (x - values[0]) / (values[1] - values[0])
+    start = min(max(math.floor(u) - 1, 0), len(values) - 4)
+    t = u - start
+    w = (-(t - 1) * (t - 2) * (t - 3) / 6, t * (t - 2) * (t - 3) / 2,
+         -t * (t - 1) * (t - 3) / 2, t * (t - 1) * (t - 2) / 6)
+    return (w[0] * line[start] + w[1] * line[start + 1] + w[2] * line[start + 2]
+            + w[3] * line[start + 3])
 
 
 # ------------------------------------------------------------------------------
@@ -188,8 +201,7 @@ class Table:
         return np.einsum("b,d,bdgq->gq", w_b, w_d, block)
 
     def _point(self, k, vgs, vds, vsb, line):
-        nodes, w = weights(self.axes["vgs"], vgs)
-        smooth = w @ line[nodes]
+        smooth = cubic_at(self.axes["vgs"], line, float(vgs))
         value = dict(zip(sweep.QUANTITIES, smooth))
         value["id"] = math.exp(value["id"])
         for name in ("gm", "gds", "gmb"):
@@ -246,8 +258,7 @@ class Table:
         line = self._along_vgs(k, vds, vsb)
 
         def excess(v):
-            nodes, w = weights(self.axes["vgs"], v)
-            return float(w @ line[nodes, Q["gm"]]) - gm_id
+            return float(cubic_at(self.axes["vgs"], line[:, Q["gm"]], v)) - gm_id
 
         # Bracket on the scan, then bisect the interpolant itself
         j = int(np.searchsorted(-ratio, -gm_id))
@@ -283,10 +294,10 @@ class Table:
         target = math.log(id_a)
         j = int(np.searchsorted(log_id, target))
         low, high = vgs[max(j - 1, 0)], vgs[min(j, len(vgs) - 1)]
+        log_id_line = line[:, Q["id"]]
         for _ in range(60):
             middle = 0.5 * (low + high)
-            nodes, w = weights(values, middle)
-            if float(w @ line[nodes, Q["id"]]) < target:
+            if float(cubic_at(values, log_id_line, middle)) < target:
                 low = middle
             else:
                 high = middle

@@ -48,7 +48,7 @@ plateau within a grid that starts at 0 V.
 
 ### 1.3 Quantities
 
-Each grid point holds ten quantities of one finger. The conductances are those seen at the
+Each grid point holds eleven quantities of one finger. The conductances are those seen at the
 terminals. The capacitances are the instance's own at its inner nodes, with the overlaps and the
 drain junction added. An AC run at the terminals reads them within 1.55 % at every point of
 section 4 except the cgd of the pfet in strong inversion, which differs by up to 17 %.
@@ -63,15 +63,18 @@ section 4 except the cgd of the pfet in strong inversion, which differs by up to
 | `cgs` | F | gate-source capacitance: intrinsic plus overlap |
 | `cgd` | F | gate-drain capacitance: intrinsic plus overlap |
 | `cdd` | F | drain capacitance: intrinsic cdd plus the gate-drain overlap and the drain junction |
+| `css` | F | source capacitance: intrinsic css plus the gate-source overlap and the source junction |
 | `vth` | V | threshold voltage as the model reports it |
 | `vdsat` | V | saturation voltage as the model reports it |
 
 Two corrections turn the instance's operating-point values into the figures above:
 
-- The kit's BSIM4 instance reports its capacitances without overlaps. An AC run of one
-  nfet_01v8_lvt finger of 1/0.5 um at tt 27 C read 2.7445 fF into the gate, against the
-  instance's cgg + cgso + cgdo + cgbo of 2.7497 fF, and 0.3680 fF into the drain, against
-  cdd + cgdo + capbd.
+- The kit's BSIM4 instance reports its capacitances without overlaps and junctions, so the table
+  adds them. An AC run of one nfet_01v8_lvt finger of 1/0.5 um at tt 27 C read 2.7445 fF into the
+  gate, against the instance's cgg + cgso + cgdo + cgbo of 2.7497 fF, and 0.3680 fF into the
+  drain, against cdd + cgdo + capbd. The source capacitance, css + cgso + capbs, was added for the
+  fold node of the amplifier's first stage, where the AC check of `doc/ota/sizing.md` needed it in
+  place of cgs.
 - The instance reports gm, gds and gmb at its inner nodes, behind the source and drain diffusion
   resistances. The sweep divides them by D = 1 + ((gm + gmb) drop_s + gds drop_sd) / ID, where
   drop_s is the applied VGS less the inner one and drop_sd the applied VDS less the inner one.
@@ -120,7 +123,7 @@ The reader loads one device at one condition and answers at a bias point or at a
     native = gmid.load("nfet_03v3_nvt", "tt", 27)
     native.at_gmid(l_um=0.5, w_um=10, gm_id=20, vds=0.3, vsb=0.6)
 
-A `Point` holds the ten quantities of one finger and the bias, with `gm_id`, `id_w` (A/um),
+A `Point` holds the eleven quantities of one finger and the bias, with `gm_id`, `id_w` (A/um),
 `gm_gds` and `ft_hz`. `at` interpolates inside the grid with a four-point cubic along each of
 VGS, VDS and VSB. It interpolates log ID, because ID grows about twice per VGS step in weak
 inversion, and gm, gds and gmb as ratios to ID, which stay smooth. `at_gmid` scans gm/ID along
