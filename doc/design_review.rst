@@ -6,8 +6,9 @@ Design review table
 
 This page holds the project's answer to the design review of the plan, one row for each finding.
 DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
-review, IR-6 to IR-10 come from the review of the rows added in the second turn, and RR-1 to RR-5
-come from the review of the passive and switch rows. The design
+review, IR-6 to IR-10 come from the review of the rows added in the second turn, RR-1 to RR-5
+come from the review of the passive and switch rows, and SR-1 to SR-4 from the review of the
+amplifier's budget. The design
 rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
 Section 5 names the tests of the project's own checks, which the specification asks for beside the
 findings.
@@ -293,6 +294,48 @@ lock (or the reason for none), and the test or run that covers it with its state
        specification's note names, which is the term of the model file under ``libs.ref``. So the
        row's margin under the model that is run is far larger than the finding's figures give
        (``doc/primitives/mimarray.md`` section 4.4).
+   * - SR-1. The second pole was budgeted with the wrong load and at the wrong condition
+     - With C_C comparable to C1, the second pole is gm2 C_C / (C1 C2 + C_C (C1 + C2)), not
+       gm2 / C_L,eff. A design with the wrong formula's 231 MHz pole has 99 MHz at ff -40 C,
+       about 30 degrees of margin. The GBW spreads 2.4 times over the 15 conditions.
+     - serious: a part that met the budget could fail pm_diff
+     - The full expression with C1 from the tables' capacitances and both CMFB shunts, the GBW
+       held at the slowest condition and the phase margin at the fastest, the cap corner applied
+       to C_C by hand.
+     - Budget covered: ``doc/ota/budget.md`` section 3 and ``doc/ota/sizing_tables.md``
+       (``blocks/ota/size.py``) give p2 of 100 to 140 MHz and the phase-margin estimate at every
+       condition, least 62.7 deg at sf -40 C; ``tests/test_ota_size.py`` recomputes p2 and the
+       GBW by hand at tt 27 C. pm_diff itself is open: the loop bench, step 15.
+   * - SR-2. The fold was budgeted as ideal
+     - The release 1 folding source runs near triode, so only 0.67 to 0.75 of the pair's gm
+       reaches the output, and the fold node is a pole at 119 to 190 MHz.
+     - serious: the GBW and the sinks' referred offset were overstated
+     - gm1 is the first stage's own transconductance at each condition, and the fold node a
+       third pole held at 4 to 5 times the highest crossover; the step 12 check is an AC run of
+       the first stage.
+     - Partly covered: the sizing holds gm1 with the fold factor (0.78 to 0.89) and the fold
+       pole at 9.3 times the crossover or more, and ``blocks/ota/first_stage.py`` runs the sized
+       first stage in AC at tt 27, fs 125 and ff -40 C (``doc/ota/sizing.md`` section 4;
+       ``tests/test_ota_first_stage.py`` at tt 27 C). Open: the folding-source cell at these
+       currents and the cascode bench on it (``doc/ota/sizing.md`` section 6).
+   * - SR-3. gain_err binds before dc_gain, and part of it is hidden
+     - 0.73 % is exactly 100/(1 + A beta) at 50 dB, and the sensing resistors lose 0.5 to 0.6 dB
+       at 125 C on silicon that ngspice does not show.
+     - serious: gain_err could fail on silicon
+     - The budget holds the gain over the output range with the resistors' drift.
+     - Budget covered: ``doc/ota/budget.md`` section 4 holds 53 dB with the sensing resistors
+       at 1.107 times at -40 C and 0.880 times at 125 C, least 57.9 dB at ff 125 C. Open: the
+       resistor span study (step 13) and the MDAC bench (step 16).
+   * - SR-4. The second-stage current's mismatch spread was not budgeted
+     - At gm/ID 22.8 the second-stage current moves 2.3 % per mV of the voltage that sets it; a
+       small replica and servo pair give about 3.6 mV sigma and a worst sample about 18 % low.
+     - serious: pm_diff_mc and settling_mc could fail
+     - A budget line for that sigma, with pm_diff and settling held at 2.2 sigma.
+     - Budget covered: the sinks stand as the replica, so the voltage is the sinks' gate
+       against the common-source gate with the folded current's error; its sigma is 2.67 to
+       3.28 mV (5.0 to 7.7 % of I2), and the phase margin with I2 2.2 sigma low is 57.6 deg at
+       sf -40 C (``doc/ota/budget.md`` section 6). Open: the mismatch rows' benches (steps 15
+       and 16).
 
 4. Reasoning kept from the second review
 -----------------------------------------

@@ -12,6 +12,11 @@ and the guard ring. `doc/primitives/index.md` lists them with their pages, gener
 locked rows and measured figures, and each page under `doc/primitives/` is the datasheet of one
 primitive.
 
+Release 2, the residue amplifier, has begun: the gm/ID tables and their reader (`doc/gmid.md`),
+the budget (`doc/ota/budget.md`) and the device sizing at the 15 conditions
+(`blocks/ota/size.py`, `blocks/ota/sizing.toml`, `doc/ota/sizing.md`). No amplifier netlist or
+layout exists yet.
+
 Each primitive writes the three files listed below.
 
 | file | what it is |
