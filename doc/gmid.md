@@ -226,9 +226,11 @@ points is a short pfet in strong inversion.
 
 The whole set of 45 tables, swept from nothing by `brequa gmid --jobs 2` on two pinned cores of an
 8-core Xeon at 2.0 GHz (three runs, with `brequa/gmid/` as at commit 210926d), took 218 CPU-s and
-113 s of wall time (medians). That run swept VDS from 0.05 V. The grid now starts at 0.025 V, one
-point more in 39, and was not timed again. The tables take 199 MB: 3.4 MB for each nfet_01v8_lvt
-table, 2.7 MB for each pfet_01v8_lvt table and 7.8 MB for each native table.
+113 s of wall time (medians). That run swept VDS from 0.05 V and held ten quantities. The grid now
+starts at 0.025 V, one point more in 39, and the tables hold eleven quantities (css); this set was
+not timed again in repeated runs, and the build step of `.ci/run` gives its time on two cores. The
+tables take 223 MB: 3.8 MB for each nfet_01v8_lvt table, 3.0 MB for each pfet_01v8_lvt table and 8.7
+MB for each native table.
 
 One run costs about 0.16 CPU-s to load the models and then grows with the number of finger
 sizes times the number of VSB values. For the nfet at tt 27 C, its ngspice process took the

@@ -73,7 +73,7 @@ holds C_L,eff, both second-stage drains and the second-stage shunt. The nulling 
 third pole of design review SR-2, held at 4 times the crossover or more. It is 9.3 times at
 sf -40 C. Its capacitance holds the cascode's source capacitance (css with overlap and junction),
 not its cgs: the first stage's AC check (`doc/ota/sizing.md` section 4) measured the node and
-found the cgs form 10 to 16 % short.
+found the cgs form 2 to 14 % short.
 
 The phase-margin line is 55 deg plus 5 deg for what the estimate leaves out. The estimate is a
 sum of single-pole lags at the crossover, which is the usual first cut and not the loop bench's
@@ -111,11 +111,11 @@ All branch currents are ratios of `ibias` through mirrors; no branch is biased b
 | each input device | half the tail | 21.9 to 26.0 uA |
 | each cascode branch I_c | the source less the input device | 21.8 to 24.8 uA |
 | each second-stage side I2 | I_c times 32 / 8 fingers and the VDS ratio | 87.9 to 116.7 uA |
-| bias branches | 10 uA each: mpn, mpnc (20 uA, 48 fingers of L 4 um), mnpc | |
+| bias branches | mpn and mnpc 10 uA each; mpnc 17.9 uA at tt 27 C (48 fingers of L 4 um against mbp's L 2 um) | |
 | servo; level-shift push source | 4.2 to 4.9 uA; 2.8 to 3.1 uA | |
 | supply, ibias included | | 318 to 391 uA, limit 600 uA, at ff 125 C |
 
-I2 follows I_c. Its least value, 87.9 uA at ss -40 C, is 0.87 of the nominal, and its greatest,
+I2 follows I_c. Its least value, 87.9 uA at ss -40 C, is 0.88 of the nominal, and its greatest,
 116.7 uA at ff 125 C, 1.17 times. The second stage's slew rate, I2 / C2, is at least 58 V/us, and
 the first stage's, I_c / C_C, at least 23 V/us (both at ss -40 C), against the 0.2 V
 single-ended step.

@@ -11,9 +11,9 @@ falls. The file is committed, and a test regenerates it from the committed input
 the two byte for byte.
 
 The figures on this page and in `doc/ota/sizing_tables.md` come from
-`python blocks/ota/size.py --report doc/ota/sizing_tables.md`, run on the tables swept by the
-sweep of the commit that `sizing.toml` names in its header, with the budget of the same commit as
-this page. The design's input common mode is VCMI = 0.15 V.
+`python blocks/ota/size.py --report doc/ota/sizing_tables.md` at commit 04d4b3f, on the tables
+that `make` swept with the sweep of commit d0f566c, which `sizing.toml` names in its header. The
+design's input common mode is VCMI = 0.15 V.
 
 ## 2. Operation of the sizing
 
@@ -77,8 +77,8 @@ outputs over the differential input), and the fold node's own pole (the 3 dB poi
 impedance, driven by a differential AC current with the outputs held). It holds gm1 and the
 fold pole within 10 % of the sizing's estimates and the currents within 2 %.
 
-The run `python blocks/ota/first_stage.py --markdown doc/ota/first_stage_check.md` gives the
-three conditions in `doc/ota/first_stage_check.md`; `tests/test_ota_first_stage.py` runs tt 27 C.
+The run `python blocks/ota/first_stage.py --markdown doc/ota/first_stage_check.md` at commit
+d285752 gives the three conditions in `doc/ota/first_stage_check.md`; `tests/test_ota_first_stage.py` runs tt 27 C.
 The following table summarises it.
 
 | condition | gm1 (uS), sizing / simulation | fold pole (MHz), sizing / simulation | currents | fold lag at the crossover (deg), one pole / simulation |
