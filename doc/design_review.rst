@@ -301,11 +301,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: a part that met the budget could fail pm_diff
      - The full expression with C1 from the tables' capacitances and both CMFB shunts, the GBW
        held at the slowest condition and the phase margin at the fastest, the cap corner applied
-       to C_C by hand.
+       to C_C in the budget's calculation.
      - Budget covered: ``doc/ota/budget.md`` section 3 and ``doc/ota/sizing_tables.md``
        (``blocks/ota/size.py``) give p2 of 100 to 140 MHz and the phase-margin estimate at every
        condition, least 62.7 deg at sf -40 C; ``tests/test_ota_size.py`` recomputes p2 and the
-       GBW by hand at tt 27 C. pm_diff itself is open: the loop bench, step 15.
+       GBW from the report's own figures at tt 27 C. pm_diff itself is open: the loop bench, step 15.
    * - SR-2. The fold was budgeted as ideal
      - The release 1 folding source runs near triode, so only 0.67 to 0.75 of the pair's gm
        reaches the output, and the fold node is a pole at 119 to 190 MHz.

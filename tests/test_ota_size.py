@@ -159,7 +159,7 @@ def test_the_capacitor_unit_matches_the_array_page():
         unit["units"] * 2.0 * (unit["unit_um"] + 0.15) ** 2 / 1e3)
 
 
-def test_the_second_pole_by_hand_at_tt(sized):
+def test_the_second_pole_recomputed_at_tt(sized):
     """p2 = gm7 C_C / (C1 C2 + C_C (C1 + C2)), recomputed from the report's own figures."""
     budget, results = sized
     r = next(r for r in results if (r.corner, r.temp_c) == ("tt", 27))

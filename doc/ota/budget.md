@@ -62,7 +62,7 @@ is least (18.3) and C_C is largest. The phase margin is held at the fastest (sf 
 low), where the pair's gm/ID is 31 to 32 and C_C least, so the crossover is highest. The GBW
 spreads 2.07 times over the 15 conditions. The pair's gm/ID alone spans 1.82 times (32.0 at
 ss -40 C to 17.6 at ff 125 C) and the cap corner moves C_C by 1.25 times, but the extremes of the
-two fall at different conditions. The cap corner is applied to C_C by hand, as design
+two fall at different conditions. The sizing applies the cap corner to C_C in its calculation, as design
 review SR-1 asks.
 
 The second pole uses the full two-stage expression (design review SR-1). C1, at the first stage's
