@@ -302,7 +302,7 @@ lock (or the reason for none), and the test or run that covers it with its state
      - The full expression with C1 from the tables' capacitances and both CMFB shunts, the GBW
        held at the slowest condition and the phase margin at the fastest, the cap corner applied
        to C_C in the budget's calculation.
-     - Budget covered: ``doc/ota/budget.md`` section 3 and ``doc/ota/sizing_tables.md``
+     - Budget, open for the benches: ``doc/ota/budget.md`` section 3 and ``doc/ota/sizing_tables.md``
        (``blocks/ota/size.py``) give p2 of 100 to 140 MHz and the phase-margin estimate at every
        condition, least 62.7 deg at sf -40 C; ``tests/test_ota_size.py`` recomputes p2 and the
        GBW from the report's own figures at tt 27 C. pm_diff itself is open: the loop bench, step 15.
@@ -313,7 +313,7 @@ lock (or the reason for none), and the test or run that covers it with its state
      - gm1 is the first stage's own transconductance at each condition, and the fold node a
        third pole held at 4 to 5 times the highest crossover; the step 12 check is an AC run of
        the first stage.
-     - Partly covered: the sizing holds gm1 with the fold factor (0.78 to 0.89) and the fold
+     - Budget and AC check, open for the cell: the sizing holds gm1 with the fold factor (0.78 to 0.89) and the fold
        pole at 9.3 times the crossover or more, and ``blocks/ota/first_stage.py`` runs the sized
        first stage in AC at tt 27, fs 125 and ff -40 C (``doc/ota/sizing.md`` section 4;
        ``tests/test_ota_first_stage.py`` at tt 27 C). Open: the folding-source cell at these
@@ -323,7 +323,7 @@ lock (or the reason for none), and the test or run that covers it with its state
        at 125 C on silicon that ngspice does not show.
      - serious: gain_err could fail on silicon
      - The budget holds the gain over the output range with the resistors' drift.
-     - Budget covered: ``doc/ota/budget.md`` section 4 holds 53 dB with the sensing resistors
+     - Budget, open for the benches: ``doc/ota/budget.md`` section 4 holds 53 dB with the sensing resistors
        at 1.107 times at -40 C and 0.880 times at 125 C, least 57.9 dB at ff 125 C. Open: the
        resistor span study (step 13) and the MDAC bench (step 16).
    * - SR-4. The second-stage current's mismatch spread was not budgeted
@@ -331,7 +331,7 @@ lock (or the reason for none), and the test or run that covers it with its state
        small replica and servo pair give about 3.6 mV sigma and a worst sample about 18 % low.
      - serious: pm_diff_mc and settling_mc could fail
      - A budget line for that sigma, with pm_diff and settling held at 2.2 sigma.
-     - Budget covered: the sinks stand as the replica, so the voltage is the sinks' gate
+     - Budget, open for the benches: the sinks stand as the replica, so the voltage is the sinks' gate
        against the common-source gate with the folded current's error; its sigma is 2.67 to
        3.28 mV (5.0 to 7.7 % of I2), and the phase margin with I2 2.2 sigma low is 57.6 deg at
        sf -40 C (``doc/ota/budget.md`` section 6). Open: the mismatch rows' benches (steps 15
