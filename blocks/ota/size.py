@@ -240,7 +240,6 @@ def operating_point(budget, condition):
     # reference and the pfet branches
     d["mbp"] = c.diode("mbp", ibias)
     vsg_p = d["mbp"].point.vgs
-    d["mbn"] = d["mpn"] = None
     i_pn = c.lookup("mpn", "vgs", vsg_p, vds=0.5).current
     d["mbn"] = c.diode("mbn", i_pn)
     d["mpn"] = c.lookup("mpn", "vgs", vsg_p, vds=vdd - d["mbn"].point.vgs)
@@ -327,13 +326,21 @@ def operating_point(budget, condition):
 
     nodes = {"vbp": vdd - vsg_p, "vbn": vgs_n, "vbnc": vbnc, "vbpc": vbpc, "vs": vs, "vf": vf,
              "vn": vn, "vocm1": vocm1, "vcm2": vcm2, "vsv": vsv, "v_sa": v_sa}
+    # the servo's load and half its tail differ, so its pair nulls at an offset that moves the
+    # output level by that offset over the tap's share of it
+    gm_pair = d["ma1"].gm
+    servo_offset = (d["ma2"].current - d["ma3"].current / 2) / gm_pair
+    ocm_error = servo_offset / (1 - tap)
+
     r_ref = (passive["rref_top_kohm"] + passive["rref_bot_kohm"]) * 1e3 * condition.res_factor
+    r_tap = passive["rtap_kohm"] * 1e3 * condition.res_factor
     branch = {"ibias": ibias, "i1": i1, "i_src": d["m3"].current, "i_c": i_c, "i2": i2,
               "tail": d["m1"].current, "i_ls": i_ls, "servo": d["ma3"].current,
-              "ref": vdd / r_ref}
+              "ref": vdd / r_ref, "ocm_error": ocm_error}
+    # the servo's whole tail comes from vdd, through its load or through the side tied to vdd
     idd = (ibias + d["mpn"].current + d["mpnc"].current + d["mnpc"].current
-           + 2 * d["m3"].current + 2 * i2 + d["mls2p"].current + d["ma2"].current
-           + d["ma3"].current / 2 + vdd / r_ref)
+           + 2 * d["m3"].current + 2 * i2 + d["mls2p"].current + d["ma3"].current
+           + vdd / r_ref + (vdd - v_in) / r_tap)
     branch["idd"] = idd
     return d, nodes, branch
 
@@ -675,6 +682,10 @@ def report_text(budget, results):
                  "second-stage level shift (negative: pushed into cm2).", ["condition", *currents],
                  [[c] + [f"{1e6 * r.branch[n]:.2f}" for n in currents]
                   for c, r in zip(label, results)])
+    out += table("Output common mode's error from the servo's systematic offset (mV): the "
+                 "servo's load against half its tail, over its pair's gm and the tap.",
+                 ["condition", "ocm_error_mv"],
+                 [[c, f"{1e3 * r.branch['ocm_error']:+.1f}"] for c, r in zip(label, results)])
 
     names = [n for n in budget["device"] if n in SATURATED + TRIODE]
     out += table("VDS over VDSAT (mV); mbpa and mls2p may run below saturation.",

@@ -168,6 +168,7 @@ The noise at 1 MHz (a stretch row) is not budgeted here.
 - The CMFB loops' own dynamics and the servo's loop: pm_cm1, pm_cm2 and pm_servo are the loop
   bench's (step 15).
 - Compression of the gain over the output range: the MDAC and swing benches (steps 14 and 16).
-- The servo's own offset, which moves the output common mode; the AC bench prints
-  ac.ocm_err_mv (step 14).
+- The servo's random offset, which moves the output common mode; the AC bench prints
+  ac.ocm_err_mv (step 14). Its systematic offset, from its load against half its tail, moves the
+  output common mode by +5.8 to +15.1 mV (largest at fs -40 C), against the 20 mV stretch row.
 - Junction capacitances of the drawn diffusions, which the tables leave out (`doc/gmid.md`).

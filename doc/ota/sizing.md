@@ -53,7 +53,8 @@ mismatch terms. The following table gives the figures with the least margin and 
 | VDS over VDSAT, saturated devices | 57 mV (mpnc) | 50 mV | ss -40 C |
 | second-stage current per side | 87.9 to 116.7 uA | | ss -40 C, ff 125 C |
 | first-stage output common mode | 0.428 to 0.595 V | | sf 125 C, fs -40 C |
-| idd | 390.9 uA | 600 uA | ff 125 C |
+| idd | 391.0 uA | 600 uA | ff 125 C |
+| output common mode error from the servo's offset | +5.8 to +15.1 mV | 20 mV (stretch row `ocm_err`) | fs -40 C |
 | gain with the resistors' drift | 57.9 dB | 53 dB | ff 125 C |
 | phase margin estimate | 62.7 deg | 60 deg | sf -40 C |
 | phase margin, I2 2.2 sigma low | 57.6 deg | 55 deg | sf -40 C |
