@@ -153,7 +153,7 @@ these cases:
 ## 3. Curves and spread
 
 The figures below are drawn from the tables by `scripts/gmid_page.py` (run as `python
-scripts/gmid_page.py doc/gmid` at commit 210926d, tables swept by `make` at that code). Each shows
+scripts/gmid_page.py doc/gmid` at commit e77b132, tables swept by `make` at that code). Each shows
 gm/ID against VGS, gm/gds against gm/ID and fT against gm/ID for three finger sizes at tt 27 C and
 at the fast cold and slow hot ends by corner name, ff -40 C and ss 125 C. The spread table below
 shows where each figure's ends actually fall. The lvt devices are drawn at VDS = 0.5 V and VSB
