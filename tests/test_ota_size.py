@@ -46,10 +46,6 @@ def test_the_committed_budget_misses_no_line(sized):
 # Budget lines just past their limits
 # ------------------------------------------------------------------------------
 
-def worst_of(results, value):
-    return max(results, key=value)
-
-
 @pytest.mark.parametrize("line, figure, pick, message", [
     ("idd_ua", lambda r: 1e6 * r.branch["idd"], max, "idd at {where}: .* over"),
     ("settle_ns", lambda r: r.est["settle_ns"], max, "settling at {where}: .* over"),

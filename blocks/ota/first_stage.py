@@ -78,8 +78,6 @@ CURRENTS = (("i1_p_ua", "m2p"), ("i1_n_ua", "m2n"), ("i_src_p_ua", "m3p"),
             ("i_src_n_ua", "m3n"), ("i_c_p_ua", "m4p"), ("i_c_n_ua", "m4n"), ("tail_ua", "m1"))
 ENTRY = {instance: entry for instance, entry, *_ in INSTANCES}
 
-RES_CORNER = {"tt": "nom", "ss": "high", "ff": "low", "sf": "high", "fs": "low"}
-
 
 class BenchError(Exception):
     pass
@@ -148,7 +146,7 @@ def sizing_figures(corner, temp_c, budget):
 def kit_lines(corner, temp_c):
     """The kit as tests/deckrun.py loads it with resistors, at the condition's corners."""
     kit = sweep.kit_dir() / "libs.tech" / "combined"
-    names = [f"parameters_fet_{corner}", f"parameters_res_{RES_CORNER[corner]}",
+    names = [f"parameters_fet_{corner}", f"parameters_res_{size.RES_CORNER[corner]}",
              "parameters_cap_nom", "models_global", "models_fet", "models_resistors",
              "models_capacitors"]
     files = [kit / "continuous" / f"{name}.spice" for name in names]
