@@ -223,17 +223,20 @@ class Table:
         k = self.geometry(l_um, w_um)
         vds = inside("VDS", vds, self.axes["vds"])
         vsb = inside("VSB", vsb, self.axes["vsb"])
-        vgs, ratio = self._scan(k, vds, vsb)
+        vgs, ratio = self._branch(k, self._along_vgs(k, vds, vsb), vds, vsb)
         return float(ratio.min()), float(ratio.max())
 
-    def _scan(self, k, vds, vsb):
-        """gm/ID on a fine VGS scan, from its peak up to the grid's last VGS: the branch on which
-        each gm/ID has exactly one VGS."""
-        line = self._along_vgs(k, vds, vsb)
+    def _scan(self, line, name):
+        """One smoothed quantity on a fine VGS scan of the whole grid."""
         values = self.axes["vgs"]
         vgs = np.linspace(values[0], values[-1], round((values[-1] - values[0]) / SCAN_V) + 1)
         nodes, w = weights(values, vgs)
-        ratio = np.einsum("sj,sj->s", w, line[nodes, Q["gm"]])
+        return vgs, np.einsum("sj,sj->s", w, line[nodes, Q[name]])
+
+    def _branch(self, k, line, vds, vsb):
+        """gm/ID from its peak up to the grid's last VGS: the branch on which each gm/ID has
+        exactly one VGS."""
+        vgs, ratio = self._scan(line, "gm")
         peak = int(np.argmax(ratio))
         vgs, ratio = vgs[peak:], ratio[peak:]
         # Past the peak gm/ID falls with VGS; a rise further up would give two answers
@@ -243,34 +246,35 @@ class Table:
                              f"again at VGS = {rise:.3f} V, VDS = {vds:g} V, VSB = {vsb:g} V")
         return vgs, ratio
 
+    def _solve(self, line, name, target, low, high):
+        """The VGS between low and high at which the interpolant of one smoothed quantity meets
+        target, by bisection of the interpolant itself."""
+        values, column = self.axes["vgs"], line[:, Q[name]]
+        start = float(cubic_at(values, column, low)) - target
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            excess = float(cubic_at(values, column, middle)) - target
+            if (excess > 0 and start > 0) or (excess < 0 and start < 0):
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
     def at_gmid(self, l_um, gm_id, vds, vsb=0.0, w_um=None):
         """Figures at a gm/ID (1/V), with the VGS that gives it, on the branch above the peak
         of gm/ID; a gm/ID outside that branch, or a VDS or VSB outside the grid, is refused."""
         k = self.geometry(l_um, w_um)
         vds = inside("VDS", vds, self.axes["vds"])
         vsb = inside("VSB", vsb, self.axes["vsb"])
-        vgs, ratio = self._scan(k, vds, vsb)
+        line = self._along_vgs(k, vds, vsb)
+        vgs, ratio = self._branch(k, line, vds, vsb)
         if not ratio[-1] <= gm_id <= ratio[0]:
             raise TableError(f"gm/ID = {gm_id:g} /V is outside the table, {ratio[-1]:.3f} to "
                              f"{ratio[0]:.3f} /V for {self.device} L = {self.geometries[k][1]:g} "
                              f"um at VDS = {vds:g} V, VSB = {vsb:g} V")
-
-        line = self._along_vgs(k, vds, vsb)
-
-        def excess(v):
-            return float(cubic_at(self.axes["vgs"], line[:, Q["gm"]], v)) - gm_id
-
-        # Bracket on the scan, then bisect the interpolant itself
         j = int(np.searchsorted(-ratio, -gm_id))
-        low, high = vgs[max(j - 1, 0)], vgs[min(j, len(vgs) - 1)]
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if excess(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        return self._point(k, 0.5 * (low + high), vds, vsb, line)
-
+        root = self._solve(line, "gm", gm_id, vgs[max(j - 1, 0)], vgs[min(j, len(vgs) - 1)])
+        return self._point(k, root, vds, vsb, line)
 
     def at_id(self, l_um, id_a, vds, vsb=0.0, w_um=None):
         """Figures at a drain current per finger (A), with the VGS that gives it; a current outside
@@ -279,10 +283,7 @@ class Table:
         vds = inside("VDS", vds, self.axes["vds"])
         vsb = inside("VSB", vsb, self.axes["vsb"])
         line = self._along_vgs(k, vds, vsb)
-        values = self.axes["vgs"]
-        vgs = np.linspace(values[0], values[-1], round((values[-1] - values[0]) / SCAN_V) + 1)
-        nodes, w = weights(values, vgs)
-        log_id = np.einsum("sj,sj->s", w, line[nodes, Q["id"]])
+        vgs, log_id = self._scan(line, "id")
         if np.any(np.diff(log_id) <= 0):
             fall = vgs[1:][np.diff(log_id) <= 0][0]
             raise TableError(f"{self.device} L = {self.geometries[k][1]:g} um: ID falls with VGS "
@@ -291,17 +292,10 @@ class Table:
             raise TableError(f"ID = {id_a:g} A is outside the table, {math.exp(log_id[0]):.3g} to "
                              f"{math.exp(log_id[-1]):.3g} A for {self.device} L = "
                              f"{self.geometries[k][1]:g} um at VDS = {vds:g} V, VSB = {vsb:g} V")
-        target = math.log(id_a)
-        j = int(np.searchsorted(log_id, target))
-        low, high = vgs[max(j - 1, 0)], vgs[min(j, len(vgs) - 1)]
-        log_id_line = line[:, Q["id"]]
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if float(cubic_at(values, log_id_line, middle)) < target:
-                low = middle
-            else:
-                high = middle
-        return self._point(k, 0.5 * (low + high), vds, vsb, line)
+        j = int(np.searchsorted(log_id, math.log(id_a)))
+        root = self._solve(line, "id", math.log(id_a), vgs[max(j - 1, 0)],
+                           vgs[min(j, len(vgs) - 1)])
+        return self._point(k, root, vds, vsb, line)
 
 
 # ------------------------------------------------------------------------------
