@@ -13,6 +13,9 @@ from deckrun import built_spices, figure, run_deck, set_param, with_header
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "cascode.sp"
 CELLS = dict(re.findall(r"^X([np])\s.*\s(mirror_\S+)\s*$", DECK.read_text(), re.M))
+UNIT_AMPS = 10e-6
+OUT_UNITS = {kind: int(units) for kind, units in
+             re.findall(r"^\.param ([np])_out_units\s*=\s*(\d+)\s*$", DECK.read_text(), re.M)}
 CONTROL = re.compile(r"^\.control$.*^\.endc$", re.M | re.S)
 
 # the plain sweep of one cell: its outputs' currents and voltages, nothing measured
@@ -60,10 +63,10 @@ def knee(volts, amps):
 
 
 def plain(workdir, kind):
-    """One cell's knee and resistance from a dc sweep of the deck's netlist with the other
-    cells and their bench elements left out: under the kit's hsa setting the sweep of all of
-    them together needs gmin stepping at a hundred points and takes minutes, each alone at
-    one."""
+    """One cell's two outputs from a dc sweep of the deck's netlist with the other cells and
+    their bench elements left out, each as its voltage from the cell's own rail and its
+    current: under the kit's hsa setting the sweep of all of them together needs gmin
+    stepping at a hundred points and takes minutes, each alone at one."""
     text = CONTROL.sub(SWEEP.replace("{kind}", kind), DECK.read_text())
     others = "pf" if kind == "n" else "nf"
     text, count = re.subn(rf"^[BXVER][{others}]\w*\s.*$", "", text, flags=re.M)
@@ -72,9 +75,14 @@ def plain(workdir, kind):
     run(workdir, text)
     data = np.loadtxt(pathlib.Path(workdir) / "sweep.txt")
     volts1, volts2, amps1, amps2, vdd = (data[:, 2 * k + 1] for k in range(5))
-    readings = []
-    for volts, amps in ((volts1, amps1), (volts2, amps2)):
-        readings.append(knee(volts if kind == "n" else vdd - volts, amps))
+    return [(volts if kind == "n" else vdd - volts, amps)
+            for volts, amps in ((volts1, amps1), (volts2, amps2))]
+
+
+def reading(outputs, kohms=(0, 0)):
+    """A cell's headroom and lower resistance from its swept outputs, each read against the
+    voltage on the far side of a series resistance in its path, as the deck reads a plant."""
+    readings = [knee(volts + amps * 1e3 * kohm, amps) for (volts, amps), kohm in zip(outputs, kohms)]
     return 1e3 * max(v for _, v in readings), 1e-6 * min(r for r, _ in readings)
 
 
@@ -93,11 +101,11 @@ def test_knee_of_a_made_up_curve():
 # The deck against the plain sweep
 # ------------------------------------------------------------------------------
 
-def test_deck_agrees_with_plain_sweep(base, tmp_path):
+def test_deck_agrees_with_plain_sweep(base, sweeps):
     """At tt 27 C each cell's headroom is within 5 mV of the plain sweep's, read against the
     voltage at the cell's own output from its own rail, so a swapped rail or sense shows."""
     for kind in "np":
-        headroom, rout = plain(tmp_path / kind, kind)
+        headroom, rout = reading(sweeps[kind])
         assert base[f"{kind}_headroom_mv"] == pytest.approx(headroom, abs=5)
         assert base[f"{kind}_rout_mohm"] == pytest.approx(rout, rel=0.02)
     assert base["headroom_mv"] == max(base["n_headroom_mv"], base["p_headroom_mv"])
@@ -108,22 +116,31 @@ def base(tmp_path_factory):
     return bench(tmp_path_factory.mktemp("base"))
 
 
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    return {kind: plain(tmp_path_factory.mktemp(f"sweep_{kind}"), kind) for kind in "np"}
+
+
 @pytest.mark.parametrize("plants, worse", [
-    ((("plant_n2", 3),), "n"), ((("plant_p1", 2),), "p"),
-    ((("plant_n1", 5), ("plant_p2", 3)), "p"), ((("plant_n2", 8), ("plant_p1", 1.5)), "n"),
+    ((("plant_n2", 5),), "n"), ((("plant_p1", 0.8),), "p"),
+    ((("plant_n1", 5), ("plant_p2", 1.2)), "p"), ((("plant_n2", 8), ("plant_p1", 0.6)), "n"),
 ])
-def test_worse_output_and_cell_are_picked(plants, worse, base, tmp_path):
-    """A series resistance in one output's path moves that output's knee up by most of its
-    current times the resistance (the 0.5 V point moves down with it, so by 0.77 to 0.93 of
-    it at tt); the cell's figure follows that output whichever it is, and the bench's figure
-    follows the worse cell."""
+def test_worse_output_and_cell_are_picked(plants, worse, base, sweeps, tmp_path):
+    """A series resistance in one output's path moves that output's knee up, by no more than
+    its current times the resistance, and by what the plain sweep with the same resistance
+    added predicts. The 0.5 V point moves down with it, so the move is the part of I R that
+    the cell's resistance curve gives: about 0.93 for the nfet cell at tt and 0.48 for the
+    pfet cell, whose resistance falls gradually. The cell's figure follows that output
+    whichever it is, and the bench's figure follows the worse cell."""
     planted = bench(tmp_path, plants)
-    amps = {"n1": 10e-6, "n2": 10e-6, "p1": 20e-6, "p2": 20e-6}
     for name, kohm in plants:
-        kind = name[-2]
-        shift = 1e3 * amps[name[-2:]] * kohm * 1e3
+        kind, output = name[-2], int(name[-1])
+        shift = 1e3 * OUT_UNITS[kind] * UNIT_AMPS * kohm * 1e3
         moved = planted[f"{kind}_headroom_mv"] - base[f"{kind}_headroom_mv"]
-        assert 0.7 * shift < moved < shift + 5, (name, moved, shift)
+        kohms = [kohm if k == output else 0 for k in (1, 2)]
+        predicted = reading(sweeps[kind], kohms)[0] - reading(sweeps[kind])[0]
+        assert 0.3 * shift < moved < shift + 5, (name, moved, shift)
+        assert moved == pytest.approx(predicted, abs=3), (name, moved, predicted)
     assert planted["headroom_mv"] == planted[f"{worse}_headroom_mv"]
     assert planted["headroom_mv"] > planted[f"{'p' if worse == 'n' else 'n'}_headroom_mv"]
 
@@ -146,7 +163,7 @@ def test_missing_cell_raises(tmp_path):
 @pytest.mark.parametrize("good, bad", [
     ("Bncb   vdd  ncb  I = iunit *", "Bncb   vdd  ncb  I = iunits *"),
     ("Vn1    vx   nh1  0", "Vn1    vx   nh1"),
-    ("let rp2 = dv / deriv(i(vp2))", "let rp2 = dv / deriv(i(vp3))"),
+    ("let rp2 = dv / deriv(i(vp2))", "let rp2 = dv / deriv(i(vp4))"),
 ], ids=["undefined_parameter", "source_without_value", "unknown_vector"])
 def test_garbled_deck_raises(good, bad, tmp_path):
     text = DECK.read_text()

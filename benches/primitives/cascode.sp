@@ -9,7 +9,10 @@ cascode headroom bench: the OTA's nfet and pfet cascoded mirrors
 * ------------------------------------------------------------------------------
 .param iunit       = 10u
 .param n_out_units = 1
-.param p_out_units = 2
+.param p_out_units = 5
+
+* o3 of the pfet cell feeds the nfet bias diode in the OTA, this far above ground
+.param p_o3_level  = 0.55
 
 * the ramp of the voltage across each cell
 .param vlow        = 0
@@ -50,6 +53,9 @@ Vx     vx   0    pwl(0 {vhigh} {tramp} {vlow})
 * ------------------------------------------------------------------------------
 * nfet cell: the output branches' sinks, 1:1:1
 * ------------------------------------------------------------------------------
+* Release 1's hand-sized cell stays, because the OTA's sizing has no nfet
+* cascoded mirror cell yet.
+
 * reference and bias currents, bench only; in the OTA each is a pfet mirror output
 Bnref  vdd  nref I = iunit * on(v(vdd) - v(nref))
 Bncb   vdd  ncb  I = iunit * on(v(vdd) - v(ncb))
@@ -62,12 +68,15 @@ Vn2    vx   nh2  0
 Rn2    nh2  no2  {1m + plant_n2 * 1k}
 
 * ------------------------------------------------------------------------------
-* pfet cell: the folding sources, 1:2:2, measured from vdd
+* pfet cell: the folding sources as the OTA's sizing models them, 1:5:5:1,
+* measured from vdd
 * ------------------------------------------------------------------------------
 Bpref  pref 0    I = iunit * on(v(pref))
 Bpcb   pcb  0    I = iunit * on(v(pcb))
 
-Xp     pref po1 po2 pm1 pm2 pcb vdd vdd  mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16
+Xp     pref po1 po2 po3 pm1 pm2 pm3 pcb vdd vdd  mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8
+
+Vp3    po3  0    {p_o3_level}
 
 * V(py) = vdd - vx
 Ep     py   0    vdd vx  1
@@ -85,10 +94,11 @@ Bfcb   fcb  0    I = iunit * on(v(fcb))
 Bfm1   fm1  0    I = p_out_units * iunit / 2 * on(v(fm1))
 Bfm2   fm2  0    I = p_out_units * iunit / 2 * on(v(fm2))
 
-Xf     fref fo1 fo2 fm1 fm2 fcb vdd vdd  mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16
+Xf     fref fo1 fo2 fo3 fm1 fm2 fm3 fcb vdd vdd  mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8
 
 Vf1    fo1  py   0
 Vf2    fo2  py   0
+Vf3    fo3  0    {p_o3_level}
 
 * ------------------------------------------------------------------------------
 * Headroom

@@ -89,8 +89,10 @@ def cascode_labels(labels):
 def cascode_nets(labels, mids, drains):
     """Net of each region of a cascode row. A run of one device has its intermediate node at
     both ends, or at its inner end only when the run is odd and sits at an end of the row, so
-    every tie-off lies between two intermediate nodes, which sit at one voltage, and leaks
-    nothing. The end dummies take their neighbours' nets."""
+    every tie-off lies between two intermediate nodes, whose difference is all it sees. Where
+    those nodes differ by tens of millivolts and the pfet is fast and hot, a tie-off leaks (the
+    OTA's folding-source cell at fs 125 C, doc/ota/sizing.md section 4). The end dummies take
+    their neighbours' nets."""
     n = len(labels)
     core = [i for i, lab in enumerate(labels) if lab != "d"]
     first, last = core[0], core[-1]

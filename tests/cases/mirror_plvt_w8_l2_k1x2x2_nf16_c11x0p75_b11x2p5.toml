@@ -1,4 +1,4 @@
-# the OTA's pfet cascoded folding sources, 1:2:2 at 10 uA a unit, the cascode headroom bench's pfet cell
+# release 1's hand-sized pfet cascoded folding sources, 1:2:2 at 10 uA a unit, which the cascode headroom bench measured before the OTA's sizing
 primitive = "mirror"
 device = "pfet_01v8_lvt"
 w_um = 8.0

@@ -13,9 +13,9 @@ or structure, pictures, ports, parameters and their ranges, cases and measured f
 | primitive | page | generator | cases | row | limit | measured | condition | cell |
 |---|---|---|---:|---|---|---:|---|---|
 | common-centroid differential pair | `diffpair.md` | `brequa/primitives/diffpair.py` | 17 | `pair_offset` | sigma at most 1.5 mV over 40 samples | 1.226 mV | tt 27 C | `diffpair_nnvt_w10p0_l0p5_nf20_d2` |
-| ratioed current mirror, plain and cascoded | `mirror.md` | `brequa/primitives/mirror.py`, `brequa/primitives/cascode.py` | 11 | `nmirror_ratio` | sigma at most 1.0 % over 40 samples | 0.622 % | tt 27 C | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` |
+| ratioed current mirror, plain and cascoded | `mirror.md` | `brequa/primitives/mirror.py`, `brequa/primitives/cascode.py` | 12 | `nmirror_ratio` | sigma at most 1.0 % over 40 samples | 0.622 % | tt 27 C | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` |
 | | | | | `pmirror_ratio` | sigma at most 1.0 % over 40 samples | 0.825 % | tt 27 C | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` |
-| | | | | `cascode_headroom` | at most 300 mV at each corner | 283.47 mV | fs 125 C | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` |
+| | | | | `cascode_headroom` | at most 300 mV at each corner | 288.05 mV | fs 125 C | `mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8` |
 | resistor array | `resarray.md` | `brequa/primitives/resarray.py` | 9 | `res_ratio` | sigma at most 0.5 % over 40 samples | 0.263 % | tt 27 C | `resarray_w1p41_l42p4_u8x8_d1` |
 | | | | | `res_ratio_sys` | -0.1 to +0.1 % at each corner | +0.000026 % | fs 125 C | `resarray_w1p41_l42p4_u8x8_d1` |
 | capacitor array | `mimarray.md` | `brequa/primitives/mimarray.py` | 6 | `mim_ratio` | sigma at most 0.3 % over 400 samples | 0.0401 % | tt 27 C | `mimarray_w7p755_u4x4_c4_top` |
@@ -25,12 +25,15 @@ or structure, pictures, ports, parameters and their ranges, cases and measured f
 | guard ring | `guardring.md` | `brequa/primitives/guardring.py` | 7 | none | | | | |
 
 The figures were printed by `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of
-commit ed783b1. The rows with a sigma are run at tt alone, and the others at the five corners of
+commit ed783b1, except that of `cascode_headroom`. Its bench now measures the OTA's folding-source
+cell as sized by `blocks/ota/size.py`, and its figure is from `signoff run signoff/primitives.toml`
+on a work tree on top of commit b6de452, with that cell and the bench uncommitted (`mirror.md`
+section 5.6). The rows with a sigma are run at tt alone, and the others at the five corners of
 `signoff/primitives.limits.toml` (tt 27 C, ss 125 C, ff -40 C, sf -40 C and fs 125 C), the switch's
 rows at -40 C and 125 C at each corner. Each bench is described, with its figures at every
 condition, in section 4 of its primitive's page, and the cascoded mirror's in section 5 of
-`mirror.md`. The guard ring carries no row of its own. Every other primitive calls its generator
-for its tap ring, and the ring check (`doc/checks/ring.md`) reads the rings of every cell.
+`mirror.md`. The guard ring carries no row of its own. Every other primitive calls its generator for
+its tap ring, and the ring check (`doc/checks/ring.md`) reads the rings of every cell.
 
 ## 2. Sign-off state
 

@@ -266,8 +266,11 @@ The reference's intermediate node `mref` is internal. In the netlist the mirror 
   repeats its mirror row's labels with one tie-off finger, gate on `b`, wherever the device
   changes, for example `dRtAAtRd` over `dRAARd`. The pattern, and so the centroid, is kept. A run
   of one device has its intermediate node at both ends, or at its inner end when it is a single
-  finger at the end of the row, so every tie-off lies between two intermediate nodes. Those sit
-  within a few millivolts of each other, so a tie-off conducts next to nothing.
+  finger at the end of the row, so every tie-off lies between two intermediate nodes. Where
+  those sit within a few millivolts of each other, a tie-off conducts next to nothing. In the
+  OTA's folding-source cell the reference's intermediate node sits about 40 mV above the fold
+  nodes, and at fs 125 C, where the pfets are fast and hot, the tie-offs between them carry
+  about 0.6 uA with their gates on `b` (`doc/ota/sizing.md` section 4).
 - The cascode row is centred over its mirror row, so the mirror devices and the cascodes share
   their centroid in x, to half a grid step when the two rows' widths differ by an odd number of
   grid steps. With two rows, row 2 of each kind is row 1 reversed, and both groups share one
@@ -293,19 +296,39 @@ The reference's intermediate node `mref` is internal. In the netlist the mirror 
 ### 5.4 The OTA's cascoded cells
 
 The folded-cascode first stage stacks a pfet cascoded source over its output and an nfet
-cascoded sink under it, so at 1.0 V each may take at most 300 mV. The two cells below stand in
-for those sources until the OTA's instance list replaces them. Each unit carries 10 uA, and each
-bias device is fed 10 uA, which in the OTA is one more mirror output.
+cascoded sink under it, so at 1.0 V each may take at most 300 mV. The cells that the headroom
+bench measures are listed below, with release 1's hand-sized pfet cell, which the bench measured
+before. The pfet folding-source cell is the one that the OTA's sizing models. The nfet cell is
+release 1's hand-sized cell, which stays because the sizing has no nfet cascoded mirror cell yet.
+Each unit carries 10 uA, and each bias device is fed 10 uA, which in the OTA is one more mirror
+output.
 
 | cell | use | mirror, a unit | cascode, a unit | bias device | area (um2) |
 |---|---|---|---|---|---:|
 | `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the output branches' sinks, 1:1:1 | 16 x 13/2.5 um | 16 x 11/2.0 um | 2 x 6/1.0 um | 6198.4 |
-| `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the folding sources, 1:2:2 (20 uA each) | 16 x 8/2.0 um | 16 x 11/0.75 um | 16 x 11/2.5 um | 5924.6 |
+| `mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8` | the folding sources, 1:5:5:1, with `o1` and `o2` the two sources (50 uA each) and `o3` the feed of the nfet bias diode (10 uA) | 8 x 5/1.5 um | 8 x 5/0.35 um | 8 x 5/0.5 um | 4315.2 |
+| `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | release 1's hand-sized folding sources, 1:2:2 (20 uA each), measured by the bench before the sizing's cell | 16 x 8/2.0 um | 16 x 11/0.75 um | 16 x 11/2.5 um | 5924.6 |
 
-The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit 070f9ad.
-The sizes come from schematic sweeps of candidate sizes in ngspice at the five corners, run
-with scratch scripts outside the project that are not committed. The reasoning behind them is
-summarised here.
+The areas are the `area_um2` figures of the run of section 5.6, which match those of commit
+070f9ad for the two cells of release 1. In the OTA the folding-source cell's ports are joined
+as listed below.
+
+| port | in the OTA |
+|---|---|
+| `ref` | the reference node, fed by the bench's 10 uA `ibias` |
+| `o1`, `o2` | the two folding sources, 50 uA each at the design current |
+| `m1`, `m2` | the fold nodes, where the input pair's drains join and take about half of each source's current |
+| `o3` | the nfet bias diode, about 0.55 V above ground, 10 uA |
+| `cb` | the cell's own bias diode, fed about 10 uA by an nfet mirror output |
+| `s`, `b` | `vdd` |
+
+The folding-source cell was sized by `blocks/ota/size.py` from the gm/ID tables. Its mirror row
+is held near triode, at 0.07 to 0.12 V, because the cascodes take about 165 mV of the 300 mV
+that `cascode_headroom` allows.
+
+The sizes of release 1's two cells come from schematic sweeps of candidate sizes in ngspice at
+the five corners, run with scratch scripts outside the project that are not committed. The
+reasoning behind them is summarised here.
 
 - The headroom is the intermediate node's voltage plus the voltage that the cascode needs above
   it before its output resistance halves. Both devices therefore run in weak or moderate
@@ -314,100 +337,129 @@ summarised here.
   cascode's at their current densities, which also grows with temperature, so the mirror keeps
   roughly the same number of kT/q across it at -40 and 125 C. An earlier pfet sizing in the
   sweeps (8 x 21/3.5 um mirror, 8 x 24/0.75 um cascode, 2 x 24/1.0 um bias) put 117 mV on the
-  intermediate node at fs 125 C and read 305.6 mV there. The long 16-finger bias device of the
-  chosen cell holds that node at 93 mV.
+  intermediate node at fs 125 C and read 305.6 mV there. The long 16-finger bias device of
+  release 1's pfet cell holds that node at 93 mV.
 - At equal headroom the output resistance follows the mirror's W/L. The nfet mirror's 16 x
   13/2.5 um unit (520 um2 of gate) gives 10.6 to 16.6 MOhm. The plain mirror's unit of 4 x
   13/6.5 um (338 um2, section 4) gave 2.4 to 3.0 MOhm in the sweeps, at about 10 mV less
   headroom.
 - Tap reach (section 3.3) bounds the stack: one row holds a mirror of up to 13 um fingers under
-  a cascode of up to 11 um, so every unit has 16 fingers.
-- The pfet cell's output resistance is only 0.30 to 0.36 MOhm, because its mirror runs at 65 to
-  93 mV, under the saturation voltage of a pfet at these densities. The sweeps found no pfet
-  sizing under 290 mV at every corner with more voltage across the mirror.
+  a cascode of up to 11 um, so every unit of those cells has 16 fingers.
+- Release 1's pfet cell has an output resistance of only 0.30 to 0.36 MOhm, because its mirror
+  runs at 65 to 93 mV, under the saturation voltage of a pfet at these densities. The sweeps
+  found no pfet sizing under 290 mV at every corner with more voltage across the mirror.
 
 ### 5.5 The headroom bench
 
-`benches/primitives/cascode.sp` measures both cells and is `[[bench]] cascode` in
-`signoff/primitives.toml`, where the locked row `cascode_headroom` holds `headroom_mv` at 300 mV
-or less at each of the five corners. The bench works as follows.
+`benches/primitives/cascode.sp` measures the nfet cell and the folding-source cell of section
+5.4, and is `[[bench]] cascode` in `signoff/primitives.toml`, where the locked row
+`cascode_headroom` holds `headroom_mv` at 300 mV or less at each of the five corners. The bench
+works as follows.
 
 - The reference and the bias device of each cell are fed 10 uA from bench current sources that
   stop short of their rail. Each gives half its current at 0.1 V across it, and all of it but
   2e-9 from 0.2 V. The pfet cell's cascode gates are therefore biased by its own diode, as in
   the OTA, and no bench voltage is set for any corner.
-- The voltage across every output, from the cell's own rail (ground for the nfet, `vdd` for the
-  pfet), is ramped from 0.6 V down to 0 over one second of transient time. On the cells'
-  femtofarads this draws femtoamperes, so the run is a DC sweep. An earlier version of the deck
-  with a `dc` sweep, run by `signoff sim signoff/primitives.toml cascode` on the extraction on
-  top of commit fb7bb71 and not committed, needed gmin stepping at 456 of 601 points at ff
-  -40 C, and the pfet cells fell into a wrong state near 0.49 V, which read 497.5 mV at ff and
-  495.5 mV at sf. The same stepping appears on the nfet schematic once half its mirror fingers
-  are written with drain and source swapped, as Magic writes them. The ramp needs it at its
-  first point only.
+- The pfet cell's `o3` is held 0.55 V above ground by a bench source, at the level of the nfet
+  bias diode that it feeds in the OTA.
+- The voltage across every other output, from the cell's own rail (ground for the nfet, `vdd`
+  for the pfet), is ramped from 0.6 V down to 0 over one second of transient time. On the
+  cells' femtofarads this draws femtoamperes, so the run is a DC sweep. An earlier version of
+  the deck with a `dc` sweep, run by `signoff sim signoff/primitives.toml cascode` on the
+  extraction on top of commit fb7bb71 and not committed, needed gmin stepping at 456 of 601
+  points at ff -40 C, and release 1's pfet cells fell into a wrong state near 0.49 V, which
+  read 497.5 mV at ff and 495.5 mV at sf. The same stepping appears on the nfet schematic once
+  half its mirror fingers are written with drain and source swapped, as Magic writes them. The
+  ramp needs it at its first point only.
 - Each output's resistance is the derivative of the voltage over that of its current. The
   figure of an output is the voltage at which the resistance first falls to half its value at
   0.5 V. That is the lowest voltage from which it stays at least half all the way to 0.5 V. A
   ramp in which it never falls to half prints no figure, so the run fails.
-- `n_headroom_mv` and `p_headroom_mv` are the worse output of each cell, and `headroom_mv` is
-  the worse cell. The bench also prints each cell's lower output resistance at 0.5 V, the
-  intermediate node and the cascode gate from the rail, and output 1's current error, all at
+- `n_headroom_mv` and `p_headroom_mv` are the worse of each cell's ramped outputs, `o1` and
+  `o2`, and `headroom_mv` is the worse cell. The bench also prints each cell's lower output
+  resistance at 0.5 V, the intermediate node and the cascode gate from the rail, and output 1's
+  current error against its units (one for the nfet cell and five for the pfet cell), all at
   0.5 V.
-- A third instance of the pfet cell has 10 uA taken out of each intermediate node, as the input
-  pair does at the fold, and its output 1 gives the `p_fold_` figures for this page. The locked
-  row reads the cells at their design current.
+- A third instance of the pfet cell has half of each source's current, 25 uA, taken out of
+  `m1` and `m2`, as the input pair does at the fold, and its output 1 gives the `p_fold_`
+  figures for this page. The locked row reads the cells at their design current.
 
 The measurement is checked by a second method in `tests/test_cascode_bench.py`. The test runs
 the deck directly in ngspice on the cells' schematics at tt 27 C. It also runs a plain `dc`
 sweep of the same netlist, one cell at a time, and reads the point from central differences of
-the current against the voltage at each output, taken from the cell's own rail. At commit
-65198d4 the deck read 235.29 mV and 13.38 MOhm for the nfet cell against 235.38 mV and
-13.40 MOhm from the sweep, and 250.30 mV and 0.358 MOhm for the pfet cell against 250.33 mV and
-0.358 MOhm. A swapped rail or sense would show as a difference of hundreds of millivolts. The
-test also plants a series resistance in one output's path. It checks that the reading of that
-output rises by 0.7 to 1.0 times its current times the resistance, and that the cell's and the
-bench's figures follow the planted output in either order. A ramp from 0.45 V that never reaches
-the knee fails the run.
+the current against the voltage at each output, taken from the cell's own rail. A scratch
+script that calls the test's functions, run on the work tree of section 5.6 and not committed,
+printed 235.29 mV and 13.39 MOhm from the deck for the nfet cell against 235.38 mV and
+13.40 MOhm from the sweep, and 263.91 mV and 0.0637 MOhm for the pfet cell against 263.94 mV and
+0.0637 MOhm. A swapped rail or sense would show as a difference of hundreds of millivolts.
+
+The test also plants a series resistance in one output's path. It checks that the reading of
+that output rises by 0.3 to 1.0 times its current times the resistance, that the rise is
+within 3 mV of what the plain sweep gives with the same resistance added to the output's path,
+and that the cell's and the bench's figures follow the planted output in either order. The nfet
+cell's reading rises by about 0.93 of the product and the pfet cell's by about 0.48, because
+the pfet cell's resistance falls gradually, so its half-value point falls with the 0.5 V point.
+The same script printed rises within 0.1 mV of the sweep's in all six planted outputs. A ramp from 0.45 V that
+never reaches the knee fails the run.
 
 ### 5.6 Results
 
-The figures below come from the bench runs of `signoff run signoff/primitives.toml` in
-`make test` at commit 070f9ad, on the extraction of both cells. Voltages are from each cell's
-own rail, and every figure is at 0.5 V across the cell except the headroom.
+The figures below come from the bench runs of `signoff run signoff/primitives.toml` on a work
+tree on top of commit b6de452, with the folding-source cell and this bench uncommitted, on the
+extraction of both cells. Voltages are from each cell's own rail, and every figure is at 0.5 V
+across the cell except the headroom. The pfet cell's output resistance is at 50 uA.
 
 | corner | nfet headroom (mV) | pfet headroom (mV) | nfet rout (MOhm) | pfet rout (MOhm) | nfet V(m), V(cb) (mV) | pfet V(m), V(cb) (mV) | nfet, pfet current error (%) |
 |---|---:|---:|---:|---:|---|---|---|
-| tt 27 C | 235.3 | 250.3 | 13.38 | 0.358 | 98.9, 532.1 | 78.9, 502.9 | 0.07, -0.44 |
-| ss 125 C | 274.5 | 268.7 | 16.46 | 0.362 | 116.6, 505.4 | 81.4, 411.0 | 0.05, 0.76 |
-| ff -40 C | 208.3 | 235.7 | 10.63 | 0.348 | 87.1, 549.0 | 75.1, 547.0 | 0.05, -0.99 |
-| sf -40 C | 208.1 | 223.2 | 10.61 | 0.304 | 86.8, 540.4 | 64.6, 764.4 | 0.06, -4.14 |
-| fs 125 C | 274.7 | 283.5 | 16.57 | 0.346 | 116.8, 513.9 | 92.5, 190.9 | 0.04, 6.38 |
+| tt 27 C | 235.2 | 263.9 | 13.38 | 0.0637 | 98.9, 532.1 | 95.2, 417.8 | 0.07, -2.61 |
+| ss 125 C | 274.4 | 259.9 | 16.46 | 0.0549 | 116.6, 505.4 | 88.2, 331.9 | 0.05, -0.88 |
+| ff -40 C | 208.3 | 276.2 | 10.63 | 0.0783 | 87.1, 549.0 | 103.3, 456.9 | 0.05, -2.65 |
+| sf -40 C | 208.1 | 261.3 | 10.60 | 0.0667 | 86.8, 540.4 | 82.2, 688.8 | 0.06, -7.35 |
+| fs 125 C | 274.7 | 288.1 | 16.57 | 0.0494 | 116.8, 513.9 | 119.4, 115.1 | 0.04, 10.13 |
 
-`cascode_headroom` is met at 283.47 mV, the pfet cell at fs 125 C, with 16.5 mV to spare. The
-same run read the fold condition as below.
+`cascode_headroom` is met at 288.05 mV, the pfet cell at fs 125 C, with 11.9 mV to spare. At
+ss 125 C the nfet cell is the worse one, at 274.4 mV. The same run read the fold condition as
+below, where the output current error is against the 25 uA that the cascode carries.
 
 | corner | pfet headroom at the fold (mV) | rout (MOhm) | output current error (%) |
 |---|---:|---:|---:|
-| tt 27 C | 264.4 | 0.534 | 21.2 |
-| ss 125 C | 282.4 | 0.513 | 27.7 |
-| ff -40 C | 248.9 | 0.514 | 17.9 |
-| sf -40 C | 238.3 | 0.468 | 14.1 |
-| fs 125 C | 294.7 | 0.460 | 39.7 |
+| tt 27 C | 279.5 | 0.0892 | 18.0 |
+| ss 125 C | 272.2 | 0.0705 | 29.7 |
+| ff -40 C | 291.8 | 0.1141 | 11.4 |
+| sf -40 C | 278.1 | 0.1004 | 6.2 |
+| fs 125 C | 297.1 | 0.0594 | 51.1 |
+
+Release 1's hand-sized pfet cell read as below in the bench runs of `signoff run
+signoff/primitives.toml` in `make test` at commit 070f9ad, on its extraction, at 20 uA an output
+and 10 uA taken out of each intermediate node at the fold.
+
+| corner | headroom (mV) | rout (MOhm) | V(m), V(cb) (mV) | current error (%) | headroom at the fold (mV) | rout at the fold (MOhm) | current error at the fold (%) |
+|---|---:|---:|---|---:|---:|---:|---:|
+| tt 27 C | 250.3 | 0.358 | 78.9, 502.9 | -0.44 | 264.4 | 0.534 | 21.2 |
+| ss 125 C | 268.7 | 0.362 | 81.4, 411.0 | 0.76 | 282.4 | 0.513 | 27.7 |
+| ff -40 C | 235.7 | 0.348 | 75.1, 547.0 | -0.99 | 248.9 | 0.514 | 17.9 |
+| sf -40 C | 223.2 | 0.304 | 64.6, 764.4 | -4.14 | 238.3 | 0.468 | 14.1 |
+| fs 125 C | 283.5 | 0.346 | 92.5, 190.9 | 6.38 | 294.7 | 0.460 | 39.7 |
 
 The following points matter to the OTA that places these cells.
 
 - The row compares each cell's resistance with its own value at 0.5 V, so it cannot tell a
   mirror that is near triode from one that is well saturated. Such a cell reads a lower figure
   because its resistance is low everywhere. The resistance and current error columns above are
-  the guard, and the pfet cell's 0.30 to 0.36 MOhm sets the first stage's gain.
-- The pfet cell's output current is 4.1 % low at sf -40 C and 6.4 % high at fs 125 C. Its
-  reference sits at the mirror's VSG, its outputs at 0.5 V, and the output resistance is low.
+  the guard. The folding-source cell's 0.049 to 0.078 MOhm at 50 uA sets the first stage's
+  gain. Its resistance times its current is 1.8 to 2.8 times less than that of release 1's
+  pfet cell.
+- The folding-source cell's output current is 7.4 % low at sf -40 C and 10.1 % high at fs
+  125 C. Its reference sits at the mirror's VSG, its outputs at 0.5 V, and the output
+  resistance is low.
 - At the fold the cascodes carry half the sources' current. Their VSG falls, the intermediate
   node moves further from `vdd`, and the mirror, which is not saturated, then carries more
-  current. The excess goes to the output branch, 14 to 40 % over its 10 uA. The OTA's common-mode loop must absorb that current, or
-  the pfet cell needs a cascode bias made for the fold.
-- At sf -40 C the pfet cascode gate sits 764 mV under `vdd`, so the nfet mirror output that
-  feeds the bias device in the OTA keeps only about 236 mV.
+  current. The excess goes to the output branch, 6 to 51 % over its 25 uA. The OTA's
+  common-mode loop must absorb that current, or the cell needs a cascode bias made for the fold.
+- At fs 125 C the folding-source cell's cascode gate sits 115 mV under `vdd`, 4 mV nearer `vdd`
+  than its source, so the cascodes conduct the sources' current with a VSG of about -4 mV.
+- At sf -40 C the cascode gate sits 689 mV under `vdd`, so the nfet mirror output that feeds
+  the bias device in the OTA keeps about 311 mV.
 
 ## 6. Cases
 
@@ -415,7 +467,9 @@ The cases in `tests/cases/` that build a mirror are listed below. Each is clean 
 and LEF in `signoff run signoff/primitives.toml`, and in the centroid and ring checks of
 `make test`, which print each cell's centroid table. The areas are the `area_um2` figures of
 `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit ed783b1, which
-passed every case.
+passed every case. The folding-source case came after that commit. Its area is from the run of
+section 5.6, which passed it in drc, lvs, pex and lef, and `make centroid` and `make ring` on the
+same work tree passed it too.
 
 | case | cell | what it covers | area (um2) |
 |---|---|---|---:|
@@ -429,7 +483,8 @@ passed every case.
 | `mirror_plvt_w2_l1_k1x2_nf2_c2x0p5_bp` | `mirror_plvt_w2p0_l1p0_k1x2_nf2_d1_c2p0x0p5_bp` | cascoded pfet 1:2, cascode gates on the port | 176.89 |
 | `mirror_nlvt_w1_l1_k1x2_nf2_r2_c1x0p5_b1x2` | `mirror_nlvt_w1p0_l1p0_k1x2_nf2_d1_r2_c1p0x0p5_b1p0x2p0x2` | cascoded, two rows | 348.79 |
 | `mirror_nlvt_w13_l2p5_k1x1x1_nf16_c11x2_b6x1` | `mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2` | the OTA's cascoded nfet sinks (section 5.4) | 6198.4 |
-| `mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5` | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | the OTA's cascoded pfet folding sources (section 5.4) | 5924.6 |
+| `mirror_plvt_w8_l2_k1x2x2_nf16_c11x0p75_b11x2p5` | `mirror_plvt_w8p0_l2p0_k1x2x2_nf16_d1_c11p0x0p75_b11p0x2p5x16` | release 1's hand-sized cascoded pfet folding sources (section 5.4) | 5924.6 |
+| `mirror_plvt_w5_l1p5_k1x5x5x1_nf8_c5x0p35_b5x0p5` | `mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8` | the OTA's cascoded pfet folding sources as sized by `blocks/ota/size.py` (section 5.4) | 4315.2 |
 
 The pictures below show the 1:2:4 case and the two-row case in the kit's KLayout colours. They were
 drawn by `python scripts/picture.py build/gds/CELL.gds doc/primitives/PNG` at commit 8cd2cc2.
