@@ -58,7 +58,11 @@ def load_case(path):
         raise ValueError("no such file") from None
     except tomllib.TOMLDecodeError as e:
         raise ValueError(f"not valid TOML ({e})") from None
+    return case_arguments(data)
 
+
+def case_arguments(data):
+    """A case's table as its generator and the generator's arguments."""
     prim = data.get("primitive")
     if prim not in PRIMITIVES:
         raise ValueError(f"primitive = {prim!r}; known: {', '.join(PRIMITIVES)}")

@@ -164,3 +164,78 @@ def test_the_second_pole_recomputed_at_tt(sized):
     p2 = e["gm7_us"] * 1e-6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
     assert e["p2_mhz"] == pytest.approx(p2 / 1e6, rel=1e-9)
     assert e["gbw_mhz"] == pytest.approx(e["gm1_us"] * 1e-6 / (2 * math.pi * cc) / 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Gain line
+# ------------------------------------------------------------------------------
+
+def test_the_gain_needed_at_the_specifications_beta_is_50_db():
+    """100 / (1 + A beta) = 0.73 % at beta = 0.43 gives A = 135.99 / 0.43 = 316.3, 50.0 dB."""
+    limits = {"gain_err_pct": 0.73}
+    assert size.gain_needed_db(limits, 0.43) == pytest.approx(50.0, abs=0.01)
+    assert size.gain_needed_db(limits, 0.42) > size.gain_needed_db(limits, 0.43)
+
+
+def test_a_gain_line_just_past_the_least_gain_fails_there(sized):
+    budget, results = sized
+    least = min(results, key=lambda r: r.silicon["gain_db"] - size.gain_needed_db(
+        budget["limits"], r.silicon["beta"]))
+    spare = least.silicon["gain_db"] - size.gain_needed_db(budget["limits"],
+                                                           least.silicon["beta"])
+    tight = copy.deepcopy(budget)
+    tight["limits"]["gain_allowance_db"] = spare + 0.01
+    assert any(m.startswith(f"gain at {least.corner} {least.temp_c} C")
+               for m in size.failures(tight, results))
+    loose = copy.deepcopy(budget)
+    loose["limits"]["gain_allowance_db"] = spare - 0.01
+    assert not [m for m in size.failures(loose, results) if m.startswith("gain at")]
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def edited_budget(tmp_path, old, new):
+    text = (HERE / "budget.toml").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "budget.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('holds = { mbn = "ref", m1 = "o1", mnpc = "o2", ma3 = "o3" }',
+     'holds = { mbn = "ref", m1 = "o2", mnpc = "o1", ma3 = "o3" }',
+     r"\[cell.nbias\]: m1 is .* but slot 'o2' holds"),
+    ('holds = { r2 = "a b" }', 'holds = { r2 = "a b", r1 = "a" }',
+     r"\[cell.r2\]: r1 is already held by \[cell.r1\]"),
+    ('holds = { ma2 = "device" }', 'holds = { }', r"no cell holds ma2"),
+    ('holds = { ma2 = "device" }', 'holds = { ma2 = "gate" }', r"slot 'gate': no such slot"),
+    ('unit_um = 2.05\nunits = [2, 2]\ncolumns = 2\nshared_top = true',
+     'unit_um = 2.05\nunits = [2, 2]\ncolumns = 2\nshared_top = false',
+     r"\[cell.c1\]: .*units of at least"),
+    ('kind = "nwell"\ndevice = "pfet_01v8_lvt"\nw_um = 5.0\nl_um = 3.0\nfingers = 3',
+     'kind = "nwell"\ndevice = "nokit_pfet"\nw_um = 5.0\nl_um = 3.0\nfingers = 3',
+     r"\[cell.servoload\]: .*nokit_pfet")],
+    ids=["slot", "twice", "unheld", "no-slot", "refused", "nokit"])
+def test_a_cell_that_does_not_hold_the_sizing_fails(tmp_path, old, new, message):
+    with pytest.raises(size.SizingError, match=message):
+        size.load_budget(edited_budget(tmp_path, old, new))
+
+
+def test_every_cell_is_named_by_its_generator(sized):
+    budget, _ = sized
+    names = budget["cell_names"]
+    assert set(names) == set(budget["cell"])
+    assert names["fold"] == "mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8"
+    assert names["pair"] == "diffpair_nnvt_w10p0_l0p5_nf16_d2"
+
+
+def test_a_slot_is_read_from_the_cell():
+    fold = size.case_of(size.load_budget()["cell"]["fold"])
+    assert size.slot_size(fold, "o1") == ("pfet_01v8_lvt", 5.0, 1.5, 40)
+    assert size.slot_size(fold, "cascode ref") == ("pfet_01v8_lvt", 5.0, 0.35, 8)
+    assert size.slot_size(fold, "bias") == ("pfet_01v8_lvt", 5.0, 0.5, 8)
+    with pytest.raises(ValueError, match="slot 'o4'"):
+        size.slot_size(fold, "o4")

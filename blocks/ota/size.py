@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from brequa import gmid
+from brequa import cli, gmid
 from brequa.gmid import sweep
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -28,13 +28,19 @@ RES_CORNER = {"tt": "nom", "ss": "high", "ff": "low", "sf": "high", "fs": "low"}
 CAP_CORNER = {"tt": "nom", "ss": "high", "ff": "low", "sf": "low", "fs": "high"}
 
 # Devices meant to be in saturation; the diodes are by construction
-SATURATED = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "mpn", "mpnc", "mnpc", "mls2n",
-             "ma1", "ma2", "ma3")
+SATURATED = ("m1", "m2", "m4", "m5", "m6", "m7", "m8", "mbpr", "mpnr", "mpnc", "mnpc", "mls2p",
+             "mls2n", "ma1", "ma2", "ma3")
 
-# Devices that may run below saturation: the upper device of the pfet cascode bias, and the
-# source that pushes into cm2, which sits within 0.15 V of vdd where the pfets are fast and
-# hot; the push is held by its current instead
-TRIODE = ("mbpa", "mls2p")
+# Devices that may run under the margin, their currents and conductances taken at the VDS they
+# have. The folding-source cell holds its mirror row near triode: the locked cascode_headroom
+# row bounds the cell at 300 mV, of which its cascodes take about 165 mV, so the mirror row
+# gets 0.07 to 0.12 V at the cell's design current (m3 a little more at the fold), and the
+# cell's reference mbp and its output mpn sit at that voltage too. The lower device of the nfet
+# cascode bias is a resistor by design.
+TRIODE = ("m3", "mbp", "mpn", "mbna")
+
+# Diode-connected devices, in saturation by construction
+DIODES = ("mbn", "mbnc", "mbpc")
 
 # Held multiple of the second-stage current's sigma (the worst of 40 samples)
 SIGMAS = 2.2
@@ -60,10 +66,11 @@ def load_budget(path=BUDGET):
         raise SizingError(f"{path}: no such budget") from None
     except tomllib.TOMLDecodeError as e:
         raise SizingError(f"{path}: not valid TOML ({e})") from None
-    for section in ("design", "limits", "corner_factors", "device", "resistor", "capacitor"):
+    for section in ("design", "limits", "corner_factors", "device", "resistor", "capacitor",
+                    "cell"):
         if section not in budget:
             raise SizingError(f"{path}: no [{section}] section")
-    for name in SATURATED + TRIODE + ("mbp", "mbn", "mbnc", "mbpc"):
+    for name in SATURATED + TRIODE + DIODES:
         if name not in budget["device"]:
             raise SizingError(f"{path}: no [device.{name}]")
     for name in RESISTORS:
@@ -73,14 +80,129 @@ def load_budget(path=BUDGET):
         if name not in budget["capacitor"]:
             raise SizingError(f"{path}: no [capacitor.{name}]")
     budget["passive"] = passive_values(budget)
+    budget["cell_names"], budget["cell_idle"] = cell_names(budget, path)
     return budget
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+CELL_KEYS = ("role", "instances", "holds")
+
+
+def case_of(spec):
+    """A cell's entry as a case of its primitive: every key but the block's own."""
+    return {key: value for key, value in spec.items() if key not in CELL_KEYS}
+
+
+def slot_size(case, slot):
+    """What one slot of a cell holds: (device, W, L, fingers) of a transistor slot,
+    (W, L, units) of a resistor output, (unit, units) of a capacitor."""
+    primitive = case["primitive"]
+    if primitive == "mirror":
+        words = slot.split()
+        cascode = words[0] == "cascode"
+        name = words[-1]
+        if len(words) != 1 + cascode:
+            raise ValueError(f"slot {slot!r}: a mirror slot is ref, o1 ... or bias, with "
+                             f"'cascode' before ref or an output")
+        if name == "bias" and not cascode and case.get("bias") == "device":
+            return case["device"], case["bias_w_um"], case["bias_l_um"], case["bias_fingers"]
+        outputs = ["ref"] + [f"o{k}" for k in range(1, len(case["ratios"]))]
+        if name not in outputs:
+            raise ValueError(f"slot {slot!r}: the cell's slots are {', '.join(outputs)}")
+        count = case["ratios"][outputs.index(name)] * case["fingers"]
+        if cascode:
+            if "cascode_w_um" not in case:
+                raise ValueError(f"slot {slot!r}: the mirror has no cascode row")
+            return case["device"], case["cascode_w_um"], case["cascode_l_um"], count
+        return case["device"], case["w_um"], case["l_um"], count
+    if primitive == "diffpair" and slot in ("a", "b"):
+        return case["device"], case["w_um"], case["l_um"], case["fingers"]
+    if primitive == "guardring" and slot == "device":
+        return case["device"], case["w_um"], case["l_um"], case["fingers"]
+    letters = [chr(ord("a") + k) for k in range(len(case.get("units", [])))]
+    if primitive == "resarray" and slot in letters:
+        return case["w_um"], case["l_um"], case["units"][letters.index(slot)]
+    if primitive == "mimarray" and slot in letters:
+        return case["unit_um"], case["units"][letters.index(slot)]
+    raise ValueError(f"slot {slot!r}: no such slot of a {primitive}")
+
+
+def entry_size(budget, name):
+    """The same figures as slot_size, from the entry of the budget that a slot holds."""
+    for kind in ("device", "resistor", "capacitor"):
+        if name in budget[kind]:
+            spec = budget[kind][name]
+            break
+    else:
+        raise ValueError(f"holds {name}, which is no device, resistor or capacitor")
+    if kind == "device":
+        w_um = spec.get("w_um", sweep.LVT_FINGER_W_UM)
+        return spec["device"], w_um, spec["l_um"], spec["fingers"]
+    if kind == "resistor":
+        return spec["w_um"], spec["l_um"], spec["units"]
+    return spec["unit_um"], spec["units"]
+
+
+def cell_names(budget, path=BUDGET):
+    """Each cell drawn by its generator (which refuses a size it cannot draw), its slots held
+    to the entries they hold, and every entry held exactly once; returns the cells' names and,
+    for each cell, how many terminals of its idle fingers (gate on the body) sit on each port."""
+    names, idle, held = {}, {}, {}
+    for cell, spec in budget["cell"].items():
+        where = f"{path}: [cell.{cell}]"
+        case = case_of(spec)
+        try:
+            gen, kwargs = cli.case_arguments(case)
+            drawn = gen(**kwargs)
+        except (ValueError, TypeError, KeyError) as e:
+            raise SizingError(f"{where}: {e}") from None
+        names[cell] = drawn.name
+        idle[cell] = {}
+        for device in drawn.devices:
+            if getattr(device, "g", None) == "b":
+                for net in (device.d, device.s):
+                    idle[cell][net] = idle[cell].get(net, 0) + 1
+        for name, slots in spec.get("holds", {}).items():
+            if name in held:
+                raise SizingError(f"{where}: {name} is already held by [cell.{held[name]}]")
+            held[name] = cell
+            try:
+                want = entry_size(budget, name)
+                for slot in slot_list(slots):
+                    got = slot_size(case, slot)
+                    if not same_size(got, want):
+                        raise ValueError(f"{name} is {want}, but slot {slot!r} holds {got}")
+            except (ValueError, KeyError) as e:
+                raise SizingError(f"{where}: {e}") from None
+    entries = [name for kind in ("device", "resistor", "capacitor") for name in budget[kind]]
+    missing = [name for name in entries if name not in held]
+    if missing:
+        raise SizingError(f"{path}: no cell holds {', '.join(missing)}")
+    return names, idle
+
+
+def same_size(a, b):
+    return len(a) == len(b) and all(
+        x == y if isinstance(x, str) or isinstance(y, str) else math.isclose(x, y, abs_tol=1e-9)
+        for x, y in zip(a, b))
+
+
+def slot_list(slots):
+    """'o1 o2' and 'cascode o1 o2' as their slots."""
+    words = slots.split()
+    if words and words[0] == "cascode":
+        return [f"cascode {word}" for word in words[1:]]
+    return words
 
 
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
 
-RESISTORS  = ("r1", "r2", "r2s", "rtap", "rref_top", "rref_bot", "rbnc", "rz")
+RESISTORS  = ("r1", "r2", "r2s", "rtap", "rref_top", "rref_bot", "rz")
 CAPACITORS = ("cc", "c1", "c2")
 
 # res_xhigh_po unit at tt 27 C, as the resistor array's page calculates it: a body of 2000 ohm
@@ -190,6 +312,26 @@ class Condition:
     def diode(self, name, current):
         return self.diode_on(name, current, vsb=0.0)
 
+    def cascoded(self, cascode, current, vcb, vds=0.3):
+        """A pfet cascode carrying `current` from a mirror device whose drain is its source,
+        gate at vcb: returns the cascode at that source and the mirror device's VSD, the fixed
+        point of VSD = vdd - vcb - VSG(cascode, VSB = VSD)."""
+        vdd = self.budget["design"]["vdd_v"]
+        vsd = 0.2
+        for _ in range(PASSES):
+            bias = self.lookup(cascode, "id", current, vds=vds, vsb=vsd)
+            new = vdd - vcb - bias.point.vgs
+            if abs(new - vsd) < SETTLED_V:
+                break
+            vsd = 0.5 * (vsd + new)
+        else:
+            raise SizingError(f"{cascode} at {self.corner} {self.temp_c} C: the cascode's source "
+                              f"does not settle")
+        if vsd <= 0:
+            raise SizingError(f"{cascode} at {self.corner} {self.temp_c} C: the bias leaves the "
+                              f"mirror device {1e3 * vsd:.0f} mV")
+        return bias, vsd
+
     def stacked_diode(self, lower, upper, current):
         """A diode-connected upper device on a lower device, both gates on the upper's drain
         (measured from the common rail): the lower device's VDS is the drop that the cascode
@@ -240,31 +382,48 @@ def operating_point(budget, condition):
     c = condition
     d = {}
 
-    # reference and the pfet branches
-    d["mbp"] = c.diode("mbp", ibias)
-    vsg_p = d["mbp"].point.vgs
-    i_pn = c.lookup("mpn", "vgs", vsg_p, vds=0.5).current
-    d["mbn"] = c.diode("mbn", i_pn)
-    d["mpn"] = c.lookup("mpn", "vgs", vsg_p, vds=vdd - d["mbn"].point.vgs)
-    d["mbn"] = c.diode("mbn", d["mpn"].current)
-    vgs_n = d["mbn"].point.vgs
+    # The folding-source cell: the reference mbp under its cascode mbpr (the low-voltage
+    # reference, so mbp runs at its outputs' VDS), the outputs m3 and mpn under the cascodes m4
+    # and mpnr, and the cell's bias diode mbpc on the cascode gates, fed by mnpc. Passes over
+    # the loop that vbpc, the reference and the nfet bias close.
+    i_npc, vds_ref, vds_pn = ibias, 0.3, 0.3
+    for _ in range(PASSES):
+        d["mbpc"] = c.diode("mbpc", i_npc)
+        vbpc = vdd - d["mbpc"].point.vgs
+        d["mbpr"], vsd_ref = c.cascoded("mbpr", ibias, vbpc, vds_ref)
+        d["mbp"] = c.lookup("mbp", "id", ibias, vds=vsd_ref)
+        vsg_p = d["mbp"].point.vgs
+        vds_ref = vsg_p - vsd_ref
+        d["mbpr"] = c.lookup("mbpr", "id", ibias, vds=vds_ref, vsb=vsd_ref)
 
-    # cascode biases: a diode at the cascode's density on a resistor (nfet) or on a device whose
-    # gate shares the diode's (pfet), so that the cascode's source sits at that drop
+        # the nfet bias mirror, fed by the cell's output mpn
+        i_pn = c.lookup("mpn", "vgs", vsg_p, vds=vsd_ref).current
+        for _ in range(PASSES):
+            d["mpnr"], vsd_pn = c.cascoded("mpnr", i_pn, vbpc, vds_pn)
+            d["mpn"] = c.lookup("mpn", "vgs", vsg_p, vds=vsd_pn)
+            if abs(d["mpn"].current - i_pn) < 1e-6 * i_pn:
+                break
+            i_pn = d["mpn"].current
+        d["mbn"] = c.diode("mbn", d["mpn"].current)
+        vgs_n = d["mbn"].point.vgs
+        vds_pn = vdd - vsd_pn - vgs_n
+        d["mpnr"] = c.lookup("mpnr", "id", d["mpn"].current, vds=vds_pn, vsb=vsd_pn)
+
+        d["mnpc"] = c.lookup("mnpc", "vgs", vgs_n, vds=vbpc)
+        if abs(d["mnpc"].current - i_npc) < 1e-6 * i_npc:
+            break
+        i_npc = d["mnpc"].current
+    else:
+        raise SizingError(f"bias at {c.corner} {c.temp_c} C: the cascode bias does not settle")
+
+    # nfet cascode bias: a diode at the cascode's density on a device whose gate shares the
+    # diode's, so that the cascode's source sits at that device's drop
     i_pnc = c.lookup("mpnc", "vgs", vsg_p, vds=0.5).current
     for _ in range(3):
-        drop = i_pnc * budget["passive"]["rbnc_kohm"] * 1e3 * condition.res_factor
-        d["mbnc"] = c.diode_on("mbnc", i_pnc, vsb=drop)
-        vbnc = drop + d["mbnc"].point.vgs
+        d["mbna"], d["mbnc"] = c.stacked_diode("mbna", "mbnc", i_pnc)
+        vbnc = d["mbna"].vds + d["mbnc"].point.vgs
         d["mpnc"] = c.lookup("mpnc", "vgs", vsg_p, vds=vdd - vbnc)
         i_pnc = d["mpnc"].current
-
-    i_npc = c.lookup("mnpc", "vgs", vgs_n, vds=0.5).current
-    for _ in range(3):
-        d["mbpa"], d["mbpc"] = c.stacked_diode("mbpa", "mbpc", i_npc)
-        vbpc = vdd - d["mbpa"].point.vgs
-        d["mnpc"] = c.lookup("mnpc", "vgs", vgs_n, vds=vbpc)
-        i_npc = d["mnpc"].current
 
     # first stage, solved by passes over the fold node
     vf, vs, vocm1, vn = vdd - 0.15, 0.3, 0.5, 0.2
@@ -385,7 +544,14 @@ def estimates(budget, condition, d, nodes, branch, i2_scale=1.0, silicon=False):
     g_cascode = d["m4"].gm + d["m4"].gmb + d["m4"].gds
     fold = g_cascode / (g_cascode + d["m3"].gds + d["m2"].gds)
     gm1 = d["m2"].gm * fold
-    c_fold = d["m2"].cap("cdd") + d["m3"].cap("cdd") + d["m4"].cap("css")
+    # the folding-source cell's tie-offs and end dummies on the fold node, each terminal a
+    # diffusion of an idle cascode finger
+    cell, _ = holder(budget, "m4")
+    idle = max(budget["cell_idle"][cell].get(net, 0) for net in ("m1", "m2"))
+    vsb_fold = design["vdd_v"] - nodes["vf"]
+    off = condition.lookup("m4", "vgs", -vsb_fold, vds=sweep.VDS_V[0], vsb=vsb_fold)
+    c_fold = (d["m2"].cap("cdd") + d["m3"].cap("cdd") + d["m4"].cap("css")
+              + idle * off.point.cdd)
     p_fold = (g_cascode + d["m3"].gds + d["m2"].gds) / c_fold / (2 * math.pi)
     r_up = (d["m4"].gm + d["m4"].gmb) / (d["m4"].gds * (d["m3"].gds + d["m2"].gds))
     r_down = (d["m5"].gm + d["m5"].gmb) / (d["m5"].gds * d["m6"].gds)
@@ -513,6 +679,12 @@ def evaluate(budget, tables, conditions=CONDITIONS):
     return results
 
 
+def gain_needed_db(limits, beta):
+    """The open-loop gain at which the MDAC's static gain error, 100 / (1 + A beta), meets its
+    limit at this feedback factor."""
+    return 20 * math.log10((100 / limits["gain_err_pct"] - 1) / beta)
+
+
 def failures(budget, results):
     """Every line of the budget missed, each naming the device or figure, the condition and the
     value; an empty list when the sizing holds everywhere."""
@@ -538,10 +710,10 @@ def failures(budget, results):
                              f"the {-1e6 * r.branch['i_ls']:.2f} uA the level shift needs")
         if 1e6 * r.branch["idd"] > limits["idd_ua"]:
             miss(r, "idd", f"{1e6 * r.branch['idd']:.1f} uA over {limits['idd_ua']:g} uA")
-        gain_line = limits["gain_db"] + limits["gain_allowance_db"]
+        gain_line = gain_needed_db(limits, r.silicon["beta"]) + limits["gain_allowance_db"]
         if r.silicon["gain_db"] < gain_line:
             miss(r, "gain", f"{r.silicon['gain_db']:.1f} dB with the resistors' drift, under "
-                            f"{gain_line:g} dB")
+                            f"{gain_line:.1f} dB")
         pm_line = limits["pm_deg"] + limits["pm_allowance_deg"]
         if r.est["pm_deg"] < pm_line:
             miss(r, "phase margin", f"{r.est['pm_deg']:.1f} deg under {pm_line:g} deg")
@@ -585,7 +757,19 @@ def toml_value(value):
         return "true" if value else "false"
     if isinstance(value, float):
         return f"{value:.6g}"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
     return str(value)
+
+
+def holder(budget, name):
+    """The cell that holds an entry, and its slots there."""
+    for cell, spec in budget["cell"].items():
+        if name in spec["holds"]:
+            return cell, spec["holds"][name]
+    raise SizingError(f"no cell holds {name}")
 
 
 def section(name, pairs):
@@ -615,7 +799,8 @@ def sizing_text(budget, results):
     for name, spec in budget["device"].items():
         least = min(results, key=lambda r: r.devices[name].margin)
         held = name in SATURATED
-        pairs = [("role", spec["role"]), ("device", spec["device"]),
+        cell, slots = holder(budget, name)
+        pairs = [("role", spec["role"]), ("cell", cell), ("slot", slots), ("device", spec["device"]),
                  ("w_um", float(spec.get("w_um", sweep.LVT_FINGER_W_UM))),
                  ("l_um", float(spec["l_um"])), ("fingers", spec["fingers"]),
                  ("current_ratio", nominal.devices[name].current / ibias),
@@ -626,17 +811,24 @@ def sizing_text(budget, results):
         lines += section(f"device.{name}", pairs)
 
     for name, spec in budget["resistor"].items():
-        lines += section(f"resistor.{name}", [("role", spec["role"]),
-                                              ("device", "res_xhigh_po"),
+        cell, slots = holder(budget, name)
+        lines += section(f"resistor.{name}", [("role", spec["role"]), ("cell", cell),
+                                              ("slot", slots), ("device", "res_xhigh_po"),
                                               ("w_um", spec["w_um"]), ("l_um", spec["l_um"]),
                                               ("units", spec["units"]),
                                               ("kohm_tt", budget["passive"][f"{name}_kohm"])])
     for name, spec in budget["capacitor"].items():
-        lines += section(f"capacitor.{name}", [("role", spec["role"]),
-                                               ("device", "cap_mim_m3_1"),
+        cell, slots = holder(budget, name)
+        lines += section(f"capacitor.{name}", [("role", spec["role"]), ("cell", cell),
+                                               ("slot", slots), ("device", "cap_mim_m3_1"),
                                                ("unit_um", spec["unit_um"]),
                                                ("units", spec["units"]),
                                                ("pf_nom", budget["passive"][f"{name}_pf"])])
+    for cell, spec in budget["cell"].items():
+        pairs = [("role", spec["role"]), ("name", budget["cell_names"][cell]),
+                 ("instances", spec["instances"])]
+        pairs += list(case_of(spec).items()) + [("holds", spec["holds"])]
+        lines += section(f"cell.{cell}", pairs)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -682,7 +874,7 @@ def report_text(budget, results):
                  [[c, f"{1e3 * r.branch['ocm_error']:+.1f}"] for c, r in zip(label, results)])
 
     names = [n for n in budget["device"] if n in SATURATED + TRIODE]
-    out += table("VDS over VDSAT (mV); mbpa and mls2p may run below saturation.",
+    out += table("VDS over VDSAT (mV); m3, mbp, mpn and mbna may run below saturation.",
                  ["condition", *names],
                  [[c] + [f"{1e3 * r.devices[n].margin:.0f}" for n in names]
                   for c, r in zip(label, results)])
