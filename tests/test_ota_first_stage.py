@@ -2,6 +2,7 @@
 # test_ota_first_stage.py
 # First stage bench against size.py, and its comparison
 # ==============================================================================
+import copy
 import math
 import pathlib
 import sys
@@ -13,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "blocks" / "ota"))
 
 import first_stage
+import size
 from first_stage import FIGURES, BenchError, compare, fold_pole_hz, lag_deg
 
 EXPECTED = {"gm1_us": 500.0, "fold_mhz": 400.0, "i1_ua": 20.0, "i_src_ua": 40.0,
@@ -32,18 +34,34 @@ def row(rows, name):
 # The run at tt 27 C
 # ------------------------------------------------------------------------------
 
-def test_tt_27_agrees_with_size(tmp_path):
-    rows, misses, crossover_mhz = first_stage.run("tt", 27, tmp_path)
-    assert misses == []
+@pytest.fixture(scope="module")
+def tt_27(tmp_path_factory):
+    return first_stage.run("tt", 27, tmp_path_factory.mktemp("tt_27"))
+
+
+def test_tt_27_agrees_with_size(tt_27):
+    rows, misses, crossover_mhz = tt_27
+    assert rows, misses
     assert math.isfinite(crossover_mhz) and crossover_mhz > 0
-    for name, limit_pct in (("gm1_us", 10), ("fold_mhz", 10), ("i1_p_ua", 2), ("i1_n_ua", 2),
-                            ("i_src_p_ua", 2), ("i_src_n_ua", 2), ("i_c_p_ua", 2),
-                            ("i_c_n_ua", 2), ("tail_ua", 2)):
+    for name, limit_pct in (("gm1_us", 10), ("i1_p_ua", 2), ("i1_n_ua", 2), ("i_src_p_ua", 2),
+                            ("i_src_n_ua", 2), ("i_c_p_ua", 2), ("i_c_n_ua", 2),
+                            ("tail_ua", 2)):
         _, target, value, error_pct, _ = row(rows, name)
         assert math.isfinite(value) and value > 0
         assert abs(error_pct) <= limit_pct, f"{name}: {value} against {target}"
+    assert [miss for miss in misses if not miss.startswith("tt 27 C: fold_mhz:")] == []
     _, target, value, _, tolerance_pct = row(rows, "fold_lag_deg")
     assert 0 < target < 90 and 0 < value < 90 and tolerance_pct is None
+
+
+def test_tt_27_fold_pole_agrees_with_size(tt_27):
+    rows, misses, _ = tt_27
+    if not rows:
+        pytest.fail(f"no run: {misses}")
+    _, target, value, error_pct, _ = row(rows, "fold_mhz")
+    if not (value and math.isfinite(value) and value > 0):
+        pytest.fail(f"no fold pole read: {misses}")
+    assert abs(error_pct) <= 10, f"fold_mhz: {value} against {target}"
 
 
 # ------------------------------------------------------------------------------
@@ -177,11 +195,120 @@ def test_lag_outside_the_sweep_fails(at_hz):
         lag_deg(FREQ_HZ, np.ones_like(FREQ_HZ, complex), at_hz)
 
 
-def test_markdown_names_the_crossover():
+# ------------------------------------------------------------------------------
+# Page
+# ------------------------------------------------------------------------------
+
+def test_markdown_names_the_run_and_the_crossover():
     rows, _ = compare(EXPECTED, simulated())
-    text = first_stage.markdown_text({("tt", 27): (rows, [], 36.94)})
+    text = first_stage.markdown_text({("tt", 27): (rows, [], 36.94)},
+                                     "python first_stage.py --markdown out.md", "commit abc1234",
+                                     "The bench holds the first stage.")
+    assert "made by `python first_stage.py --markdown out.md` on commit abc1234" in text
+    assert "The bench holds the first stage." in text
+    assert "## 2. tt 27 C" in text
     assert "| fold_lag_deg | 5 | 5 | +0.00 | - |" in text
     assert "crossover, 36.9 MHz" in text
+    assert "miss" not in text
+
+
+def test_markdown_lists_the_misses():
+    rows, misses = compare(EXPECTED, simulated(tail_ua=1.03))
+    text = first_stage.markdown_text({("fs", 125): (rows, misses, 28.7)}, "run", "commit a", "")
+    assert "## 2. fs 125 C" in text
+    assert "\n- tail_ua: 41.2 against the sizing's 40, +3.00 % off, outside 2 %\n" in text
+
+
+# ------------------------------------------------------------------------------
+# The folding-source cell
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sizing():
+    return first_stage.load_sizing()
+
+
+@pytest.fixture(scope="module")
+def fold_text(sizing, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fold")
+    return first_stage.write_cell(sizing, "fold", folder).read_text()
+
+
+def edited(text, instance, new_line):
+    """The netlist with one instance's line replaced, or dropped when new_line is None."""
+    lines = text.splitlines()
+    index = next(k for k, line in enumerate(lines) if line.split()[:1] == [instance])
+    lines[index:index + 1] = [] if new_line is None else [new_line]
+    return "\n".join(lines) + "\n"
+
+
+def test_fold_cell_holds_the_sizing(sizing, fold_text):
+    roles, idle = first_stage.fold_fingers(sizing, fold_text)
+    for role, entry in first_stage.FOLD_ROLES.items():
+        assert len(roles[role]) == sizing["device"][entry]["fingers"], role
+    assert len(roles[("m1", "ref", "s")]) == len(roles[("o2", "cb", "m2")]) == 40
+    assert idle == sum(1 for line in fold_text.splitlines()
+                       if line.startswith("X") and line.split()[2] == "b")
+
+
+@pytest.mark.parametrize("instance, new_line, match", [
+    ("XA1", None, r"39 finger\(s\) on m1 ref s"),
+    ("XCR1", "XCR1 ref cb mref b sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5", "the sizing's mbpr"),
+    ("XC1", "XC1 m3 ref s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5", "the sizing's mpn"),
+    ("XC1", "XC1 m3 cb s b sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5", "none of the bench's roles"),
+    ("XA1", "XA1 m1 ref s s sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5", "body on s")],
+    ids=["finger_missing", "cascode_length", "wrong_model", "gate_elsewhere", "body_elsewhere"])
+def test_a_fold_cell_unlike_the_sizing_fails(sizing, fold_text, instance, new_line, match):
+    with pytest.raises(BenchError, match=match):
+        first_stage.fold_fingers(sizing, edited(fold_text, instance, new_line))
+
+
+def test_fold_cell_ports_in_another_order_fail(sizing, fold_text):
+    swapped = fold_text.replace(" ref o1 o2 o3 ", " ref o2 o1 o3 ", 1)
+    assert swapped != fold_text
+    with pytest.raises(BenchError, match="ports ref o2 o1"):
+        first_stage.fold_fingers(sizing, swapped)
+
+
+def test_cell_fingers_are_read_through_the_instance(sizing, fold_text):
+    roles, _ = first_stage.fold_fingers(sizing, fold_text)
+    vectors = first_stage.current_vectors(sizing, roles, ("o1", "cb", "m1"))
+    assert len(vectors) == sizing["device"]["m4"]["fingers"]
+    assert "@m.xfold.xca1.msky130_fd_pr__pfet_01v8_lvt[id]" in vectors
+    assert first_stage.current_vectors(sizing, roles, "m2p")[0] == \
+        "@m.xm2p_0.msky130_fd_pr__nfet_03v3_nvt[id]"
+
+
+def test_a_cell_the_sizing_misnames_fails(sizing, tmp_path):
+    changed = copy.deepcopy(sizing)
+    changed["cell"]["fold"]["name"] += "_x"
+    with pytest.raises(BenchError, match="the generator draws"):
+        first_stage.write_cell(changed, "fold", tmp_path)
+
+
+def test_a_cell_the_generator_refuses_fails(sizing, tmp_path):
+    changed = copy.deepcopy(sizing)
+    changed["cell"]["fold"]["bias_fingers"] = 7
+    with pytest.raises(BenchError, match="refuses"):
+        first_stage.write_cell(changed, "fold", tmp_path)
+
+
+def test_a_sizing_whose_cell_differs_from_the_budget_fails(sizing):
+    budget = size.load_budget()
+    first_stage.check_up_to_date(sizing, budget)
+    changed = copy.deepcopy(sizing)
+    changed["cell"]["fold"]["ratios"] = [1, 4, 4, 1]
+    with pytest.raises(BenchError, match=r"\[cell.fold\] differs"):
+        first_stage.check_up_to_date(changed, budget)
+    del changed["cell"]["fold"]
+    with pytest.raises(BenchError, match=r"no \[cell.fold\]"):
+        first_stage.check_up_to_date(changed, budget)
+
+
+def test_a_missing_sizing_is_a_miss(tmp_path):
+    rows, misses, crossover_mhz = first_stage.run("tt", 27, sizing_path=tmp_path / "none.toml")
+    assert rows == [] and crossover_mhz is None
+    assert len(misses) == 1 and "none.toml: no such sizing" in misses[0]
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,8 @@ import argparse
 import math
 import pathlib
 import re
+import shlex
+import subprocess
 import sys
 import tempfile
 import time
@@ -19,10 +21,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import size
-from brequa import gmid
+from brequa import cli, gmid, spice
 from brequa.gmid import sweep
 from brequa.gmid.sweep import SweepError, run_ngspice
-from brequa.primitives.resarray import resarray
 
 SIZING = HERE / "sizing.toml"
 
@@ -50,33 +51,58 @@ FIGURES = (
     ("fold_lag_deg", "fold_lag_deg", None),
 )
 
-# Instances of the first stage: name, sizing entry, drain, gate, source, body
+# Transistors outside the cells: name, sizing entry, drain, gate, source, body
 INSTANCES = (
-    ("mbp",  "mbp",  "vbp",   "vbp",  "vdd", "vdd"),
-    ("mpn",  "mpn",  "vbn",   "vbp",  "vdd", "vdd"),
     ("mpnc", "mpnc", "vbnc",  "vbp",  "vdd", "vdd"),
-    ("m3p",  "m3",   "fp",    "vbp",  "vdd", "vdd"),
-    ("m3n",  "m3",   "fn",    "vbp",  "vdd", "vdd"),
     ("mbn",  "mbn",  "vbn",   "vbn",  "vss", "vss"),
     ("mnpc", "mnpc", "vbpc",  "vbn",  "vss", "vss"),
     ("m1",   "m1",   "vs",    "vbn",  "vss", "vss"),
-    ("mbpa", "mbpa", "xa",    "vbpc", "vdd", "vdd"),
-    ("mbpc", "mbpc", "vbpc",  "vbpc", "xa",  "vdd"),
     ("mbnc", "mbnc", "vbnc",  "vbnc", "xn",  "vss"),
+    ("mbna", "mbna", "xn",    "vbnc", "vss", "vss"),
     ("m2p",  "m2",   "fp",    "inp",  "vs",  "vss"),
     ("m2n",  "m2",   "fn",    "inn",  "vs",  "vss"),
-    ("m4p",  "m4",   "out1p", "vbpc", "fp",  "vdd"),
-    ("m4n",  "m4",   "out1n", "vbpc", "fn",  "vdd"),
     ("m5p",  "m5",   "out1p", "vbnc", "np",  "vss"),
     ("m5n",  "m5",   "out1n", "vbnc", "nn",  "vss"),
     ("m6p",  "m6",   "np",    "cm1",  "vss", "vss"),
     ("m6n",  "m6",   "nn",    "cm1",  "vss", "vss"),
 )
 
-# Simulated currents: figure and the instance whose fingers carry it
-CURRENTS = (("i1_p_ua", "m2p"), ("i1_n_ua", "m2n"), ("i_src_p_ua", "m3p"),
-            ("i_src_n_ua", "m3n"), ("i_c_p_ua", "m4p"), ("i_c_n_ua", "m4n"), ("tail_ua", "m1"))
+# The folding-source cell's ports and the bench's nets on them
+FOLD_CELL = "fold"
+FOLD_PORTS = {"ref": "vbp", "o1": "out1p", "o2": "out1n", "o3": "vbn", "m1": "fp", "m2": "fn",
+              "m3": "xp", "cb": "vbpc", "s": "vdd", "b": "vdd"}
+
+# Its fingers by drain, gate and source inside the subcircuit, and the sizing entry of each;
+# every other finger has its gate on the body (an end dummy or a tie-off)
+FOLD_ROLES = {
+    ("mref", "ref", "s"):    "mbp",
+    ("m1",   "ref", "s"):    "m3",
+    ("m2",   "ref", "s"):    "m3",
+    ("m3",   "ref", "s"):    "mpn",
+    ("ref",  "cb",  "mref"): "mbpr",
+    ("o1",   "cb",  "m1"):   "m4",
+    ("o2",   "cb",  "m2"):   "m4",
+    ("o3",   "cb",  "m3"):   "mpnr",
+    ("cb",   "cb",  "s"):    "mbpc",
+}
+
+# The sensing pair's cell, its outputs a and b in series about the midpoint
+R1_CELL = "r1"
+
+# Simulated currents: figure and its fingers, a transistor of the bench by name or a role of
+# the folding-source cell by its subcircuit nets
+CURRENTS = (("i1_p_ua", "m2p"), ("i1_n_ua", "m2n"),
+            ("i_src_p_ua", ("m1", "ref", "s")), ("i_src_n_ua", ("m2", "ref", "s")),
+            ("i_c_p_ua", ("o1", "cb", "m1")), ("i_c_n_ua", ("o2", "cb", "m2")),
+            ("tail_ua", "m1"))
 ENTRY = {instance: entry for instance, entry, *_ in INSTANCES}
+
+# Bench nets started at size.py's node voltages
+NODESET = (("vbp", "vbp"), ("vbpc", "vbpc"), ("vbn", "vbn"), ("vbnc", "vbnc"), ("vs", "vs"),
+           ("fp", "vf"), ("fn", "vf"), ("np", "vn"), ("nn", "vn"), ("cm1", "vocm1"))
+
+# Keys of a cell's sizing entry that are the block's own, not its generator's
+CELL_KEYS = ("role", "name", "instances", "holds")
 
 
 class BenchError(Exception):
@@ -97,10 +123,14 @@ def load_sizing(path=SIZING):
         raise BenchError(f"{path}: not valid TOML ({e})") from None
 
 
+def case_of(spec):
+    return {key: value for key, value in spec.items() if key not in CELL_KEYS}
+
+
 def check_up_to_date(sizing, budget):
     """Refuse a sizing.toml whose first stage differs from the budget that size.py estimates
     from, since the deck and the estimates would then describe two circuits."""
-    for name in sorted(set(ENTRY.values())):
+    for name in sorted(set(ENTRY.values()) | set(FOLD_ROLES.values())):
         drawn, meant = sizing["device"].get(name), budget["device"][name]
         if drawn is None:
             raise BenchError(f"sizing.toml: no [device.{name}]")
@@ -111,15 +141,21 @@ def check_up_to_date(sizing, budget):
                 raise BenchError(f"sizing.toml: {name} {key} = {drawn.get(key)!r}, the budget "
                                  f"gives {value!r}; run blocks/ota/size.py")
     for key in ("w_um", "l_um", "units"):
-        for name in ("r1", "rbnc"):
-            if sizing["resistor"][name][key] != budget["resistor"][name][key]:
-                raise BenchError(f"sizing.toml: {name} {key} differs from the budget; run "
-                                 f"blocks/ota/size.py")
+        if sizing["resistor"]["r1"][key] != budget["resistor"]["r1"][key]:
+            raise BenchError(f"sizing.toml: r1 {key} differs from the budget; run "
+                             f"blocks/ota/size.py")
+    for cell in (FOLD_CELL, R1_CELL):
+        drawn = sizing.get("cell", {}).get(cell)
+        if drawn is None:
+            raise BenchError(f"sizing.toml: no [cell.{cell}]; run blocks/ota/size.py")
+        if case_of(drawn) != case_of(budget["cell"][cell]):
+            raise BenchError(f"sizing.toml: [cell.{cell}] differs from the budget; run "
+                             f"blocks/ota/size.py")
 
 
 def sizing_figures(corner, temp_c, budget):
-    """size.py's figures of the first stage at one condition, and the output level it gives. The
-    fold's lag at the crossover is size.py's single pole, atan(fc / fold)."""
+    """size.py's figures of the first stage at one condition, and its node voltages. The fold's
+    lag at the crossover is size.py's single pole, atan(fc / fold)."""
     try:
         tables = {(device, corner, temp_c): gmid.load(device, corner, temp_c)
                   for device in gmid.DEVICES}
@@ -136,7 +172,58 @@ def sizing_figures(corner, temp_c, budget):
                "i1_ua": 1e6 * branch["i1"], "i_src_ua": 1e6 * branch["i_src"],
                "i_c_ua": 1e6 * branch["i_c"], "tail_ua": 1e6 * branch["tail"],
                "idd_ua": 1e6 * idd}
-    return figures, nodes["vocm1"]
+    return figures, nodes
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def write_cell(sizing, cell, folder):
+    """The sizing's cell drawn by its own generator, its netlist written into folder; returns
+    the netlist's path."""
+    spec = sizing["cell"][cell]
+    try:
+        generator, arguments = cli.case_arguments(case_of(spec))
+        drawn = generator(**arguments)
+    except (ValueError, TypeError) as e:
+        raise BenchError(f"[cell.{cell}]: the generator refuses it ({e})") from None
+    if drawn.name != spec["name"]:
+        raise BenchError(f"[cell.{cell}]: the generator draws {drawn.name}, the sizing names "
+                         f"{spec['name']}")
+    return pathlib.Path(drawn.write(folder)["spice"])
+
+
+def fold_fingers(sizing, text):
+    """The folding-source cell's fingers by role, each role held to the finger count, device
+    and size of its sizing entry; also the count of its dummies and tie-offs."""
+    name, ports, devices = spice.read(text)
+    if ports != list(FOLD_PORTS):
+        raise BenchError(f"{name}: ports {' '.join(ports)}, the bench wires "
+                         f"{' '.join(FOLD_PORTS)}")
+    roles, idle = {role: [] for role in FOLD_ROLES}, 0
+    for device in devices:
+        role = (device["d"], device["g"], device["s"])
+        if device["b"] != "b":
+            raise BenchError(f"{name}: finger {device['name']} has its body on {device['b']}")
+        if role in roles:
+            roles[role].append(device)
+        elif device["g"] == "b":
+            idle += 1
+        else:
+            raise BenchError(f"{name}: finger {device['name']} on {' '.join(role)} is none of "
+                             f"the bench's roles")
+
+    for role, entry in FOLD_ROLES.items():
+        spec, fingers = sizing["device"][entry], roles[role]
+        sizes = {(device["model"].lower(), device["w"], device["l"]) for device in fingers}
+        meant = (model(spec["device"]), float(spec["w_um"]), float(spec["l_um"]))
+        if len(fingers) != spec["fingers"] or sizes != {meant}:
+            found = ", ".join(f"{m} w={w:g} l={l:g}" for m, w, l in sorted(sizes)) or "none"
+            raise BenchError(f"{name}: {len(fingers)} finger(s) on {' '.join(role)} ({found}), "
+                             f"the sizing's {entry} is {spec['fingers']} of "
+                             f"w={spec['w_um']:g} l={spec['l_um']:g}")
+    return roles, idle
 
 
 # ------------------------------------------------------------------------------
@@ -168,15 +255,24 @@ def finger_names(sizing, instance):
     return [f"x{instance}_{k}" for k in range(spec["fingers"])], spec
 
 
-def resistor_model(w_um):
-    return model(f"res_xhigh_po_{w_um:.2f}".replace(".", "p"))
+def current_vectors(sizing, roles, fingers):
+    """ngspice's id vectors of the fingers that carry one current: a bench transistor's, or the
+    folding-source cell's fingers of one role, named through the cell's instance."""
+    if isinstance(fingers, str):
+        names, spec = finger_names(sizing, fingers)
+        return [f"@m.{name}.m{model(spec['device'])}[id]" for name in names]
+    return [f"@m.x{FOLD_CELL}.x{device['name'].lower()}.m{device['model'].lower()}[id]"
+            for device in roles[fingers]]
 
 
-def deck(sizing, corner, temp_c, vocm1_v, r1_spice, r1_cell):
-    design = sizing["design"]
+def deck(sizing, corner, temp_c, nodes, cells, roles):
+    """The bench; cells maps the fold and r1 cells to their netlists, and roles gives the
+    fold cell's fingers by role."""
+    design, vocm1_v = sizing["design"], nodes["vocm1"]
+    fold, r1 = sizing["cell"][FOLD_CELL]["name"], sizing["cell"][R1_CELL]["name"]
     lines = [f"first stage of the residue amplifier at {corner} {temp_c} C"]
     lines += kit_lines(corner, temp_c)
-    lines += [f".include {r1_spice}", ""]
+    lines += [f".include {path}" for path in cells.values()] + [""]
 
     # bench
     lines += [f"vdd    vdd   0    {design['vdd_v']:g}",
@@ -189,27 +285,28 @@ def deck(sizing, corner, temp_c, vocm1_v, r1_spice, r1_cell):
               "iinjp  0     fp   dc 0 ac 0",
               "iinjn  0     fn   dc 0 ac 0 180", ""]
 
-    # transistors, one instance a finger
+    # folding-source cell and the sensing pair
+    lines += [f"x{FOLD_CELL} {' '.join(FOLD_PORTS.values())} {fold}",
+              f"x{R1_CELL} out1p cm1 out1n cm1 vss {r1}", ""]
+
+    # other transistors, one instance a finger
     for instance, _, *nets in INSTANCES:
         names, spec = finger_names(sizing, instance)
         lines += [f"{name} {' '.join(nets)} {model(spec['device'])} w={spec['w_um']:g} "
                   f"l={spec['l_um']:g}" for name in names]
 
-    # cascode bias resistor and the sensing pair
-    rbnc = sizing["resistor"]["rbnc"]
-    joints = ["xn"] + [f"xn_{k}" for k in range(1, rbnc["units"])] + ["vss"]
-    lines += [f"xrbnc_{k} {joints[k]} {joints[k + 1]} vss {resistor_model(rbnc['w_um'])} "
-              f"l={rbnc['l_um']:g}" for k in range(rbnc["units"])]
-    lines += [f"xr1 out1p cm1 out1n cm1 vss {r1_cell}", ""]
+    # From zero volts the cell's bias loop fails Newton's first solve and falls back to gmin
+    # stepping, which writes to stderr and so fails the run; size.py's nodes start it instead.
+    lines += [".nodeset " + " ".join(f"v({net})={nodes[node]:.4f}" for net, node in NODESET)]
 
     # the second AC run quiets the inputs and pushes 1 A into fp and out of fn, so half of
     # v(fp) - v(fn) is the fold node's impedance in the differential half circuit
-    lines += [".control", "set numdgt = 12", "op", "let idd_ua = -1e6 * i(vdd)", "print idd_ua"]
-    for figure, instance in CURRENTS:
-        names, spec = finger_names(sizing, instance)
-        inner = f"m{model(spec['device'])}"
+    lines += ["", ".control", "set numdgt = 12", "op", "let idd_ua = -1e6 * i(vdd)",
+              "print idd_ua"]
+    for figure, fingers in CURRENTS:
         lines.append(f"let {figure} = 0")
-        lines += [f"let {figure} = {figure} + @m.{name}.{inner}[id]" for name in names]
+        lines += [f"let {figure} = {figure} + {vector}"
+                  for vector in current_vectors(sizing, roles, fingers)]
         lines += [f"let {figure} = 1e6 * abs({figure})", f"print {figure}"]
     lines += [f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
               "let gm1 = (i(vout1n) - i(vout1p)) / (v(inp) - v(inn))",
@@ -294,13 +391,12 @@ def lag_deg(freq_hz, response, at_hz):
     return float(np.interp(math.log10(at_hz), np.log10(freq_hz), lag))
 
 
-def simulate(sizing, corner, temp_c, vocm1_v, crossover_hz, workdir):
+def simulate(sizing, corner, temp_c, nodes, crossover_hz, workdir):
     """The simulated figures, and why any that are missing could not be read."""
     workdir = pathlib.Path(workdir)
-    r1 = sizing["resistor"]["r1"]
-    cell = resarray(w_um=r1["w_um"], l_um=r1["l_um"], units=[r1["units"], r1["units"]])
-    r1_spice = cell.write(workdir / "cells")["spice"]
-    output = run_ngspice(deck(sizing, corner, temp_c, vocm1_v, r1_spice, cell.name),
+    cells = {cell: write_cell(sizing, cell, workdir / "cells") for cell in (FOLD_CELL, R1_CELL)}
+    roles, _ = fold_fingers(sizing, cells[FOLD_CELL].read_text())
+    output = run_ngspice(deck(sizing, corner, temp_c, nodes, cells, roles),
                          workdir / "run", timeout_s=300)
 
     figures, reasons = {}, {}
@@ -357,17 +453,17 @@ def compare(expected, simulated, reasons=None):
     return rows, misses
 
 
-def run(corner, temp_c, workdir=None, budget=None, sizing=None):
+def run(corner, temp_c, workdir=None, budget=None, sizing=None, sizing_path=SIZING):
     """Simulate the first stage at one condition against size.py; returns the rows of the
     comparison, the misses (an empty list when every figure holds) and size.py's crossover in
     MHz, at which the fold's lag is read (None when the sizing gave none)."""
     try:
         budget = budget or size.load_budget()
-        sizing = sizing or load_sizing()
+        sizing = sizing or load_sizing(sizing_path)
         check_up_to_date(sizing, budget)
-        expected, vocm1_v = sizing_figures(corner, temp_c, budget)
+        expected, nodes = sizing_figures(corner, temp_c, budget)
         crossover_mhz = expected["crossover_mhz"]
-        bench = (sizing, corner, temp_c, vocm1_v, 1e6 * crossover_mhz)
+        bench = (sizing, corner, temp_c, nodes, 1e6 * crossover_mhz)
         if workdir is None:
             with tempfile.TemporaryDirectory(prefix="first_stage_") as folder:
                 simulated, reasons = simulate(*bench, folder)
@@ -413,25 +509,75 @@ def lag_note(crossover_mhz):
             f"the sizing's figure is one pole at fold_mhz, atan(fc / fold_mhz)")
 
 
-def markdown_text(results):
-    out = ["<!-- Generated by blocks/ota/first_stage.py --markdown from blocks/ota/sizing.toml, "
-           "the budget and the gm/ID tables. Do not edit. -->", ""]
-    for (corner, temp_c), (rows, misses, crossover_mhz) in results.items():
-        out += [f"First stage at {corner} {temp_c} C: gm1 into held outputs and the pole of the "
-                "fold node's impedance, simulated against size.py.", "",
+def source_text():
+    """The commit under the work tree, and whether the tree holds changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=30)
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise BenchError(f"git could not name the commit ({e})") from None
+    if head.returncode != 0 or status.returncode != 0 or not head.stdout.strip():
+        raise BenchError(f"git could not name the commit: {head.stderr.strip()}")
+    if status.stdout.strip():
+        return f"the work tree on top of commit {head.stdout.strip()}, uncommitted"
+    return f"commit {head.stdout.strip()}"
+
+
+def bench_text(sizing_path):
+    """What the bench is built from, named by the sizing."""
+    sizing = load_sizing(sizing_path)
+    with tempfile.TemporaryDirectory(prefix="first_stage_") as folder:
+        cell = write_cell(sizing, FOLD_CELL, folder)
+        _, idle = fold_fingers(sizing, cell.read_text())
+    path = pathlib.Path(sizing_path).resolve()
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return (f"The bench holds the first stage as {shown} sizes it, with its outputs held at the "
+            f"output common mode that size.py gives. It is built from the folding-source cell "
+            f"{sizing['cell'][FOLD_CELL]['name']} as its generator draws it, {idle} dummy and "
+            f"tie-off fingers included, the sensing pair {sizing['cell'][R1_CELL]['name']}, and "
+            f"every other device as kit transistors, one instance a finger.")
+
+
+def markdown_text(results, command, source, bench):
+    out = ["<!-- Generated by blocks/ota/first_stage.py --markdown. Do not edit. -->", "",
+           "# First stage in AC against the sizing", "",
+           "## 1. Run", "",
+           f"The figures on this page were made by `{command}` on {source}, with one ngspice "
+           f"run on one thread at each condition. {bench} The sizing's figures are size.py's "
+           "estimates at the same condition, from the budget and the gm/ID tables.", "",
+           "gm1_us is the differential AC current into the held outputs over the differential "
+           "input at the lowest frequency. fold_mhz is the 3 dB point of the fold node's "
+           "impedance, driven by a differential AC current with the inputs quiet. fold_lag_deg "
+           "is the phase lag of gm1 at size.py's crossover, against the lag of one pole at "
+           "size.py's fold_mhz. A figure without a tolerance is shown only.", ""]
+    for number, ((corner, temp_c), (rows, misses, crossover_mhz)) in enumerate(results.items(),
+                                                                                 2):
+        out += [f"## {number}. {corner} {temp_c} C", "",
+                f"The following table compares the bench with size.py at {corner} {temp_c} C.",
+                "",
                 "| " + " | ".join(HEADER) + " |",
                 "|---|" + "---:|" * (len(HEADER) - 1)]
         out += ["| " + " | ".join(row) + " |" for row in table_rows(rows)]
-        out += ["", lag_note(crossover_mhz) + ".", ""]
-        out += [f"- miss: {miss}" for miss in misses] + ([""] if misses else [])
+        if crossover_mhz is None:
+            out += ["", "size.py gave no crossover, so the fold's lag was not read."]
+        else:
+            out += ["", f"The fold's lag is read at size.py's crossover, {crossover_mhz:.1f} MHz."]
+        if misses:
+            out += ["", "The following figures miss:", ""] + [f"- {miss}" for miss in misses]
+        out += [""]
     return "\n".join(out).rstrip("\n") + "\n"
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Simulate the sized first stage against size.py")
     parser.add_argument("--corner", action="append", choices=gmid.CORNERS)
     parser.add_argument("--temp", action="append", type=int, choices=gmid.TEMPS_C,
                         help="temperature in C, one for each --corner")
+    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING,
+                        help="the sizing to simulate (default: blocks/ota/sizing.toml)")
     parser.add_argument("--markdown", type=pathlib.Path, default=None,
                         help="run tt 27, fs 125 and ff -40 C and write the comparison as Markdown")
     parser.add_argument("--workdir", type=pathlib.Path, default=None,
@@ -448,7 +594,7 @@ def main(argv=None):
     results = {}
     for corner, temp_c in conditions:
         workdir = None if args.workdir is None else args.workdir / f"{corner}_{temp_c}"
-        rows, misses, crossover_mhz = run(corner, temp_c, workdir)
+        rows, misses, crossover_mhz = run(corner, temp_c, workdir, sizing_path=args.sizing)
         results[corner, temp_c] = (rows, misses, crossover_mhz)
         print(plain_table(f"first stage at {corner} {temp_c} C", rows))
         print(lag_note(crossover_mhz))
@@ -456,10 +602,16 @@ def main(argv=None):
             print(f"miss: {miss}")
         print()
     if args.markdown:
+        python = pathlib.Path(sys.executable)
+        if python.is_relative_to(ROOT):
+            python = f"./{python.relative_to(ROOT)}"
+        command = f"{python} blocks/ota/first_stage.py {shlex.join(argv)}"
         try:
-            size.write_atomic(args.markdown, markdown_text(results))
-        except OSError as e:
-            print(f"first_stage.py: cannot write {args.markdown} ({e})", file=sys.stderr)
+            text = markdown_text(results, command, source_text(), bench_text(args.sizing))
+            size.write_atomic(args.markdown, text)
+        except (BenchError, KeyError, ValueError, OSError) as e:
+            print(f"first_stage.py: cannot write {args.markdown} ({type(e).__name__}: {e})",
+                  file=sys.stderr)
             return 1
         print(f"wrote {args.markdown}")
     print(f"run time {time.monotonic() - start:.1f} s")
