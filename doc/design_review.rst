@@ -185,15 +185,16 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: a binding row passes a failing part
      - Locked row ``cascode_headroom``: the lowest voltage at which the output resistance is
        still half its value at 0.5 V, with the cascode gates biased as in the OTA.
-     - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` at commit
-       070f9ad, bench ``benches/primitives/cascode.sp`` on the extraction of the OTA's two
-       cascoded cells, met at 283.47 mV (pfet cell, fs 125 C; five corners from 223.2 mV). The
-       bench prints each cell's output resistance at 0.5 V beside the figure, 10.6 to 16.6 MOhm
-       for the nfet and 0.30 to 0.36 MOhm for the pfet cell. ``tests/test_cascode_bench.py``
-       reads the deck's figure within 5 mV of a plain DC sweep of the same netlist at tt on
-       both cells (235.29 against 235.38 mV, and 250.30 against 250.33 mV, at commit
-       65198d4), and a ramp that
-       never reaches the knee fails.
+     - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` on the work
+       tree on top of commit b6de452 that became this issue's commits, bench
+       ``benches/primitives/cascode.sp`` on the extraction of the release 1 nfet cell and the
+       OTA's sized folding-source cell, met at 288.05 mV (pfet cell, fs 125 C; five corners from
+       208.1 mV). The bench prints each cell's output resistance at 0.5 V beside the figure,
+       10.6 to 16.6 MOhm for the nfet and 0.049 to 0.078 MOhm for the pfet cell, whose mirror
+       row the row itself holds near triode (``doc/ota/budget.md`` section 3). The release 1
+       pfet cell had met it at 283.47 mV (commit 070f9ad). ``tests/test_cascode_bench.py``
+       reads the deck's figure within 5 mV of a plain DC sweep of the same netlist at tt on both
+       cells, and a ramp that never reaches the knee fails.
    * - IR-7. The mismatch rows for IR-4 were not locked
      - The project's own ``*_mc`` rows could be left unwritten. The wildcard pending row would
        then cover nothing and have to go, and a release would go out with no mismatch run of
@@ -302,9 +303,9 @@ lock (or the reason for none), and the test or run that covers it with its state
      - The full expression with C1 from the tables' capacitances and both CMFB shunts, the GBW
        held at the slowest condition and the phase margin at the fastest, the cap corner applied
        to C_C in the budget's calculation.
-     - Budget, open for the benches: ``doc/ota/budget.md`` section 3 and ``doc/ota/sizing_tables.md``
-       (``blocks/ota/size.py``) give p2 of 100 to 140 MHz and the phase-margin estimate at every
-       condition, least 62.7 deg at sf -40 C; ``tests/test_ota_size.py`` recomputes p2 and the
+     - Budget, open for the benches: ``doc/ota/budget.md`` section 4 and ``doc/ota/sizing_tables.md``
+       (``blocks/ota/size.py``) give p2 of 102 to 119 MHz and the phase-margin estimate at every
+       condition, least 60.1 deg at ff -40 C; ``tests/test_ota_size.py`` recomputes p2 and the
        GBW from the report's own figures at tt 27 C. pm_diff itself is open: the loop bench, step 15.
    * - SR-2. The fold was budgeted as ideal
      - The release 1 folding source runs near triode, so only 0.67 to 0.75 of the pair's gm
@@ -313,18 +314,23 @@ lock (or the reason for none), and the test or run that covers it with its state
      - gm1 is the first stage's own transconductance at each condition, and the fold node a
        third pole held at 4 to 5 times the highest crossover; the step 12 check is an AC run of
        the first stage.
-     - Budget and AC check, open for the cell: the sizing holds gm1 with the fold factor (0.78 to 0.89) and the fold
-       pole at 9.3 times the crossover or more, and ``blocks/ota/first_stage.py`` runs the sized
-       first stage in AC at tt 27, fs 125 and ff -40 C (``doc/ota/sizing.md`` section 4;
-       ``tests/test_ota_first_stage.py`` at tt 27 C). Open: the folding-source cell at these
-       currents and the cascode bench on it (``doc/ota/sizing.md`` section 6).
+     - Covered for the budget, open for the benches: the sizing holds gm1 with the fold factor
+       (0.64 to 0.78) and the fold pole at 11.7 times the crossover or more, with the
+       folding-source cell's idle fingers on the fold node. The cell is drawn by the mirror
+       generator at these currents (``doc/ota/budget.md`` section 3), the cascode bench measures
+       it for cascode_headroom (288.05 mV, fs 125 C), and ``blocks/ota/first_stage.py`` runs the
+       sized first stage with that cell in AC at tt 27, fs 125 and ff -40 C (``doc/ota/sizing.md``
+       section 4; ``tests/test_ota_first_stage.py`` at tt 27 C). At fs 125 C the cell's tie-offs
+       leak and the currents miss the estimate by up to 7.9 %, a listed miss on that page.
+       Open: pm_diff and settling on the benches (steps 15 and 16).
    * - SR-3. gain_err binds before dc_gain, and part of it is hidden
      - 0.73 % is exactly 100/(1 + A beta) at 50 dB, and the sensing resistors lose 0.5 to 0.6 dB
        at 125 C on silicon that ngspice does not show.
      - serious: gain_err could fail on silicon
      - The budget holds the gain over the output range with the resistors' drift.
-     - Budget, open for the benches: ``doc/ota/budget.md`` section 4 holds 53 dB with the sensing resistors
-       at 1.107 times at -40 C and 0.880 times at 125 C, least 57.9 dB at ff 125 C. Open: the
+     - Budget, open for the benches: ``doc/ota/budget.md`` section 5 holds the gain that gain_err
+       asks at each condition's beta plus 3 dB (53.2 to 53.3 dB) with the sensing resistors at
+       1.107 times at -40 C and 0.880 times at 125 C, least 54.4 dB at ss 125 C. Open: the
        resistor span study (step 13) and the MDAC bench (step 16).
    * - SR-4. The second-stage current's mismatch spread was not budgeted
      - At gm/ID 22.8 the second-stage current moves 2.3 % per mV of the voltage that sets it; a
@@ -332,9 +338,9 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: pm_diff_mc and settling_mc could fail
      - A budget line for that sigma, with pm_diff and settling held at 2.2 sigma.
      - Budget, open for the benches: the sinks stand as the replica, so the voltage is the sinks' gate
-       against the common-source gate with the folded current's error; its sigma is 2.67 to
-       3.28 mV (5.0 to 7.7 % of I2), and the phase margin with I2 2.2 sigma low is 57.6 deg at
-       sf -40 C (``doc/ota/budget.md`` section 6). Open: the mismatch rows' benches (steps 15
+       against the common-source gate with the folded current's error; its sigma is 2.29 to
+       2.68 mV (4.2 to 6.7 % of I2), and the phase margin with I2 2.2 sigma low is 55.8 deg at
+       ff -40 C (``doc/ota/budget.md`` section 7). Open: the mismatch rows' benches (steps 15
        and 16).
 
 4. Reasoning kept from the second review

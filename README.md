@@ -14,8 +14,9 @@ primitive.
 
 Release 2, the residue amplifier, has begun: the gm/ID tables and their reader (`doc/gmid.md`),
 the budget (`doc/ota/budget.md`) and the device sizing at the 15 conditions
-(`blocks/ota/size.py`, `blocks/ota/sizing.toml`, `doc/ota/sizing.md`). No amplifier netlist or
-layout exists yet.
+(`blocks/ota/size.py`, `blocks/ota/sizing.toml`, `doc/ota/sizing.md`), which names the primitive
+cell that holds each device and passive, and the input noise estimate (`blocks/ota/noise.py`).
+No amplifier netlist or layout exists yet.
 
 Each primitive writes the three files listed below.
 

@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-The figures on this page were made by `./.venv/bin/python blocks/ota/first_stage.py --markdown doc/ota/first_stage_check.md` on the work tree on top of commit b6de452, uncommitted, with one ngspice run on one thread at each condition. The bench holds the first stage as blocks/ota/sizing.toml sizes it, with its outputs held at the output common mode that size.py gives. It is built from the folding-source cell mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8 as its generator draws it, 50 dummy and tie-off fingers included, the sensing pair resarray_w1p41_l42p4_u16x16_d1, and every other device as kit transistors, one instance a finger. The sizing's figures are size.py's estimates at the same condition, from the budget and the gm/ID tables.
+The figures on this page were made by `./.venv/bin/python blocks/ota/first_stage.py --markdown doc/ota/first_stage_check.md` on commit d8b4aa9, with one ngspice run on one thread at each condition. The bench holds the first stage as blocks/ota/sizing.toml sizes it, with its outputs held at the output common mode that size.py gives. It is built from the folding-source cell mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8 as its generator draws it, 50 dummy and tie-off fingers included, the sensing pair resarray_w1p41_l42p4_u16x16_d1, and every other device as kit transistors, one instance a finger. The sizing's figures are size.py's estimates at the same condition, from the budget and the gm/ID tables.
 
 gm1_us is the differential AC current into the held outputs over the differential input at the lowest frequency. fold_mhz is the 3 dB point of the fold node's impedance, driven by a differential AC current with the inputs quiet. fold_lag_deg is the phase lag of gm1 at size.py's crossover, against the lag of one pole at size.py's fold_mhz. A figure without a tolerance is shown only.
 
