@@ -185,8 +185,8 @@ lock (or the reason for none), and the test or run that covers it with its state
      - serious: a binding row passes a failing part
      - Locked row ``cascode_headroom``: the lowest voltage at which the output resistance is
        still half its value at 0.5 V, with the cascode gates biased as in the OTA.
-     - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` on the work
-       tree on top of commit b6de452 that became this issue's commits, bench
+     - Covered by the cascode_headroom item: ``signoff run signoff/primitives.toml`` in
+       ``.ci/run`` on a clean clone of commit 558d92a, bench
        ``benches/primitives/cascode.sp`` on the extraction of the release 1 nfet cell and the
        OTA's sized folding-source cell, met at 288.05 mV (pfet cell, fs 125 C; five corners from
        208.1 mV). The bench prints each cell's output resistance at 0.5 V beside the figure,

@@ -101,9 +101,6 @@ ENTRY = {instance: entry for instance, entry, *_ in INSTANCES}
 NODESET = (("vbp", "vbp"), ("vbpc", "vbpc"), ("vbn", "vbn"), ("vbnc", "vbnc"), ("vs", "vs"),
            ("fp", "vf"), ("fn", "vf"), ("np", "vn"), ("nn", "vn"), ("cm1", "vocm1"))
 
-# Keys of a cell's sizing entry that are the block's own, not its generator's
-CELL_KEYS = ("role", "name", "instances", "holds")
-
 
 class BenchError(Exception):
     pass
@@ -121,10 +118,6 @@ def load_sizing(path=SIZING):
         raise BenchError(f"{path}: no such sizing; run blocks/ota/size.py") from None
     except tomllib.TOMLDecodeError as e:
         raise BenchError(f"{path}: not valid TOML ({e})") from None
-
-
-def case_of(spec):
-    return {key: value for key, value in spec.items() if key not in CELL_KEYS}
 
 
 def check_up_to_date(sizing, budget):
@@ -148,7 +141,7 @@ def check_up_to_date(sizing, budget):
         drawn = sizing.get("cell", {}).get(cell)
         if drawn is None:
             raise BenchError(f"sizing.toml: no [cell.{cell}]; run blocks/ota/size.py")
-        if case_of(drawn) != case_of(budget["cell"][cell]):
+        if size.case_of(drawn) != size.case_of(budget["cell"][cell]):
             raise BenchError(f"sizing.toml: [cell.{cell}] differs from the budget; run "
                              f"blocks/ota/size.py")
 
@@ -184,7 +177,7 @@ def write_cell(sizing, cell, folder):
     the netlist's path."""
     spec = sizing["cell"][cell]
     try:
-        generator, arguments = cli.case_arguments(case_of(spec))
+        generator, arguments = cli.case_arguments(size.case_of(spec))
         drawn = generator(**arguments)
     except (ValueError, TypeError) as e:
         raise BenchError(f"[cell.{cell}]: the generator refuses it ({e})") from None

@@ -7,7 +7,6 @@ import functools
 import math
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -17,6 +16,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
+import first_stage
 import size
 from brequa import gmid
 from brequa.gmid import sweep
@@ -341,21 +341,6 @@ def compare(estimate_nv, simulated_nv, tolerance_pct=TOLERANCE_PCT):
 # Output
 # ------------------------------------------------------------------------------
 
-def run_name():
-    try:
-        done = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, capture_output=True,
-                              text=True, timeout=30)
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "blocks/ota"], cwd=ROOT,
-                                 capture_output=True, text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return f"{ROOT}, commit unknown"
-    if done.returncode != 0 or not done.stdout.strip():
-        return f"{ROOT}, not a git checkout"
-    files = [line[3:] for line in changed.stdout.splitlines()]
-    return (f"{ROOT} at commit {done.stdout.strip()}"
-            + (f", with uncommitted changes to {', '.join(files)}" if files else ""))
-
-
 def condition_table(rows):
     header = ["condition", "vn_nv", "first_nv"] + [f"{name} %" for name in CONTRIBUTORS]
     cells = [header]
@@ -418,7 +403,8 @@ def main(argv=None):
                  input_noise(size.Condition(budget, r.corner, r.temp_c, tables), r.devices, r.est))
                 for r in results]
         corner, temp_c, noise = worst(rows)
-        print(f"input noise at {FREQUENCY_HZ / 1e6:g} MHz, nV/sqrt(Hz), from {run_name()}")
+        print(f"input noise at {FREQUENCY_HZ / 1e6:g} MHz, nV/sqrt(Hz), on "
+              f"{first_stage.source_text()}")
         print("\n".join(condition_table(rows)))
         print(f"worst: {noise['vn_nv']:.2f} nV/sqrt(Hz) at {corner} {temp_c} C, stretch line "
               f"{LIMIT_NV:g}")
@@ -433,7 +419,7 @@ def main(argv=None):
             missed = missed or bool(miss)
             print("\n".join(lines))
             print()
-    except (NoiseError, size.SizingError) as e:
+    except (NoiseError, size.SizingError, first_stage.BenchError) as e:
         print(f"noise.py: {e}", file=sys.stderr)
         return 1
     print(f"run time {time.monotonic() - start:.1f} s")

@@ -88,7 +88,7 @@ def load_budget(path=BUDGET):
 # Cells
 # ------------------------------------------------------------------------------
 
-CELL_KEYS = ("role", "instances", "holds")
+CELL_KEYS = ("role", "name", "instances", "holds")
 
 
 def case_of(spec):
@@ -404,6 +404,8 @@ def operating_point(budget, condition):
             if abs(d["mpn"].current - i_pn) < 1e-6 * i_pn:
                 break
             i_pn = d["mpn"].current
+        else:
+            raise SizingError(f"mpn at {c.corner} {c.temp_c} C: its current does not settle")
         d["mbn"] = c.diode("mbn", d["mpn"].current)
         vgs_n = d["mbn"].point.vgs
         vds_pn = vdd - vsd_pn - vgs_n

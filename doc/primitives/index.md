@@ -26,9 +26,8 @@ or structure, pictures, ports, parameters and their ranges, cases and measured f
 
 The figures were printed by `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of
 commit ed783b1, except that of `cascode_headroom`. Its bench now measures the OTA's folding-source
-cell as sized by `blocks/ota/size.py`, and its figure is from `signoff run signoff/primitives.toml`
-on a work tree on top of commit b6de452, with that cell and the bench uncommitted (`mirror.md`
-section 5.6). The rows with a sigma are run at tt alone, and the others at the five corners of
+cell as sized by `blocks/ota/size.py`, and its figure is from the same command in `.ci/run` on a
+clean clone of commit 558d92a (`mirror.md` section 5.6). The rows with a sigma are run at tt alone, and the others at the five corners of
 `signoff/primitives.limits.toml` (tt 27 C, ss 125 C, ff -40 C, sf -40 C and fs 125 C), the switch's
 rows at -40 C and 125 C at each corner. Each bench is described, with its figures at every
 condition, in section 4 of its primitive's page, and the cascoded mirror's in section 5 of

@@ -404,9 +404,8 @@ never reaches the knee fails the run.
 
 ### 5.6 Results
 
-The figures below come from the bench runs of `signoff run signoff/primitives.toml` on a work
-tree on top of commit b6de452, with the folding-source cell and this bench uncommitted, on the
-extraction of both cells. Voltages are from each cell's own rail, and every figure is at 0.5 V
+The figures below come from the bench runs of `signoff run signoff/primitives.toml` in
+`.ci/run` on a clean clone of commit 558d92a, on the extraction of both cells. Voltages are from each cell's own rail, and every figure is at 0.5 V
 across the cell except the headroom. The pfet cell's output resistance is at 50 uA.
 
 | corner | nfet headroom (mV) | pfet headroom (mV) | nfet rout (MOhm) | pfet rout (MOhm) | nfet V(m), V(cb) (mV) | pfet V(m), V(cb) (mV) | nfet, pfet current error (%) |
