@@ -66,7 +66,9 @@ def test_pattern():
 def test_region_nets():
     nets = dp.region_nets(dp.pattern(4, 2)[0])
     assert nets == ["s", "s", "s", "da", "s", "db", "s", "db", "s", "da", "s", "s", "s"]
-    assert dp.region_nets(list("dABBAd")) == ["s", "da", "s", "db", "s", "da", "s"]
+    assert dp.region_nets(list("dABBAd")) == ["da", "da", "s", "db", "s", "da", "da"]
+    assert dp.region_nets(list("ddABBAdd")) == ["da", "da", "da", "s", "db", "s", "da", "da", "da"]
+    assert dp.region_nets(list("dABd")) == ["da", "da", "s", "db", "db"]
     assert dp.region_nets(list("dBBAAd")) == ["s", "s", "db", "s", "da", "s", "s"]
     for bad in ("dABABd", "dABAd", "dAdBBAd"):
         with pytest.raises(ValueError):
@@ -77,7 +79,8 @@ def test_region_nets():
 @pytest.mark.parametrize("rows", [1, 2])
 def test_balance_and_centroid_by_pattern(nf, rows):
     """Equal fingers and finger-index centroids for A and B in every pattern; equal drain
-    regions except in the one-row pattern of one-gate fingers, where da has one more."""
+    regions except in the one-row pattern of one-gate fingers, where da has one more in the
+    core and both regions outside it, at each end, under its one dummy."""
     labels = dp.pattern(nf, 1, rows)
     where = {"A": [], "B": []}
     drains = {"da": 0, "db": 0}
@@ -92,9 +95,27 @@ def test_balance_and_centroid_by_pattern(nf, rows):
     for axis in (0, 1):
         assert sum(p[axis] for p in where["A"]) == sum(p[axis] for p in where["B"])
     if rows == 1 and nf % 4:
-        assert drains["da"] == drains["db"] + 1
+        assert drains["da"] == drains["db"] + 1 + 2
     else:
         assert drains["da"] == drains["db"]
+
+
+@pytest.mark.parametrize("nf", [2, 4, 6, 8, 10, 64])
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("dummies", [1, 2, 8])
+def test_end_dummies_have_one_net_on_both_sides(nf, rows, dummies):
+    """A dummy whose two sides are on one net carries no current whatever its gate voltage: on s
+    in the two-gate patterns, on the end drain of its side in the one-gate ones."""
+    for row in dp.pattern(nf, dummies, rows):
+        nets = dp.region_nets(row)
+        ends = [i for i, lab in enumerate(row) if lab == "d"]
+        assert len(ends) == 2 * dummies
+        for i in ends:
+            assert nets[i] == nets[i + 1], (row, i, nets)
+        if nf % 4 == 0:
+            assert {nets[i] for i in ends} == {"s"}
+        else:
+            assert nets[0] in ("da", "db") and nets[-1] in ("da", "db")
 
 
 def test_name_encodes_parameters():
@@ -122,7 +143,7 @@ def test_gates_drawn_equal_devices_listed(built):
     assert all(x["g"] == "ga" and {x["d"], x["s"]} == {"da", "s"} for x in by["A"])
     assert all(x["g"] == "gb" and {x["d"], x["s"]} == {"db", "s"} for x in by["B"])
     assert all(x["b"] == "b" for x in devs)
-    assert all(x["g"] == "b" for x in by["d"])
+    assert all(x["g"] == "b" and x["d"] == x["s"] for x in by["d"])
     assert {x["model"] for x in devs} == {tech.DEVICES[built["device"]]["model"]}
 
     # each gate W x L as listed

@@ -46,8 +46,8 @@ def test_planted_offset_reads_back(plant_mv, tmp_path):
 
 
 def test_no_plant_reads_near_zero(tmp_path):
-    # The two end dummies next to da are off devices from da to s. Their leakage puts about
-    # -5 uV on the reading at tt 27 C, well inside 20 uV (2 % of the planted 1 mV).
+    # The cell's dummies sit between source regions (two-gate units) and carry nothing; the
+    # reading is zero to ngspice's precision, inside 20 uV (2 % of the planted 1 mV).
     assert abs(bench_vos(0, tmp_path)) < 0.02
 
 

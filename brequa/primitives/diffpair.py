@@ -71,7 +71,14 @@ DRAIN = {"A": "da", "B": "db"}
 
 
 def region_nets(labels):
-    return mos.region_nets(labels, DRAIN)
+    """Net of each diffusion region of one row. The regions outside the core take the net of the
+    core's end region next to them, so that each end dummy has both sides on one net and carries
+    no current whatever its gate voltage: on `s` in the two-gate patterns, and on the end drain
+    in the one-gate patterns."""
+    nets = mos.region_nets(labels, DRAIN)
+    core = [i for i, lab in enumerate(labels) if lab != "d"]
+    first, last = core[0], core[-1] + 1
+    return [nets[first]] * first + nets[first:last + 1] + [nets[last]] * (len(nets) - last - 1)
 
 
 def drain_regions(nets):
