@@ -64,7 +64,9 @@ whose last line is `SIGNOFF PASS` is signed off. What is not met or not built ye
 The locked `signoff/primitives.limits.toml` gives `pair_offset` for the pair, `nmirror_ratio`,
 `pmirror_ratio` and `cascode_headroom` for the mirrors, `res_ratio` and `res_ratio_sys` for the
 resistor array, `mim_ratio` and `mim_ratio_sys` for the capacitor array, and `tgate_ron` and
-`tgate_pedestal` for the switch.
+`tgate_pedestal` for the switch. The project's own row `pair_dummy_offset` in
+`signoff/primitives.toml` holds the nominal offset of a native one-gate pair, whose end dummies
+lie next to its drains (`doc/primitives/diffpair.md` section 5.2).
 
 State at commit ed783b1, from `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run`
 on a clean clone: drc, lvs, pex and lef pass on all fifty-five cases, all four `[[fault]]` entries

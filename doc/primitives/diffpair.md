@@ -36,7 +36,9 @@ is `da db ga gb s b`.
 | `s` | two met3 tracks, outermost top and bottom, joined by the met2 straps | one met3 track in the middle | common source |
 | `b` | met1 on all four sides of the tap ring | the same | body, and the gates of the dummies |
 
-The netlist lists every finger as one device (`XA1`, `XB1`, `XD1` and so on), dummies included.
+The netlist lists every finger as one device (`XA1`, `XB1`, `Xd1` and so on), dummies included.
+Each end dummy has its drain and source on one net, which is `s` in the two-gate patterns and the
+drain of the row's end on that side in the one-gate patterns (section 5.2).
 For `nfet_01v8_lvt` and `nfet_03v3_nvt`, `b` is the p-tap ring and so the substrate. For
 `pfet_01v8_lvt`, `b` is the n-tap ring and its n-well.
 
@@ -48,8 +50,11 @@ Where the finger count allows it, each letter of the pattern is a two-gate unit:
 device around their own drain, with the source on both outer sides. Each device then has the same
 number of drain regions, every drain region lies between two of the device's own fingers, and the
 outermost regions and the dummies sit on the source. Where it does not, each letter is one finger
-(one-gate ABBA), and the drain regions alternate with the source across the row. The patterns for
-each case are listed below, written left to right with the dummies as `d`. Row 2 is always row 1
+(one-gate ABBA), and the drain regions alternate with the source across the row. The core's two
+end regions are then drains, and every region outside the core, under the dummies, is on the same
+drain as the end region next to it: `da` at both ends of one row, and `da` at one end and `db` at
+the other in each row of the cross-quad. The patterns for each case are listed below, written left
+to right with the dummies as `d`. Row 2 is always row 1
 with A and B exchanged, so the cross-quad is common-centroid in x and in y.
 
 | rows | fingers | letter | row 1 | row 2 |
@@ -61,7 +66,8 @@ with A and B exchanged, so the cross-quad is common-centroid in x and in y.
 
 Row 1 repeats ABBA and is cut at its length, so a row of the two-gate cross-quad with 8 fingers a
 device is `dAABBBBAAd` and one of the one-gate cross-quad with 6 fingers is `dABBAABd`. Only the
-one-row pattern of one-gate fingers gives A one drain region more than B (section 5.1).
+one-row pattern of one-gate fingers gives A more drain diffusion than B: one core region more, and
+the regions under the dummies at both ends (section 5.1).
 
 ### 3.2 Row and routing
 
@@ -229,9 +235,8 @@ given below for the one-gate pattern (commit 310de69) and the two-gate units (co
 | ff -40 C | -189 | 361 | -0.001 | 0.000 |
 
 VGS and VDS agree between the two patterns to the millivolt. The smallest VDS, 216 mV at ss 125 C,
-is more than six times kT/q. In the two-gate pattern the dummies sit between source regions, so
-the nominal offset of the one-gate pattern, which came from dummy leakage into `da` (section 5.2),
-is gone, and a lower common mode for more VDS no longer costs offset through the dummies.
+is more than six times kT/q. In the two-gate pattern the dummies sit between source regions and
+carry nothing (section 5.2), so a lower common mode for more VDS costs no offset through them.
 
 ### 4.3 Check of the measurement
 
@@ -247,38 +252,82 @@ the run.
 ### 5.1 Unequal drains
 
 Only the one-row pattern of one-gate fingers is unbalanced. Its core's two end regions are A
-drains, so `da` has fingers/2 + 1 diffusion regions and `db` has fingers/2, and A's drain junction
-capacitance is larger than B's (2:1 at fingers = 2). Every other pattern gives both devices the
-same drain regions. `tests/test_drain_balance.py` extracts every pair case with
-`signoff extract signoff/primitives.toml` and sums the drain area and perimeter over the devices
-on each drain net, dummies included. The ratios at commit a292e84 are listed below.
+drains, so `da` has fingers/2 + 1 of the core's drain regions and `db` has fingers/2, and the
+regions under the dummies at both ends are on `da` too (section 5.2). A region inside the row is
+0.28 um wide (licon.11, licon.1, licon.11) and a region at the row's end 0.265 um. With one dummy
+an end, `da` of `dABBAd` holds two inner regions and both end regions, `db` one inner region:
+(2 x 0.28 + 2 x 0.265) / 0.28 = 3.893 in area. Every other pattern gives both devices the same
+drain diffusion, the cross-quad's dummies included, since each row's two ends sit on `da` and on
+`db`.
 
-| cells | pattern | `da` / `db`, area and perimeter |
-|---|---|---:|
-| the four one-row cases with 2 fingers a side (`diffpair_nlvt_w0p42_l0p15_nf2_d1`, `diffpair_nlvt_w1p0_l0p5_nf2_d1`, `diffpair_plvt_w0p42_l0p35_nf2_d1`, `diffpair_nnvt_w0p42_l0p5_nf2_d1`) | one-gate, one row | 2.000 |
-| the eight one-row cases with 4 to 20 fingers a side | two-gate units | 1.000 |
-| the five cross-quad cases | one-gate or two-gate, two rows | 1.000 |
+`tests/test_drain_balance.py` extracts every pair case with `signoff extract
+signoff/primitives.toml` and reads the drain area and perimeter on `da` and `db`. It derives the
+expected ratio of each case from the generator's region nets and the region widths, with the
+perimeter of a region all round it, 2 (W + width), and holds each case to it within 1 %. All 17
+cases read their derived ratios to three decimals at commit 8e4e8ad:
 
-The test holds the balanced cases to 1 % and the one-gate one-row cases to (n + 1) / n, with n
-fingers/2, within 1 %. As a hand check, the 8-finger `diffpair_nlvt_w5p0_l1p0_nf8_d1` has four
-drain regions a device of 5 x 0.28 um, which is 5.6 um2 on each drain, and the extraction reads
-5.6 um2 on each. In one-gate ABBA, `signoff extract` at commit 97d9948 read 7.0 um2 on `da`
-against 5.6 um2 on `db`. Use the one-gate one-row pair where the drain nodes have a low
-impedance, as in the folded cascode, or choose a finger count divisible by 4, or two rows.
+| cells | pattern | `da` / `db` area | `da` / `db` perimeter |
+|---|---|---:|---:|
+| `diffpair_nlvt_w0p42_l0p15_nf2_d1`, `diffpair_plvt_w0p42_l0p35_nf2_d1`, `diffpair_nnvt_w0p42_l0p5_nf2_d1` (W 0.42 um) | one-gate, one row | 3.893 | 3.957 |
+| `diffpair_nlvt_w1p0_l0p5_nf2_d1` (W 1 um) | one-gate, one row | 3.893 | 3.977 |
+| the eight one-row cases with 4 to 20 fingers a side | two-gate units | 1.000 | 1.000 |
+| the five cross-quad cases | one-gate or two-gate, two rows | 1.000 | 1.000 |
+
+As a hand check, the 8-finger `diffpair_nlvt_w5p0_l1p0_nf8_d1` has four drain regions a device of
+5 x 0.28 um, which is 5.6 um2 on each drain, and the extraction reads 5.6 um2 on each.
+
+Magic's netlist lists a device whose drain and source are one net in its own way: the net's whole
+diffusion on the source terminal (`as`, `ps`) of the first such device and 0 on the others, and a
+share of one region again on the drain terminal. The test reads such a net's figure from that
+whole. A simulation of the extraction sums every terminal, so it carries more junction on such a
+net than is drawn: 0.7455 um2 on `da` of `diffpair_nnvt_w0p42_l0p5_nf2_d1` against the drawn
+0.4578 um2, and the same on both drains of the one-gate cross-quads. This adds to the imbalance
+of the drain capacitance of a one-row one-gate pair in an extracted simulation, and changes no DC
+figure.
+
+Use the one-gate one-row pair where the drain nodes have a low impedance, as in the folded
+cascode, or choose a finger count divisible by 4, or two rows.
 
 ### 5.2 End dummies
 
-Every dummy gate is on `b`. In the two-gate patterns, the dummy regions are all `s`, so every
-dummy is an off device from `s` to `s`. In the one-gate patterns the core's end regions are
-drains. The first dummy at each end is then an off device from `da` to `s` in one row (both ends
-on `da`), and from `da` to `s` at one end and `db` to `s` at the other in each row of the
-cross-quad, so the cross-quad's dummy leakage is the same for A and B. LVS compares these dummies
-like any device, because their terminals are not all on one net.
+Every dummy gate is on `b`, and each end dummy has its drain and source on one net: on `s` in the
+two-gate patterns, where the core's end regions are the source, and in the one-gate patterns on
+the drain of the core's end region next to it. A dummy therefore carries no current whatever its
+gate voltage. That matters for the native device, whose VGS at the pair's current is negative, so
+a gate on `b` is not off once the common source sits a few hundred millivolts above `b`. LVS
+compares these dummies like any device, because their terminals are not all on one net.
 
-In the native pair these dummies are not fully off. When the 20-finger pair was one-gate ABBA,
-their leakage into `da` put -5 uV (tt 27 C) and -30 uV (ss 125 C) on the nominal offset (table of
-section 4.2), and a nominal run on the 16-finger schematic with the common mode lowered to 0.2 V
-read about -0.1 mV at ss 125 C. A native one-gate pair in one row still has this term.
+The project's own row `pair_dummy_offset` in `signoff/primitives.toml` holds this at the five
+corners. Its bench, `benches/primitives/pair_dummies.sp` (`[[bench]] pair_dummies`), runs the
+native one-gate `diffpair_nnvt_w0p42_l0p5_nf2_d1` where a conducting dummy would show most: an
+input common mode of 0.1 V, an ideal 2 uA tail sink, both drains held at 0.8 V by sources that
+read the drain currents, and `b` at ground. It prints `vos_mv`, the differential input at which
+the drain currents are equal (swept from -25 to +25 mV in 0.1 mV steps), `imbalance_pct`,
+100 (I(da) / I(db) - 1) at equal gates, and `vgs_mv` at the crossing. A matched pair has no nominal
+offset, so the row asks for -0.01 to +0.01 mV. `tests/test_pair_dummies_bench.py` runs the deck in
+ngspice at tt 27 C on the schematic: a planted +1 mV or -1 mV, split between the two gates so that
+it leaves their common mode alone, moves the reading by itself within 2 %, the imbalance moves
+against the plant's sign, a plant past the sweep gives no figure, and a missing cell,
+garbled deck lines and a missing plant parameter fail.
+
+The figures below come from `signoff sim signoff/primitives.toml pair_dummies --corner
+tt,ss,ff,sf,fs` at commit 8e4e8ad, on the extraction and with `--schematic`.
+
+| corner | `vos_mv`, extracted | `imbalance_pct`, extracted | `vos_mv`, schematic | `imbalance_pct`, schematic | `vgs_mv` |
+|---|---:|---:|---:|---:|---:|
+| tt 27 C | -0.00017 | 0.00032 | -0.00017 | 0.00032 | -145.7 |
+| ss 125 C | -0.00064 | 0.00090 | -0.00023 | 0.00032 | -174.7 |
+| ff -40 C | -0.00013 | 0.00032 | -0.00013 | 0.00032 | -134.2 |
+| sf -40 C | -0.00013 | 0.00032 | -0.00013 | 0.00032 | -167.7 |
+| fs 125 C | -0.00064 | 0.00090 | -0.00023 | 0.00032 | -150.3 |
+
+The schematic's imbalance of 3.2 parts per million at every corner is ngspice's gmin of 1e-12 S at
+0.8 V on the four junctions that `da` has more than `db` (six against two), 3.2 pA against about
+1 uA a side: the deck run by hand with `.option gmin=1e-13` read 0.36 parts per million at tt 27 C
+and ss 125 C. The extraction's further 5.8 parts per million at 125 C is the junction leakage of
+the diffusion that its netlist lists on the two dummies (section 5.1): with their `ad`, `as`, `pd`
+and `ps` set to 0, the ss 125 C run read the schematic's -0.00023 mV. The largest figure,
+-0.00064 mV, is 6.4 % of the row's limit.
 
 ### 5.3 Bad input
 
@@ -290,39 +339,33 @@ model sizes (W 5 um at L 0.5 um, or L 0.9 um), an unknown device such as `nokit_
 ## 6. Cases and sign-off state
 
 The cases are the seventeen `tests/cases/diffpair_*.toml`, one for each cell of the table below.
-`signoff run signoff/primitives.toml` at commit a292e84 (signoff 1.6c) passed drc (the KLayout
-deck and Magic), lvs, pex and lef on every cell below, caught the finger-swap fault, and met
-`pair_offset` at 1.226 mV sigma (tt, 40 samples, extracted). The run ended `SIGNOFF OPEN` on
-`nmirror_ratio`, `pmirror_ratio` and `cascode_headroom` only, whose cells were not built at that
-commit. `make centroid` at the same commit passed every cell with a spread of 0.0 nm in x and in
-y. The area (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi
-around the ring) and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
+`signoff run signoff/primitives.toml` (signoff 1.6c) at commit 8e4e8ad passed drc (the KLayout
+deck and Magic), lvs, pex and lef on every cell below, met `pair_offset` at 1.226 mV sigma (tt,
+40 samples, extracted) and `pair_dummy_offset` at the five corners (section 5.2), caught all four
+faults of the configuration, and ended `SIGNOFF PASS`. `make centroid` and `make ring` on the same
+build passed every pair cell, the centroid check with a spread of 0.0 nm in x and in y. The area
+(signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi around the ring)
+and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
 
 | cell | device | W x L (um), fingers, dummies | rows, letter | area (um2) | wiring (fF) |
 |---|---|---|---|---:|---:|
-| diffpair_nlvt_w0p42_l0p15_nf2_d1 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 1, one-gate | 27.1 | 5.6 |
-| diffpair_nlvt_w1p0_l0p5_nf2_d1 | nfet_01v8_lvt | 1 x 0.5, 2, 1 | 1, one-gate | 43.3 | 8.0 |
+| diffpair_nlvt_w0p42_l0p15_nf2_d1 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 1, one-gate | 27.1 | 4.8 |
+| diffpair_nlvt_w1p0_l0p5_nf2_d1 | nfet_01v8_lvt | 1 x 0.5, 2, 1 | 1, one-gate | 43.3 | 7.1 |
 | diffpair_nlvt_w2p0_l0p35_nf4_d2 | nfet_01v8_lvt | 2 x 0.35, 4, 2 | 1, two-gate | 71.5 | 15.4 |
 | diffpair_nlvt_w5p0_l1p0_nf8_d1 | nfet_01v8_lvt | 5 x 1, 8, 1 | 1, two-gate | 262.1 | 47.5 |
-| diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 2, one-gate | 44.3 | 9.6 |
+| diffpair_nlvt_w0p42_l0p15_nf2_d1_r2 | nfet_01v8_lvt | 0.42 x 0.15, 2, 1 | 2, one-gate | 44.3 | 8.1 |
 | diffpair_nlvt_w1p0_l0p5_nf4_d1_r2 | nfet_01v8_lvt | 1 x 0.5, 4, 1 | 2, two-gate | 79.2 | 15.3 |
-| diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | nfet_01v8_lvt | 1 x 1, 6, 1 | 2, one-gate | 133.6 | 27.7 |
-| diffpair_plvt_w0p42_l0p35_nf2_d1 | pfet_01v8_lvt | 0.42 x 0.35, 2, 1 | 1, one-gate | 35.5 | 12.2 |
+| diffpair_nlvt_w1p0_l1p0_nf6_d1_r2 | nfet_01v8_lvt | 1 x 1, 6, 1 | 2, one-gate | 133.6 | 26.5 |
+| diffpair_plvt_w0p42_l0p35_nf2_d1 | pfet_01v8_lvt | 0.42 x 0.35, 2, 1 | 1, one-gate | 35.5 | 11.5 |
 | diffpair_plvt_w2p0_l0p5_nf4_d1 | pfet_01v8_lvt | 2 x 0.5, 4, 1 | 1, two-gate | 75.2 | 27.2 |
 | diffpair_plvt_w5p0_l1p0_nf8_d2 | pfet_01v8_lvt | 5 x 1, 8, 2 | 1, two-gate | 293.0 | 95.8 |
-| diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | pfet_01v8_lvt | 2 x 0.5, 2, 1 | 2, one-gate | 79.1 | 27.2 |
-| diffpair_nnvt_w0p42_l0p5_nf2_d1 | nfet_03v3_nvt | 0.42 x 0.5, 2, 1 | 1, one-gate | 40.8 | 6.8 |
+| diffpair_plvt_w2p0_l0p5_nf2_d1_r2 | pfet_01v8_lvt | 2 x 0.5, 2, 1 | 2, one-gate | 79.1 | 25.0 |
+| diffpair_nnvt_w0p42_l0p5_nf2_d1 | nfet_03v3_nvt | 0.42 x 0.5, 2, 1 | 1, one-gate | 40.8 | 6.2 |
 | diffpair_nnvt_w0p42_l0p8_nf4_d1 | nfet_03v3_nvt | 0.42 x 0.8, 4, 1 | 1, two-gate | 77.4 | 13.4 |
 | diffpair_nnvt_w4p0_l0p5_nf8_d1 | nfet_03v3_nvt | 4 x 0.5, 8, 1 | 1, two-gate | 154.8 | 35.3 |
 | diffpair_nnvt_w10p0_l0p5_nf16_d2 | nfet_03v3_nvt | 10 x 0.5, 16, 2 | 1, two-gate | 470.4 | 121.4 |
 | diffpair_nnvt_w10p0_l0p5_nf20_d2 | nfet_03v3_nvt | 10 x 0.5, 20, 2 | 1, two-gate | 567.5 | 149.6 |
 | diffpair_nnvt_w4p0_l0p5_nf8_d2_r2 | nfet_03v3_nvt | 4 x 0.5, 8, 2 | 2, two-gate | 204.9 | 41.7 |
-
-`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit ed783b1 (signoff
-1.6c) passed drc, lvs, pex and lef on all seventeen cells, caught the finger-swap fault, met
-`pair_offset` at the same 1.226 mV sigma and ended `SIGNOFF PASS`. Its area and wiring figures
-agree with the table above to the digits printed. In the `make test` of that run the centroid
-check passed every pair cell with a spread of 0.0 nm in x and in y.
 
 The pair's ring is drawn by the guard-ring generator's `enclose()` (`doc/primitives/guardring.md`),
 which left every pair cell's shapes as they were, and the ring check (`doc/checks/ring.md`) reads

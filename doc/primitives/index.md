@@ -4,7 +4,8 @@
 
 Release 1 holds the six primitives listed below, each with its page in this folder, its generator,
 the number of its cases in `tests/cases/`, and the locked rows of
-`signoff/primitives.limits.toml` that it carries. A primitive with more than one row takes one
+`signoff/primitives.limits.toml` that it carries, with the project's own row `pair_dummy_offset`
+of `signoff/primitives.toml`. A primitive with more than one row takes one
 line for each, and its first line names its page, generator and cases. The measured figure of
 each row is the one at its worst condition, and the last column names the cell that the row's
 bench measured on its extraction. Each page is the datasheet of one primitive, with its pattern
@@ -13,6 +14,7 @@ or structure, pictures, ports, parameters and their ranges, cases and measured f
 | primitive | page | generator | cases | row | limit | measured | condition | cell |
 |---|---|---|---:|---|---|---:|---|---|
 | common-centroid differential pair | `diffpair.md` | `brequa/primitives/diffpair.py` | 17 | `pair_offset` | sigma at most 1.5 mV over 40 samples | 1.226 mV | tt 27 C | `diffpair_nnvt_w10p0_l0p5_nf20_d2` |
+| | | | | `pair_dummy_offset` (own row) | -0.01 to +0.01 mV at each corner | -0.00064 mV | ss 125 C | `diffpair_nnvt_w0p42_l0p5_nf2_d1` |
 | ratioed current mirror, plain and cascoded | `mirror.md` | `brequa/primitives/mirror.py`, `brequa/primitives/cascode.py` | 12 | `nmirror_ratio` | sigma at most 1.0 % over 40 samples | 0.622 % | tt 27 C | `mirror_nlvt_w13p0_l6p5_k1x2x1_nf4_d1` |
 | | | | | `pmirror_ratio` | sigma at most 1.0 % over 40 samples | 0.825 % | tt 27 C | `mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1` |
 | | | | | `cascode_headroom` | at most 300 mV at each corner | 288.05 mV | fs 125 C | `mirror_plvt_w5p0_l1p5_k1x5x5x1_nf8_d1_c5p0x0p35_b5p0x0p5x8` |
@@ -27,7 +29,8 @@ or structure, pictures, ports, parameters and their ranges, cases and measured f
 The figures were printed by `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of
 commit ed783b1, except that of `cascode_headroom`. Its bench now measures the OTA's folding-source
 cell as sized by `blocks/ota/size.py`, and its figure is from the same command in `.ci/run` on a
-clean clone of commit 558d92a (`mirror.md` section 5.6). The rows with a sigma are run at tt alone, and the others at the five corners of
+clean clone of commit 558d92a (`mirror.md` section 5.6), and that of `pair_dummy_offset`, which is
+from the same command at commit 8e4e8ad (`diffpair.md` section 5.2). The rows with a sigma are run at tt alone, and the others at the five corners of
 `signoff/primitives.limits.toml` (tt 27 C, ss 125 C, ff -40 C, sf -40 C and fs 125 C), the switch's
 rows at -40 C and 125 C at each corner. Each bench is described, with its figures at every
 condition, in section 4 of its primitive's page, and the cascoded mirror's in section 5 of
