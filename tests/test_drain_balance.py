@@ -34,18 +34,20 @@ def drain_diffusion(text, nets=("da", "db")):
     region's own. A device with both sides on one net is the exception: Magic's netlist lists
     the net's whole diffusion on its source terminal (as, ps) on the first such device and 0 on
     the others, and a share of one region on its drain terminal, which that whole already holds.
-    Such a net's figure is that whole. A device without ad, as, pd and ps is an error, and so
-    is any line that brequa.spice.read cannot parse."""
+    Such a net's figure is that whole; a net with such a device and no whole, or with two, is an
+    error. So is a device without ad, as, pd and ps, and any line that brequa.spice.read cannot
+    parse."""
     _, _, devices = spice.read(text, parasitics=True)
     if not devices:
         raise ValueError("no device in the extracted netlist")
     area = {n: 0.0 for n in nets}
     perim = {n: 0.0 for n in nets}
-    whole = {}
+    whole, shorted = {}, set()
     for device in devices:
         if not {"ad", "as", "pd", "ps"} <= set(device):
             raise ValueError(f"device {device['name']}: no ad, as, pd and ps")
         if device["d"] == device["s"]:
+            shorted.add(device["s"])
             if device["as"] > 0:
                 if device["s"] in whole:
                     raise ValueError(f"net {device['s']}: a whole listed twice")
@@ -55,6 +57,8 @@ def drain_diffusion(text, nets=("da", "db")):
             if net in area:
                 area[net] += device[a]
                 perim[net] += device[p]
+    if shorted - set(whole):
+        raise ValueError(f"nets {sorted(shorted - set(whole))}: a shorted device but no whole")
     for net, (a, p) in whole.items():
         if net in area:
             if a < area[net]:
@@ -102,7 +106,8 @@ X5 da b da b nfet ad=0.0588 pd=0.7 as=0 ps=0 w=0.42 l=0.5
 @pytest.mark.parametrize("bad", [
     "X6 da b da b nfet ad=0.0588 pd=0.7 as=0.4578 ps=5.54 w=0.42 l=0.5",
     "X6 da b da b nfet ad=0.0588 pd=0.7 as=0.01 ps=0.2 w=0.42 l=0.5",
-], ids=["whole_twice", "whole_under_shares"])
+    "X6 da b da b nfet ad=0.0588 pd=0.7 as=0 ps=0 w=0.42 l=0.5",
+], ids=["whole_twice", "whole_under_shares", "no_whole"])
 def test_reader_refuses_inconsistent_wholes(bad):
     text = (".subckt p da db ga gb s b\n"
             "X0 s ga da b nfet ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.5\n"

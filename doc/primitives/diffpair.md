@@ -254,7 +254,8 @@ the run.
 Only the one-row pattern of one-gate fingers is unbalanced. Its core's two end regions are A
 drains, so `da` has fingers/2 + 1 of the core's drain regions and `db` has fingers/2, and the
 regions under the dummies at both ends are on `da` too (section 5.2). A region inside the row is
-0.28 um wide (licon.11, licon.1, licon.11) and a region at the row's end 0.265 um. With one dummy
+0.28 um wide (licon.11, licon.1, licon.11) and a region at the row's end 0.265 um (licon.11,
+licon.1, licon.5a). With one dummy
 an end, `da` of `dABBAd` holds two inner regions and both end regions, `db` one inner region:
 (2 x 0.28 + 2 x 0.265) / 0.28 = 3.893 in area. Every other pattern gives both devices the same
 drain diffusion, the cross-quad's dummies included, since each row's two ends sit on `da` and on
@@ -323,7 +324,7 @@ tt,ss,ff,sf,fs` at commit 8e4e8ad, on the extraction and with `--schematic`.
 
 The schematic's imbalance of 3.2 parts per million at every corner is ngspice's gmin of 1e-12 S at
 0.8 V on the four junctions that `da` has more than `db` (six against two), 3.2 pA against about
-1 uA a side: the deck run by hand with `.option gmin=1e-13` read 0.36 parts per million at tt 27 C
+1 uA a side: the same deck with `.option gmin=1e-13` added read 0.36 parts per million at tt 27 C
 and ss 125 C. The extraction's further 5.8 parts per million at 125 C is the junction leakage of
 the diffusion that its netlist lists on the two dummies (section 5.1): with their `ad`, `as`, `pd`
 and `ps` set to 0, the ss 125 C run read the schematic's -0.00023 mV. The largest figure,
