@@ -282,9 +282,10 @@ diffusion on the source terminal (`as`, `ps`) of the first such device and 0 on 
 share of one region again on the drain terminal. The test reads such a net's figure from that
 whole. A simulation of the extraction sums every terminal, so it carries more junction on such a
 net than is drawn: 0.7455 um2 on `da` of `diffpair_nnvt_w0p42_l0p5_nf2_d1` against the drawn
-0.4578 um2, and the same on both drains of the one-gate cross-quads. This adds to the imbalance
-of the drain capacitance of a one-row one-gate pair in an extracted simulation, and changes no DC
-figure.
+0.4578 um2, and likewise on both drains of each one-gate cross-quad (0.7455 against 0.4578 um2 on
+each drain of `diffpair_nlvt_w0p42_l0p15_nf2_d1_r2`). In an extracted simulation this adds to the
+imbalance of a one-row one-gate pair's drain capacitance, and through its junction leakage at
+125 C moves its DC currents by a few parts per million (section 5.2).
 
 Use the one-gate one-row pair where the drain nodes have a low impedance, as in the folded
 cascode, or choose a finger count divisible by 4, or two rows.
