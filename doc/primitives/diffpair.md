@@ -347,7 +347,9 @@ deck and Magic), lvs, pex and lef on every cell below, met `pair_offset` at 1.22
 faults of the configuration, and ended `SIGNOFF PASS`. `make centroid` and `make ring` on the same
 build passed every pair cell, the centroid check with a spread of 0.0 nm in x and in y. The area
 (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi around the ring)
-and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below.
+and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below. The same command in
+`.ci/run` on a clean clone of commit f0f06b9 printed the same area, wiring and row figures to the
+digits printed here and in section 5.2.
 
 | cell | device | W x L (um), fingers, dummies | rows, letter | area (um2) | wiring (fF) |
 |---|---|---|---|---:|---:|

@@ -30,7 +30,7 @@ The figures were printed by `signoff run signoff/primitives.toml` in `.ci/run` o
 commit ed783b1, except that of `cascode_headroom`. Its bench now measures the OTA's folding-source
 cell as sized by `blocks/ota/size.py`, and its figure is from the same command in `.ci/run` on a
 clean clone of commit 558d92a (`mirror.md` section 5.6), and that of `pair_dummy_offset`, which is
-from the same command at commit 8e4e8ad (`diffpair.md` section 5.2). The rows with a sigma are run at tt alone, and the others at the five corners of
+from the same command in `.ci/run` on a clean clone of commit f0f06b9 (`diffpair.md` section 5.2). The rows with a sigma are run at tt alone, and the others at the five corners of
 `signoff/primitives.limits.toml` (tt 27 C, ss 125 C, ff -40 C, sf -40 C and fs 125 C), the switch's
 rows at -40 C and 125 C at each corner. Each bench is described, with its figures at every
 condition, in section 4 of its primitive's page, and the cascoded mirror's in section 5 of
