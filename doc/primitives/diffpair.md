@@ -348,8 +348,9 @@ faults of the configuration, and ended `SIGNOFF PASS`. `make centroid` and `make
 build passed every pair cell, the centroid check with a spread of 0.0 nm in x and in y. The area
 (signoff's `CELL.area_um2`, the bounding box including the implant, n-well or hvi around the ring)
 and the wiring capacitance (`CELL.wiring_fF`) from that run are listed below. The same command in
-`.ci/run` on a clean clone of commit f0f06b9 printed the same area, wiring and row figures to the
-digits printed here and in section 5.2.
+`.ci/run` on a clean clone of commit f0f06b9 printed the same area and wiring figures to the digits
+printed here, and the same extracted `vos_mv` of `pair_dummy_offset` at the five corners as section
+5.2 gives.
 
 | cell | device | W x L (um), fingers, dummies | rows, letter | area (um2) | wiring (fF) |
 |---|---|---|---|---:|---:|
