@@ -84,6 +84,12 @@ class Cell:
         self.pins.append((port, metal, box))
 
     def device(self, dev):
+        """Add a device; a name equal to another's but for case is refused, since SPICE reads
+        instance names without case and would stop on the second."""
+        clash = [d.name for d in self.devices if d.name.lower() == dev.name.lower()]
+        if clash:
+            raise ValueError(f"{self.name}: device {dev.name} is {clash[0]} to SPICE, which "
+                             f"reads names without case")
         self.devices.append(dev)
 
     # --- queries ---------------------------------------------------------------------------

@@ -10,6 +10,9 @@ from .draw import Box, cut_positions, cut_array
 
 T = tech
 
+# Name stem of a dummy finger (label 'd'): dum1, dum2 ...
+DUMMY_STEM = "dum"
+
 
 # ------------------------------------------------------------------------------
 # Sizes and names
@@ -181,16 +184,18 @@ def draw_row(cell, device, labels, region_nets, gate_nets, w, l, body, source, y
         row.fingers = [f.moved(x0, y0) for f in row.fingers]
         row.straps = [b.moved(x0, y0) for b in row.straps]
 
-    # one device per finger, numbered on from the cell's devices of the same label
+    # one device per finger, numbered on from the cell's devices of the same name stem; a
+    # dummy finger's stem is DUMMY_STEM, so that it differs from every letter's in more than case
     count = {}
     for dv in cell.devices:
-        lab = dv.name.rstrip("0123456789")
-        count[lab] = count.get(lab, 0) + 1
+        stem = dv.name.rstrip("0123456789")
+        count[stem] = count.get(stem, 0) + 1
     sources = {source} if isinstance(source, str) else set(source)
     for i, lab in enumerate(labels):
         d, s = region_nets[i], region_nets[i + 1]
         if d in sources:
             d, s = s, d
-        count[lab] = count.get(lab, 0) + 1
-        cell.device(Device(f"{lab}{count[lab]}", dev["model"], d, gate_nets[lab], s, body, w, l))
+        stem = DUMMY_STEM if lab == "d" else lab
+        count[stem] = count.get(stem, 0) + 1
+        cell.device(Device(f"{stem}{count[stem]}", dev["model"], d, gate_nets[lab], s, body, w, l))
     return row

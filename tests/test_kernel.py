@@ -1,7 +1,8 @@
-"""The drawing kernel: the grid, cut arrays, boxes, the SPICE reader."""
+"""The drawing kernel: the grid, cut arrays, boxes, device names, the SPICE reader."""
 import pytest
 
 from brequa import tech, spice
+from brequa.cell import Cell, Resistor
 from brequa.draw import Box, cut_positions
 
 
@@ -60,6 +61,22 @@ def test_box_checks():
     with pytest.raises(ValueError):
         Box(0, 0, 0, 1)
     assert Box(0, 0, 2, 2).union(Box(5, -1, 6, 1)) == Box(0, -1, 6, 2)
+
+
+@pytest.mark.parametrize("first, second", [("Rd1", "RD1"), ("RD1", "Rd1"), ("Rd1", "Rd1")])
+def test_cell_refuses_names_equal_but_for_case(first, second):
+    cell = Cell("t", ["p", "q", "b"])
+    cell.device(Resistor(first, "m", "p", "q", "b", 100))
+    with pytest.raises(ValueError, match=f"device {second} is {first} to SPICE"):
+        cell.device(Resistor(second, "m", "p", "q", "b", 100))
+    assert [d.name for d in cell.devices] == [first]
+
+
+def test_cell_takes_names_that_differ_in_more_than_case():
+    cell = Cell("t", ["p", "q", "b"])
+    for name in ("Rd1", "Rdum1", "Rd10", "RD2"):
+        cell.device(Resistor(name, "m", "p", "q", "b", 100))
+    assert len(cell.devices) == 4
 
 
 GOOD = """* x

@@ -60,6 +60,36 @@ def test_case_netlist_loads(case, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Arrays of more outputs than any case has
+# ------------------------------------------------------------------------------
+# The generators allow up to eight outputs; the cases reach four at most, and no case has a
+# mirror of four outputs, whose fourth output D once shared its names with the dummies.
+WIDE = {
+    "mirror_4_outputs": dict(primitive="mirror", device="nfet_01v8_lvt", w_um=1.0, l_um=1.0,
+                             ratios=[1, 1, 1, 1, 1], fingers=4, dummies=1),
+    "mirror_8_outputs": dict(primitive="mirror", device="pfet_01v8_lvt", w_um=1.0, l_um=0.5,
+                             ratios=[1] * 9, fingers=4, dummies=1),
+    "cascoded_4_outputs": dict(primitive="mirror", device="nfet_01v8_lvt", w_um=1.0, l_um=1.0,
+                               ratios=[1, 1, 1, 1, 1], fingers=4, dummies=1, cascode_w_um=1.0,
+                               cascode_l_um=0.5, bias="device", bias_w_um=1.0, bias_l_um=2.0,
+                               bias_fingers=2),
+    "resarray_8_outputs": dict(primitive="resarray", device="res_xhigh_po", w_um=0.69,
+                               l_um=3.0, units=[2] * 8, dummies=1),
+    "mimarray_8_capacitors": dict(primitive="mimarray", device="cap_mim_m3_1", unit_um=3.0,
+                                  units=[2] * 8, columns=4, shared_top=True, dummy_net="dum"),
+}
+
+
+@pytest.mark.parametrize("name", WIDE)
+def test_wide_array_netlist_loads(name, tmp_path):
+    gen, kwargs = cli.case_arguments(WIDE[name])
+    cell = gen(**kwargs)
+    path = tmp_path / f"{cell.name}.spice"
+    path.write_text(cell.spice_text())
+    load(path, tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
 # The loader
 # ------------------------------------------------------------------------------
 

@@ -22,6 +22,8 @@ CAPS_MAX    = 8
 UNITS_MAX   = 64
 SIDE_MAX    = 16
 LETTERS     = "abcdefgh"
+# name stem of an end dummy unit, which differs from every letter in more than case
+DUMMY_STEM  = mos.DUMMY_STEM
 
 # bottom plate: met3 past the capm (capm.3), and a tab below it that holds a via2 row
 # (capm.8, met3.4) or a via3 row (capm.5, via3.5)
@@ -297,9 +299,9 @@ def mimarray(device=DEVICE, unit_um=7.755, units=None, columns=4, shared_top=Fal
                                 dummy_net)
                 cell.rect("met4", Box(cuts[0].x0 - T.M4_VIA3_ENC, cuts[0].y0 - T.M4_VIA3_ENC,
                                       cuts[-1].x1 + T.M4_VIA3_ENC, capm.y0 + 1), dummy_net)
-                count_of["D"] = count_of.get("D", 0) + 1
-                cell.device(Capacitor(f"CD{count_of['D']}", MODEL, dummy_net, dummy_net,
-                                      unit_w, unit_w))
+                count_of[DUMMY_STEM] = count_of.get(DUMMY_STEM, 0) + 1
+                cell.device(Capacitor(f"C{DUMMY_STEM}{count_of[DUMMY_STEM]}", MODEL, dummy_net,
+                                      dummy_net, unit_w, unit_w))
                 continue
 
             k = rows_pattern[r - 1][c - 1]

@@ -24,6 +24,8 @@ UNITS_MAX    = 64
 PARALLEL_MAX = 8
 DUMMIES_MAX  = 4
 LETTERS      = "abcdefgh"
+# name stem of an end dummy unit, which differs from every letter in more than case
+DUMMY_STEM   = mos.DUMMY_STEM
 
 # poly past the body at each end: the contact slot and its enclosure
 HEAD        = T.RES_CONTACT_L + T.RES_CONTACT_ENC
@@ -284,13 +286,13 @@ def resarray(device=DEVICE, w_um=1.41, l_um=10.0, units=None, rows=1, dummies=1,
             x0 = c * pitch
             if c in dummy_cols:
                 bot = top = dummy_net
-                letter = "D"
+                stem = DUMMY_STEM
             else:
                 bot, top = heads[(r, c)]
-                letter = outs[rows_pattern[r][c - dummies]][0]
+                stem = outs[rows_pattern[r][c - dummies]][0]
             unit(cell, x0, row_y[r], w, l, bot, top)
-            count_of[letter] = count_of.get(letter, 0) + 1
-            cell.device(Resistor(f"R{letter}{count_of[letter]}", model_name, bot, top, "b", l))
+            count_of[stem] = count_of.get(stem, 0) + 1
+            cell.device(Resistor(f"R{stem}{count_of[stem]}", model_name, bot, top, "b", l))
             sx0, sx1 = centred(2 * x0 + w, STUB_W)
             if c in dummy_cols:
                 continue
