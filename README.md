@@ -23,8 +23,12 @@ Each primitive writes the three files listed below.
 | file | what it is |
 | --- | --- |
 | `CELL.gds` | the layout |
-| `CELL.spice` | the subcircuit that LVS compares the layout against |
+| `CELL.spice` | the subcircuit that LVS compares the layout against, and that a chip's deck includes |
 | `CELL.lef` | the abstract view for placement and routing |
+
+No two instance names of one cell differ only in case, since SPICE reads them as one name:
+`brequa/cell.py` refuses a device so named. `tests/test_netlist_load.py` loads the netlist of every
+case in ngspice with the kit's models at tt 27 C.
 
 ## 2. Set-up and use
 

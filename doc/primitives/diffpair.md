@@ -36,7 +36,7 @@ is `da db ga gb s b`.
 | `s` | two met3 tracks, outermost top and bottom, joined by the met2 straps | one met3 track in the middle | common source |
 | `b` | met1 on all four sides of the tap ring | the same | body, and the gates of the dummies |
 
-The netlist lists every finger as one device (`XA1`, `XB1`, `Xd1` and so on), dummies included.
+The netlist lists every finger as one device (`XA1`, `XB1`, `Xdum1` and so on), dummies included.
 Each end dummy has its drain and source on one net, which is `s` in the two-gate patterns and the
 drain of the row's end on that side in the one-gate patterns (section 5.2).
 For `nfet_01v8_lvt` and `nfet_03v3_nvt`, `b` is the p-tap ring and so the substrate. For

@@ -49,7 +49,7 @@ below.
 | `b` | met1 on all four sides of the tap ring | the ring; the dummies when `dummy_net` is left out |
 | dummy net | one met2 strip under the bottom row of dummies | both plates of every dummy |
 
-The netlist lists every unit as one device, `XCa1`, `XCa2` ... for capacitor a and `XCD1` ... for
+The netlist lists every unit as one device, `XCa1`, `XCa2` ... for capacitor a and `XCdum1` ... for
 the dummies, each `sky130_fd_pr__cap_mim_m3_1` with its `w` and `l`, the top plate first and the
 bottom plate second, in the order that Magic extracts them.
 

@@ -38,7 +38,7 @@ The subcircuit's ports are `ref`, then `o1`, `o2` ... in the order of the ratio 
 | `b` | met1 on all four sides of the tap ring | the same | body, and the gates of the dummies |
 
 The netlist lists every finger as one device (`XR1` for the reference, `XA1`, `XB1` ... for the
-outputs, `Xd1` for the dummies). The dummies' gates and outer regions sit on `b` and `s`, so they
+outputs, `Xdum1` for the dummies). The dummies' gates and outer regions sit on `b` and `s`, so they
 carry no current. For the pfet, `b` is the n-well, and the OTA ties it and `s` to `vdd`.
 
 ## 3. Structure
@@ -256,8 +256,10 @@ The subcircuit's ports are `ref`, the outputs `o1` ..., their intermediate nodes
 | `b` | met1 on all four sides of the tap ring | body, and the gates of the dummies and tie-offs |
 
 The reference's intermediate node `mref` is internal. In the netlist the mirror fingers are `XR1`,
-`XA1` ..., the cascode fingers `XCR1`, `XCA1` ..., the bias fingers `XB1` ..., the end dummies
-`Xd1` ... and the tie-offs `Xt1` ....
+`XA1` ..., the cascode fingers `XCR1`, `XCA1` ..., the end dummies `Xdum1` ... and the tie-offs
+`Xt1` .... The bias fingers are named `XB` with a number as well: `XB1` ... in a mirror of one
+output, and numbered on after output B's fingers where there is an output B (`XB17` and `XB18` in
+`mirror_nlvt_w13p0_l2p5_k1x1x1_nf16_d1_c11p0x2p0_b6p0x1p0x2`).
 
 ### 5.3 Structure
 

@@ -48,7 +48,7 @@ not `b`. The metal that carries each of them is listed below.
 | `b` | met1 on all four sides of the tap ring | body; the dummies when `dummy_net` is left out |
 | dummy net | one met2 track below the array | the dummies' two ends |
 
-The netlist lists every unit as one device, `XRa1`, `XRa2` ... for output a and `XRD1` ... for the
+The netlist lists every unit as one device, `XRa1`, `XRa2` ... for output a and `XRdum1` ... for the
 dummies, each `sky130_fd_pr__res_xhigh_po_<W>` with its `l`, its two ends and its body on `b`. Inner
 joints of a series output are named `X_j1`, `X_j2` ... and carry no label in the layout.
 
