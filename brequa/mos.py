@@ -93,11 +93,12 @@ def row_width(count, l):
     return 2 * outer_ext() + (count - 1) * pitch(l) + l
 
 
-def region_nets(labels, drains):
+def region_nets(labels, drains, dummies_on_end=False):
     """Net of each diffusion region of one row, `drains` giving each letter's drain net. Across
     the core the regions alternate between the source and a drain, and a drain region's fingers
     must all belong to one device. The phase that starts on the source is taken when both
-    phases hold. Regions outside the core are s."""
+    phases hold. Regions outside the core are s, or with `dummies_on_end` the net of the core's
+    end region next to them, so that each end dummy has both sides on one net."""
     core = [i for i, lab in enumerate(labels) if lab != "d"]
     first, last = core[0], core[-1]
     if core != list(range(first, last + 1)):
@@ -111,6 +112,9 @@ def region_nets(labels, drains):
                     break
                 nets[k] = drains[devices.pop()]
         else:
+            if dummies_on_end:
+                nets[:first] = [nets[first]] * first
+                nets[last + 2:] = [nets[last + 1]] * (len(nets) - last - 2)
             return nets
     raise ValueError(f"row {''.join(labels)}: no drain can be shared by one device's fingers")
 

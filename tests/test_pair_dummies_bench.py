@@ -7,23 +7,20 @@ import re
 
 import pytest
 
-from deckrun import figure, run_deck, set_param, with_header
+from deckrun import built_spices, figure, run_deck, set_param, with_header
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "pair_dummies.sp"
 CELL = re.search(r"^Xdut\s.*\s(\S+)\s*$", DECK.read_text(), re.M).group(1)
-CELL_SPICE = ROOT / "build" / "spice" / f"{CELL}.spice"
 
 SWEEP_LINE = re.compile(r"^dc Vdiff (\S+) (\S+) (\S+)\s*$", re.M)
 
 
-def bench_figures(plant_mv, workdir, cell_spice=CELL_SPICE, deck_text=None):
-    """vos_mv and imbalance_pct of one run at tt 27 C on the cell's schematic."""
-    cell_spice = pathlib.Path(cell_spice)
-    if not cell_spice.is_file():
-        raise FileNotFoundError(f"{cell_spice}: no schematic of {CELL}; run make first")
+def bench_figures(plant_mv, workdir, root=ROOT, deck_text=None):
+    """vos_mv and imbalance_pct of one run at tt 27 C on the schematic built under `root`."""
     text = DECK.read_text() if deck_text is None else deck_text
-    out = run_deck(with_header(set_param(text, "vos_plant_mv", plant_mv), cell_spice), workdir)
+    text = set_param(text, "vos_plant_mv", plant_mv)
+    out = run_deck(with_header(text, *built_spices(root, [CELL])), workdir)
     return figure(out, "vos_mv"), figure(out, "imbalance_pct")
 
 
@@ -63,7 +60,7 @@ def test_plant_past_sweep_gives_no_figure(unplanted, tmp_path):
 # ------------------------------------------------------------------------------
 def test_missing_cell_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
-        bench_figures(0, tmp_path, cell_spice=tmp_path / f"{CELL}.spice")
+        bench_figures(0, tmp_path, root=tmp_path)
 
 
 @pytest.mark.parametrize("good, bad", [

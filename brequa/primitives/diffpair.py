@@ -75,10 +75,7 @@ def region_nets(labels):
     core's end region next to them, so that each end dummy has both sides on one net and carries
     no current whatever its gate voltage: on `s` in the two-gate patterns, and on the end drain
     in the one-gate patterns."""
-    nets = mos.region_nets(labels, DRAIN)
-    core = [i for i, lab in enumerate(labels) if lab != "d"]
-    first, last = core[0], core[-1] + 1
-    return [nets[first]] * first + nets[first:last + 1] + [nets[last]] * (len(nets) - last - 1)
+    return mos.region_nets(labels, DRAIN, dummies_on_end=True)
 
 
 def drain_regions(nets):
