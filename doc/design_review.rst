@@ -8,7 +8,7 @@ This page holds the project's answer to the design review of the plan, one row f
 DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
 review, IR-6 to IR-10 come from the review of the rows added in the second turn, RR-1 to RR-5
 come from the review of the passive and switch rows, and SR-1 to SR-4 from the review of the
-amplifier's budget. FX-1 and FX-2 are defect reports. The design
+amplifier's budget. FX-1 to FX-3 are defect reports. The design
 rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
 Section 5 names the tests of the project's own checks, which the specification asks for beside the
 findings.
@@ -352,6 +352,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - not serious
      - Dummies named ``dum``; such names refused
      - ``tests/test_netlist_load.py`` loads every case, in CI
+   * - FX-3. The switch page did not give the hold step's conditions
+     - Series resistance on ``a`` or clock skew adds to the step
+     - not serious
+     - ``tgate.md`` 3.3 and 4.2 name the ideal sources and simultaneous edges
+     - Document only, no test
 
 4. Reasoning kept from the second review
 -----------------------------------------

@@ -88,7 +88,8 @@ clock wiring: no metal of `b` overlaps clock metal on its own layer or the next,
 The only clock coupling into `b` is then the devices' own, which the dummies cancel.
 `test_sampled_side_crosses_no_clock_wiring` holds this on every case, and a clock strap planted over
 the `b` track is seen by the same rule. The `a` straps cross the gate bars, which couples the clocks
-into `a`. The input is driven, so that coupling leaves no step on the held sample.
+into `a`. With `a` driven by a source of negligible impedance at the clock edge, that coupling
+leaves no step on the held sample; resistance in series with `a` adds to the step.
 
 ### 3.4 Rings
 
@@ -128,8 +129,11 @@ listed below. Each is the worst of its sweep, and the bench prints the input whe
 | `pedestal_mv` | the step of largest magnitude, with its sign, of v(b) - v(a) read 2 ns after a 100 ps clock edge ends minus its value when the edge starts, on 0.5 pF, for inputs of VDD/10, VDD/4, 3 VDD/4 and 9 VDD/10 | `tgate_pedestal`, -3 to +3 mV |
 
 For the step, four copies of the cell, one for each input, each hold 0.5 pF, and one transient run
-opens all four with the same edge of `clk` falling and `clkb` rising together. The run starts from
-its operating point, so `b` starts at its input. The largest time step is 2 ps.
+opens all four with the same edge of `clk` falling and `clkb` rising together. Each `a` is driven
+by an ideal voltage source, and `clk` and `clkb` by ideal sources whose edges start and end at the
+same instants. The step's figures hold under these conditions: resistance in series with `a` adds
+to the step (section 3.3), and so does skew between `clk` and `clkb`. The run starts from its
+operating point, so `b` starts at its input. The largest time step is 2 ps.
 `test_step_settles_in_the_time_step` holds every step within 1 % of a run at 1 ps with a ten
 times tighter relative tolerance. Each figure is taken at -40 and 125 C at each of the five
 corners.
