@@ -42,13 +42,15 @@ def strap_reach(trk):
 
 
 def poly_bar(cell, x0, x1, y0, gate_net, li_to=None):
-    """A horizontal poly bar joining gates, with licons (licon.8/8a) and li1 over them; the
-    caller draws the npc. Returns (poly box, li1 box, licon boxes). The li1 may be carried on
-    to x = li_to (a ring)."""
+    """A horizontal poly bar joining gates, with licons (licon.8/8a), li1 over them and npc
+    NPC_POLYCON_ENC past them on every side (licon.15). A caller whose bars share a level
+    joins them with an npc piece of its own (npc.2). Returns (poly box, li1 box, licon boxes).
+    The li1 may be carried on to x = li_to (a ring)."""
     h = T.LICON + 2 * T.LICON_POLY_ENC                                     # licon.8 in y
     bar = cell.rect("poly", Box(x0, y0, x1, y0 + h), gate_net)
     cuts = cut_array(cell, "licon", bar, T.LICON, T.LICON_SPACE,
                      T.LICON_POLY_ENC_1D, T.LICON_POLY_ENC, gate_net)      # licon.8a in x
+    npc_over(cell, cuts)
     cy0, cy1 = cuts[0].y0, cuts[0].y1
     lx0 = min(min(c.x0 for c in cuts) - T.LI_LICON_ENC_1D, x0)             # li.5 in x
     lx1 = max(max(c.x1 for c in cuts) + T.LI_LICON_ENC_1D, x1)
@@ -56,6 +58,14 @@ def poly_bar(cell, x0, x1, y0, gate_net, li_to=None):
         lx0, lx1 = min(lx0, li_to), max(lx1, li_to)
     li = cell.rect("li1", Box(lx0, cy0, lx1, cy1), gate_net)
     return bar, li, cuts
+
+
+def npc_over(cell, cuts):
+    """One npc box over a row of poly contacts, NPC_POLYCON_ENC past the outer ones
+    (licon.15)."""
+    e = T.NPC_POLYCON_ENC
+    return cell.rect("npc", Box(min(c.x0 for c in cuts) - e, min(c.y0 for c in cuts) - e,
+                                max(c.x1 for c in cuts) + e, max(c.y1 for c in cuts) + e))
 
 
 def gate_bar_m1(cell, li, net):
@@ -90,7 +100,8 @@ def bar_levels(row):
 
 
 def bar_npc(cell, row):
-    """npc over each bar row's poly contacts, one piece a side (licon.15)."""
+    """One npc piece a side across the row's diffusion at each bar level, over the npc of
+    every bar drawn there, so that the bars' npc is one piece (npc.2)."""
     for y in bar_levels(row):
         cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,
                              row.diff.x1, y + BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))

@@ -8,7 +8,7 @@ This page holds the project's answer to the design review of the plan, one row f
 DR-1 to DR-10 are the serious findings of the first review. IR-1 to IR-5 are the cases of the second
 review, IR-6 to IR-10 come from the review of the rows added in the second turn, RR-1 to RR-5
 come from the review of the passive and switch rows, and SR-1 to SR-4 from the review of the
-amplifier's budget. FX-1 to FX-3 are defect reports. The design
+amplifier's budget. FX-1 to FX-4 are defect reports. The design
 rules that these findings give the OTA, its benches and the stage are in ``doc/ota-rules.md``.
 Section 5 names the tests of the project's own checks, which the specification asks for beside the
 findings.
@@ -357,6 +357,11 @@ lock (or the reason for none), and the test or run that covers it with its state
      - not serious
      - ``tgate.md`` 3.3 and 4.2 name the ideal sources and simultaneous edges
      - Document only, no test
+   * - FX-4. A mirror's dummy bar had a poly contact 0.095 um inside its npc
+     - licon.15 asks 0.1 um; the kit's ``sky130A.lydrc`` reports it, signoff's decks do not
+     - serious: a rule error in a shipped cell
+     - Each poly bar draws npc 0.1 um past its own contacts
+     - ``tests/test_npc.py`` on every case's layout, in CI
 
 4. Reasoning kept from the second review
 -----------------------------------------
@@ -413,7 +418,8 @@ sizing to show.
 
 The specification asks for two checks that read each layout back, each with a ``[[fault]]`` entry
 that it must catch, and for a gm/ID table reader whose figures signoff does not re-simulate. The
-table below names each check, its tests and its state.
+table below names each check, its tests and its state. Its last row is a check of the project's
+own, a stand-in for a kit rule that signoff's decks do not report here (FX-4).
 
 .. list-table::
    :header-rows: 1
@@ -483,4 +489,14 @@ table below names each check, its tests and its state.
        and one past the cores.
      - Covered by ``make test``. ``doc/gmid.md`` section 4 gives the comparison at 84 points and
        three conditions, and names the short pfet's cgd in strong inversion as a limit.
+   * - npc over poly contacts, ``npc_shortfalls`` in ``tests/test_npc.py``
+     - A poly contact (licon over poly) that npc encloses by less than 0.1 um (licon.15), or
+       that npc does not cover. The decks that ``signoff run`` uses here do not report this
+       rule (FX-4), so this check stands in for it.
+     - ``tests/test_npc.py``: npc 0.1 um past a contact (pass) and 0.095 um (fail), a contact
+       with no npc, one half out of npc, no contact (pass), a missing and a garbled file, no
+       and two top cells, poly bars whose ends leave 0.08 um to 0.22 um past their contacts,
+       and the test bug ``tests/faults/bar_npc_cut.patch``, which leaves out the bars' own npc
+       and must give the one contact of FX-4 at 0.095 um.
+     - Covered by ``make test``, on every case's built layout.
 

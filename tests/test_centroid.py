@@ -3,7 +3,6 @@
 # The centroid check on drawn pairs and bad files
 # ==============================================================================
 import pathlib
-import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -14,6 +13,7 @@ import pytest
 from brequa import cli, tech
 from brequa.primitives import diffpair, mimarray, mirror, resarray
 from brequa.verify import centroid
+from patched import patched_build, patched_builds
 
 T = tech
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -381,25 +381,6 @@ def test_built_mirror_is_one_group_by_hand(tmp_path, case):
         assert device.gate == "ref"
         assert device.fingers == r * params["fingers"] == fingers
         assert [c * cell.nm_per_dbu for c in device.centroid] == point
-
-
-def patched_builds(tmp_path, fault, cases):
-    """Build cases from a copy of the package with tests/faults/FAULT.patch applied; returns
-    the GDS written, by name."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "brequa", copy / "brequa", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    paths = [str(ROOT / "tests" / "cases" / f"{case}.toml") for case in cases]
-    run = subprocess.run([sys.executable, "-m", "brequa.cli", "build", *paths, "--out", "out"],
-                         cwd=copy, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return sorted((copy / "out" / "gds").glob("*.gds"))
-
-
-def patched_build(tmp_path, fault, case):
-    return patched_builds(tmp_path, fault, [case])[0]
 
 
 def test_mirror_pair_swap_fails(tmp_path):
