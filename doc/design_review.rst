@@ -358,7 +358,7 @@ lock (or the reason for none), and the test or run that covers it with its state
      - ``tgate.md`` 3.3 and 4.2 name the ideal sources and simultaneous edges
      - Document only, no test
    * - FX-4. A mirror's dummy bar had a poly contact 0.095 um inside its npc
-     - licon.15 asks 0.1 um; the kit's ``sky130A.lydrc`` reports it, signoff's decks do not
+     - licon.15 asks 0.1 um; the kit's ``sky130A.lydrc`` holds the rule, signoff's decks do not
      - serious: a rule error in a shipped cell
      - Each poly bar draws npc 0.1 um past its own contacts
      - ``tests/test_npc.py`` on every case's layout, in CI
@@ -419,7 +419,7 @@ sizing to show.
 The specification asks for two checks that read each layout back, each with a ``[[fault]]`` entry
 that it must catch, and for a gm/ID table reader whose figures signoff does not re-simulate. The
 table below names each check, its tests and its state. Its last row is a check of the project's
-own, a stand-in for a kit rule that signoff's decks do not report here (FX-4).
+own, a stand-in for a kit rule that signoff's decks do not hold here (FX-4).
 
 .. list-table::
    :header-rows: 1
@@ -491,8 +491,8 @@ own, a stand-in for a kit rule that signoff's decks do not report here (FX-4).
        three conditions, and names the short pfet's cgd in strong inversion as a limit.
    * - npc over poly contacts, ``npc_shortfalls`` in ``tests/test_npc.py``
      - A poly contact (licon over poly) that npc encloses by less than 0.1 um (licon.15), or
-       that npc does not cover. The decks that ``signoff run`` uses here do not report this
-       rule (FX-4), so this check stands in for it.
+       that npc does not cover. The decks that ``signoff run`` uses here do not hold this rule
+       (FX-4), so this check stands in for it.
      - ``tests/test_npc.py``: npc 0.1 um past a contact (pass) and 0.095 um (fail), a contact
        with no npc, one half out of npc, no contact (pass), a missing and a garbled file, no
        and two top cells, poly bars whose ends leave 0.08 um to 0.22 um past their contacts,

@@ -2,12 +2,12 @@
 # test_npc.py
 # npc encloses every poly contact by licon.15's 0.1 um, in every case's built layout
 # ==============================================================================
-"""licon.15: npc encloses a licon on poly by 0.1 um. The decks that `signoff run` uses here
-(sky130A_mr.drc and Magic's full style) passed mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1 at
-commit 4a153b0 with one such contact 0.095 um inside the npc's edge, which the kit's
-sky130A.lydrc (FEOL on) reports. This module's check stands in for the rule: it reads each
-built GDS with klayout.db and lists each poly contact edge that npc encloses by less than
-0.1 um, and each poly contact that npc does not cover."""
+"""licon.15: npc encloses a licon on poly by 0.1 um. The decks that `signoff run` uses here do
+not hold it: sky130A_mr.drc checks npc around poly contacts only inside areaid.core, and Magic
+ignores npc when it reads a GDS. The kit's sky130A.lydrc, with its FEOL rules on, holds it.
+This module's check stands in for the rule: it reads each built GDS with klayout.db and lists
+each poly contact edge that npc encloses by less than 0.1 um, and each poly contact that npc
+does not cover."""
 import pathlib
 import random
 
@@ -160,8 +160,8 @@ def test_case_npc_encloses_poly_contacts(case):
 
 def test_bar_npc_fault_is_caught(tmp_path):
     """tests/faults/bar_npc_cut.patch, applied to a copy of the package, leaves the bars' own
-    npc out; the cell of the report at commit 4a153b0 then shows its one contact 0.095 um
-    inside the npc's edge, at the left end of the dummies' bar above the row."""
+    npc out; this mirror then has one contact 0.095 um inside the npc's edge, at the left end
+    of the dummies' bar above the row."""
     path = patched_build(tmp_path, "bar_npc_cut", "mirror_plvt_w21_l3p5_k1x2x2x1_nf8")
     assert path.name == "mirror_plvt_w21p0_l3p5_k1x2x2x1_nf8_d1.gds"
     assert npc_shortfalls(path) == [

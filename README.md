@@ -80,10 +80,10 @@ release 2 and the project's own `todo:` rows, so no release is cut. Section 1 of
 `doc/primitives/index.md` gives each row's measured figure with its worst condition and its cell,
 and section 2 the cases and the faults.
 
-signoff's drc runs the kit's `sky130A_mr.drc` and Magic's full rule style, and neither reports
-licon.15 (npc past a poly contact by 0.1 um): at commit 4a153b0 it passed a mirror with a contact
-0.095 um inside the npc's edge, which the kit's `sky130A.lydrc` reports. `tests/test_npc.py`
-checks that rule on every case's built layout with klayout.db.
+signoff's drc runs the kit's `sky130A_mr.drc` and Magic's full rule style. Neither holds licon.15
+(npc past a poly contact by 0.1 um): `sky130A_mr.drc` checks npc around poly contacts only inside
+areaid.core, and Magic ignores npc when it reads a GDS. The kit's `sky130A.lydrc` holds the rule.
+`tests/test_npc.py` checks it on every case's built layout with klayout.db.
 
 Also needed: python3 >= 3.11 with venv, and ngspice, Magic, netgen and KLayout as `signoff` uses
 them, and `$PDK_ROOT` holding `sky130A`.
