@@ -16,7 +16,6 @@ import pytest
 
 from brequa import cli, route, tech as T
 from brequa.cell import Cell
-from brequa.draw import Box
 from patched import patched_build
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
