@@ -17,6 +17,7 @@ import pytest
 from brequa import cli, route, tech as T
 from brequa.cell import Cell
 from patched import patched_build
+from readback import nm, region
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("*.toml"))
@@ -39,17 +40,14 @@ def npc_shortfalls(path):
     if len(tops) != 1:
         raise ValueError(f"{path}: {len(tops)} top cells; one")
 
-    def region(name):
-        index = layout.find_layer(*T.LAYERS[name])
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(tops[0].begin_shapes_rec(index)).merged()
+    def layer(name):
+        return region(layout, *T.LAYERS[name])
 
     def um(value):
         return f"{value * layout.dbu:.3f}"
 
-    npc, contacts = region("npc"), region("licon") & region("poly")
-    need = round(T.NPC_POLYCON_ENC * T.GRID_NM / 1000 / layout.dbu)
+    npc, contacts = layer("npc"), layer("licon") & layer("poly")
+    need = nm(layout, T.to_um(T.NPC_POLYCON_ENC))
     found = []
     for pair in npc.enclosing_check(contacts, need, False, kdb.Metrics.Euclidian).each():
         edge = pair.second.bbox()

@@ -233,7 +233,8 @@ def guardring(kind="ptap", device="nfet_01v8_lvt", w_um=1.0, l_um=0.5, fingers=2
         x1 = x0 + route.BAR_W_MIN
     _, li, _ = route.poly_bar(cell, x0, x1, y_bar, "g")
     gate = route.gate_bar_m1(cell, li, "g")
-    cell.rect("npc", Box(row.diff.x0, y_bar + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,      # licon.15
+    # as wide as the row, over the bar's own npc (licon.15 in y)
+    cell.rect("npc", Box(row.diff.x0, y_bar + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,
                          row.diff.x1, y_bar + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
 
     # no rule ties met3 to poly: the met3 space (met3.2) is kept below the fingers' poly ends

@@ -122,7 +122,8 @@ def gate_bar(cell, row, indices, net, widen_right):
 
 
 def bar_npc(cell, row, y):
-    cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,       # licon.15
+    # as wide as the row, over the bar's own npc (licon.15 in y)
+    cell.rect("npc", Box(row.diff.x0, y + T.LICON_POLY_ENC - T.NPC_POLYCON_ENC,
                          row.diff.x1, y + route.BAR_H - T.LICON_POLY_ENC + T.NPC_POLYCON_ENC))
 
 
